@@ -1,0 +1,63 @@
+#==============================================================================
+# Makefile : oprix_dcvsl library views, tests and sign-off
+#==============================================================================
+
+PYTHON   ?= python3
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF  ?= signoff
+
+FAMILIES := and2 ao21
+CELLS    := $(foreach family,$(FAMILIES),$(basename $(notdir $(wildcard cells/$(family)/oprix_dcvsl__*.cdl))))
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+RULES    := layout/rules.toml layout/draw.py layout/dcvsl.py
+
+.PHONY: all gds lef views test pytest signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: gds lef
+
+#------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/oprix_dcvsl__%.gds: $(RULES) $$(wildcard cells/*/oprix_dcvsl__$$*.cdl) $$(wildcard cells/$$(firstword $$(subst _, ,$$*))/layout.py)
+	$(PYTHON) cells/$(firstword $(subst _, ,$*))/layout.py build/gds
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p build/lef
+	GDS=$< CELL=$* OUT=$@ PORTS="$$(sed -n 's/^\.SUBCKT [^ ]* //Ip' cells/*/$*.cdl)" \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1
+	@test -s $@ || { echo "no LEF written for $*, see build/lef/$*.log"; exit 1; }
+
+#------------------------------------------------------------------------------
+# Committed views
+#------------------------------------------------------------------------------
+
+views: lef
+	cp $(LEF) lef/
+
+#------------------------------------------------------------------------------
+# Tests and sign-off
+#------------------------------------------------------------------------------
+
+test: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
+	  echo "pytest took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
+	  echo "signoff run took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run signoff/oprix.toml
+
+clean:
+	rm -rf build

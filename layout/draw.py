@@ -1,0 +1,339 @@
+#==============================================================================
+# draw.py : drawing primitives for oprix_dcvsl row cells
+#==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+RULES = Path(__file__).with_name("rules.toml")
+LIMIT_UM = 10.0
+GDS_LAYERS = 255
+
+REQUIRED = {
+    "layer": ["nwell", "nwell_pin", "nwell_label", "pwell_label", "pwell_pin", "diff", "poly", "licon", "li",
+              "li_pin", "li_label", "mcon", "met1", "met1_pin", "met1_label", "nsdm", "psdm", "npc",
+              "standardc", "boundary", "hvtp"],
+    "rule": ["diff_width", "diff_space", "poly_width", "poly_space", "poly_diff_space", "diff_past_gate",
+             "poly_past_diff", "licon_size", "licon_space", "diff_around_licon", "diff_around_licon_end",
+             "poly_around_licon", "poly_around_licon_end", "licon_gate_space", "poly_licon_ndiff",
+             "poly_licon_pdiff", "npc_around_licon", "npc_diff_licon_space", "li_width", "li_space",
+             "li_around_licon_end", "li_area", "mcon_size", "mcon_space", "met1_width", "met1_space",
+             "met1_around_mcon", "met1_around_mcon_end", "met1_area", "nwell_around_pdiff",
+             "ndiff_nwell_space", "implant_around_diff", "pdiff_hvtp_space", "hvtp_width"],
+    "template": ["site_width", "row_height", "met1_rail", "li_rail", "rail_mcon_pitch", "nwell_bottom",
+                 "nwell_top", "nwell_overhang", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top",
+                 "ndiff_bottom", "pdiff_bottom", "gate_licon_y", "diff_edge", "poly_edge", "gate_length",
+                 "grid"],
+}
+AREAS = {"li_area", "met1_area"}
+
+
+class RuleError(ValueError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Rule table
+#------------------------------------------------------------------------------
+
+@dataclass
+class Rules:
+    layer: dict
+    rule: dict       # nm, or um2 for areas
+    template: dict   # nm
+    source: dict = field(default_factory=dict)
+
+    def __getattr__(self, name):
+        for table in ("rule", "template"):
+            values = self.__dict__.get(table, {})
+            if name in values:
+                return values[name]
+        raise AttributeError(name)
+
+
+def load_rules(path=RULES):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RuleError(f"{path}: no such rule table") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not readable as TOML: {error}") from None
+
+    rules = Rules({}, {}, {})
+    for section, names in REQUIRED.items():
+        entries = table.get(section)
+        if not isinstance(entries, dict):
+            raise RuleError(f"{path}: section [{section}] is missing")
+        for name in names:
+            if name not in entries:
+                raise RuleError(f"{path}: entry {section}.{name} is missing")
+            entry = entries[name]
+            where = f"{path}: {section}.{name}"
+            if not isinstance(entry, dict) or not isinstance(entry.get("rule"), str) or not entry["rule"].strip():
+                raise RuleError(f"{where} must name the kit rule it encodes")
+            rules.source[name] = entry["rule"]
+            if section == "layer":
+                rules.layer[name] = _gds_pair(where, entry.get("gds"))
+            else:
+                value = _number(where, entry.get("value"))
+                getattr(rules, section)[name] = _checked(where, name, section, value)
+    grid = rules.template["grid"]
+    for section in ("rule", "template"):
+        for name, value in getattr(rules, section).items():
+            if name not in AREAS and value % grid:
+                raise RuleError(f"{path}: {section}.{name} = {value / 1000:g} is off the {grid / 1000:g} um grid")
+    return rules
+
+
+def _gds_pair(where, value):
+    if (not isinstance(value, list) or len(value) != 2 or not all(type(part) is int for part in value)
+            or not all(0 <= part <= GDS_LAYERS for part in value)):
+        raise RuleError(f"{where}: gds must be [layer, datatype], each 0 to {GDS_LAYERS}, not {value!r}")
+    return tuple(value)
+
+
+def _number(where, value):
+    if type(value) not in (int, float) or not math.isfinite(value):
+        raise RuleError(f"{where}: value must be a number, not {value!r}")
+    return float(value)
+
+
+def _checked(where, name, section, value):
+    if section == "rule" and value <= 0:
+        raise RuleError(f"{where} = {value:g} must be above zero")
+    if abs(value) > LIMIT_UM:
+        raise RuleError(f"{where} = {value:g} is beyond {LIMIT_UM:g} um")
+    if name in AREAS:
+        return value
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6:
+        raise RuleError(f"{where} = {value:g} is finer than 1 nm")
+    return round(nm)
+
+
+#------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Cell:
+    """One row cell in nm, drawn into a klayout.db layout."""
+
+    def __init__(self, name, sites, rules=None):
+        self.rules = rules or load_rules()
+        self.name = name
+        self.sites = sites
+        self.width = sites * self.rules.site_width
+        self.height = self.rules.row_height
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.nets = {}
+
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*self.rules.layer[layer]))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        shape = box(x1, y1, x2, y2)
+        if shape.width() <= 0 or shape.height() <= 0:
+            raise ValueError(f"{self.name}: empty {layer} shape {shape}")
+        self.shapes(layer).insert(shape)
+        return shape
+
+    def label(self, layer, text, x, y):
+        self.shapes(layer).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def region(self, layer):
+        return db.Region(self.shapes(layer))
+
+    # Template
+
+    def template(self):
+        r, w, h = self.rules, self.width, self.height
+        for y, net in ((0, "VGND"), (h, "VPWR")):
+            self.rect("met1", 0, y - r.met1_rail // 2, w, y + r.met1_rail // 2)
+            self.rect("li", 0, y - r.li_rail // 2, w, y + r.li_rail // 2)
+            for x in range(r.rail_mcon_pitch // 2, w, r.rail_mcon_pitch):
+                self.rect("mcon", x - r.mcon_size // 2, y - r.mcon_size // 2, x + r.mcon_size // 2, y + r.mcon_size // 2)
+            self.rect("met1_pin", 0, y - r.met1_rail // 2, w, y + r.met1_rail // 2)
+            self.label("met1_label", net, r.rail_mcon_pitch // 2, y)
+        self.rect("nwell", -r.nwell_overhang, r.nwell_bottom, w + r.nwell_overhang, r.nwell_top)
+        self.rect("nsdm", 0, r.nsdm_bottom, w, r.nsdm_top)
+        self.rect("psdm", 0, r.psdm_bottom, w, r.psdm_top)
+        # Kit cells carry hvtp to the row edge, so a strip along ours keeps hvtp.1 and hvtp.2
+        # where rows of mixed cells meet.
+        self.rect("hvtp", 0, h - r.hvtp_width, w, h)
+        self.rect("standardc", 0, 0, w, h)
+        self.rect("boundary", 0, 0, w, h)
+        self.rect("nwell_pin", r.rail_mcon_pitch // 2 - r.mcon_size // 2, h - r.mcon_size // 2,
+                  r.rail_mcon_pitch // 2 + r.mcon_size // 2, h + r.mcon_size // 2)
+        self.label("nwell_label", "VPB", r.rail_mcon_pitch // 2, h)
+        self.rect("pwell_pin", r.rail_mcon_pitch // 2 - r.mcon_size // 2, -r.mcon_size // 2,
+                  r.rail_mcon_pitch // 2 + r.mcon_size // 2, r.mcon_size // 2)
+        self.label("pwell_label", "VNB", r.rail_mcon_pitch // 2, 0)
+
+    # Devices
+
+    def diff_span(self, row, width):
+        """(bottom, top) of a device's diffusion: nMOS from the lower edge up, pMOS from the upper row's lower edge up."""
+        r = self.rules
+        bottom = r.ndiff_bottom if row == "n" else r.pdiff_bottom
+        top = bottom + width
+        if row == "p" and top > r.row_height - r.hvtp_width - r.pdiff_hvtp_space:
+            raise ValueError(f"{self.name}: a {width} nm pMOS finger comes within hvtp.4 of the hvtp strip")
+        return bottom, top
+
+    def chain(self, row, items):
+        """A diffusion strip of gates and source/drain regions, left to right.
+
+        items alternate Drain(x, net, contact) and Gate(x, width, net), x being a centre in nm.
+        Returns {index of each contacted Drain: its li box}.
+        """
+        r = self.rules
+        half = r.gate_length // 2
+        if len(items) < 3 or len(items) % 2 == 0:
+            raise ValueError(f"{self.name}: a chain alternates drains and gates, drains at both ends")
+        for n, item in enumerate(items):
+            if isinstance(item, Gate) != (n % 2 == 1):
+                raise ValueError(f"{self.name}: a chain alternates drains and gates, drains at both ends")
+        last = len(items) - 1
+        for n in range(1, last, 2):
+            gate = items[n]
+            bottom, top = self.diff_span(row, gate.width)
+            left = self._reach(items, n, -1, half)
+            right = self._reach(items, n, +1, half)
+            self.rect("diff", left, bottom, right, top)
+        lis = {}
+        for n in range(0, last + 1, 2):
+            item = items[n]
+            widths = [items[m].width for m in (n - 1, n + 1) if 0 < m < last + 1]
+            bottom, top = self.diff_span(row, min(widths))
+            if item.contact:
+                lis[n] = self.contacts(row, item.x, bottom, top, item.reach, end=n in (0, last))
+            elif n in (0, last):
+                raise ValueError(f"{self.name}: the end of a chain needs a contact")
+        return lis
+
+    def _reach(self, items, n, side, half):
+        """How far gate n's diffusion runs to one side: over a narrower neighbour only for poly.7."""
+        r = self.rules
+        gate, drain = items[n], items[n + side]
+        if n + side in (0, len(items) - 1):
+            end = drain.x + side * (r.licon_size // 2 + r.diff_around_licon)
+            reach = gate.x + side * (half + r.diff_past_gate)
+            return max(end, reach) if side > 0 else min(end, reach)
+        other = items[n + 2 * side]
+        facing = other.x - side * half
+        if other.width >= gate.width:
+            return facing
+        reach = gate.x + side * (half + r.diff_past_gate)
+        if (facing - reach) * side < r.poly_diff_space:
+            raise ValueError(f"{self.name}: the step between gates at {gate.x} and {other.x} needs a longer drain")
+        return reach
+
+    def contacts(self, row, x, bottom, top, reach=None, end=False):
+        """A column of diffusion contacts with li over them; reach stretches the li to a y.
+
+        A contact between gates is enclosed along the gates, so licon.5c holds across the row and
+        the ends need only licon.5a; a contact at a chain end needs licon.5c at its ends. li that
+        does not join a rail keeps li.3 from the rail's li, and every contact keeps li.3 from the
+        li over the gate contacts in the band.
+        """
+        r = self.rules
+        margin = r.diff_around_licon_end if end else r.diff_around_licon
+        low, high = bottom + margin, top - margin
+        rail = r.li_rail // 2 + r.li_space + r.li_around_licon_end
+        band = r.li_around_licon_end + r.li_space + r.li_around_licon_end
+        joins_rail = reach is not None and (reach <= 0 or reach >= r.row_height)
+        if row == "n":
+            low = low if joins_rail else max(low, rail)
+            high = min(high, r.gate_licon_y - band)
+        else:
+            high = high if joins_rail else min(high, r.row_height - rail)
+            low = max(low, r.gate_licon_y + r.licon_size + band)
+        pitch = r.licon_size + r.licon_space
+        count = (high - low + r.licon_space) // pitch
+        if count < 1:
+            raise ValueError(f"{self.name}: no room for a contact at x = {x}")
+        span = count * pitch - r.licon_space
+        start = _snap((low + high - span) // 2, r.grid)
+        for k in range(count):
+            y = start + k * pitch
+            self.rect("licon", x - r.licon_size // 2, y, x + r.licon_size // 2, y + r.licon_size)
+        low, high = start - r.li_around_licon_end, start + span + r.li_around_licon_end
+        if reach is not None:
+            low, high = min(low, reach), max(high, reach)
+        return self.rect("li", x - r.li_width // 2, low, x + r.li_width // 2, high)
+
+    def poly(self, x, y1, y2):
+        half = self.rules.gate_length // 2
+        return self.rect("poly", x - half, y1, x + half, y2)
+
+    def gate_pad(self, x):
+        """A poly contact in the band between the rows; returns the li pad over it."""
+        r = self.rules
+        y = r.gate_licon_y
+        half = r.licon_size // 2
+        self.rect("licon", x - half, y, x + half, y + r.licon_size)
+        self.rect("poly", x - half - r.poly_around_licon, y - r.poly_around_licon_end,
+                  x + half + r.poly_around_licon, y + r.licon_size + r.poly_around_licon_end)
+        return self.rect("li", x - half, y - r.li_around_licon_end, x + half, y + r.licon_size + r.li_around_licon_end)
+
+    def npc_band(self):
+        r = self.rules
+        y = r.gate_licon_y
+        self.rect("npc", 0, y - r.npc_around_licon, self.width, y + r.licon_size + r.npc_around_licon)
+
+    def strap(self, y, points):
+        """A met1 strap at centre height y with an mcon at each x of points."""
+        r = self.rules
+        half = r.mcon_size // 2
+        for x in points:
+            self.rect("mcon", x - half, y - half, x + half, y + half)
+        left, right = min(points) - half - r.met1_around_mcon_end, max(points) + half + r.met1_around_mcon_end
+        return self.rect("met1", left, y - half - r.met1_around_mcon, right, y + half + r.met1_around_mcon)
+
+    def pin(self, net, shape, layer="li"):
+        self.rect(f"{layer}_pin", shape.left, shape.bottom, shape.right, shape.top)
+        centre = shape.center()
+        self.label(f"{layer}_label", net, centre.x, centre.y)
+
+    # Output
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+@dataclass
+class Drain:
+    x: int
+    net: str
+    contact: bool = True
+    reach: int | None = None
+
+
+@dataclass
+class Gate:
+    x: int
+    width: int
+    net: str
+    span: tuple = (0, 0)
+
+
+def _snap(value, grid):
+    return value - value % grid
+
+
+def sites_for(extent, site):
+    return -(-extent // site)
