@@ -4,7 +4,7 @@
 
 PYTHON   ?= python3
 MAGIC    ?= magic
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK      ?= sky130A
 SIGNOFF  ?= signoff
 
 FAMILIES := and2 ao21
@@ -30,10 +30,11 @@ build/gds/oprix_dcvsl__%.gds: $(RULES) $$(wildcard cells/*/oprix_dcvsl__$$*.cdl)
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/kit.py
 	@mkdir -p build/lef
-	GDS=$< CELL=$* OUT=$@ PORTS="$$(sed -n 's/^\.SUBCKT [^ ]* //Ip' cells/*/$*.cdl)" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1
+	rc=$$($(PYTHON) layout/kit.py magicrc $(PDK)) && \
+	  GDS=$< CELL=$* OUT=$@ PORTS="$$(sed -n 's/^\.SUBCKT [^ ]* //Ip' cells/*/$*.cdl)" \
+	  $(MAGIC) -dnull -noconsole -rcfile $$rc layout/lef.tcl > build/lef/$*.log 2>&1
 	@test -s $@ || { echo "no LEF written for $*, see build/lef/$*.log"; exit 1; }
 
 #------------------------------------------------------------------------------

@@ -43,7 +43,10 @@ def read_cdl(path):
         if not match:
             raise ValueError(f"{path}:{number}: not a device line: {text}")
         name, drain, gate, source, _, model, rest = match.groups()
-        values = dict(pair.split("=", 1) for pair in rest.split())
+        pairs = [pair.split("=", 1) for pair in rest.split()]
+        if any(len(pair) != 2 for pair in pairs):
+            raise ValueError(f"{path}:{number}: device settings are NAME=VALUE: {text}")
+        values = dict(pairs)
         try:
             width = round(float(values["w"]) * 1000)
             fingers = int(values.get("m", "1"))
@@ -203,6 +206,8 @@ def network(cell, devices, plan, start):
             drain_x = previous_gate + (p.li if kind == "riser" else p.drain)
         else:
             gap = 2 * p.li if kind == "riser" else p.pads
+            if devices[plan[n + 1]].width != items[-1].width:
+                gap = max(gap, p.stepped)
             x = previous_gate + gap
             drain_x = p.middle(previous_gate, x)
         reach = {"VGND": 0, "riser": Straps.fn_y(r) + r.mcon_size // 2}.get(kind or net)

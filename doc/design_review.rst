@@ -1,0 +1,278 @@
+======================
+Design Review Findings
+======================
+
+These tables hold the design review findings for the oprix_dcvsl library
+and its 16-bit comparator. The plan, *Oprix DCVSL Library and 16-bit Comparator:
+Architecture*, was reviewed against the requirements before design work
+began, and that review is recorded in *Design review of the architecture*.
+Its findings R1 to R10 and M1 to M4 come first. The findings of the project
+itself follow, from drawing the first two cells (P1 to P3) and from a second
+review of the plan (S1 and S2). Section numbers in the tables refer to the
+architecture.
+
+At present the library holds two cells, ``oprix_dcvsl__ao21_1`` and
+``oprix_dcvsl__and2_1``. Their layout is drawn from the rule table, their
+LEF is written by Magic, and ``signoff run signoff/oprix.toml`` runs the
+drc, abutment, lvs, pex, lef, original, rebuilt and lock checks on them.
+The characteriser, Liberty, Verilog models, benches, datasheets, block
+generator, routed block and kit-cell characterisation are not built. A row
+whose covering test or run does not exist yet says "not built yet" and
+names what will cover it.
+
+
+1  Review of the plan
+=====================
+
+The figures of these findings come from ngspice probes of the schematic and2
+of section 2.1, not of any layout. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 49-point sweep for every timing group needs about 22,000 transients
+       at two corners (0.14 s each at tt and 0.25 s at ss with a 2 ps step).
+       Characterisation would take about 54 min on two cores and CI about
+       79 min against its 60 min budget.
+     - serious
+     - One transient per pair event writes all four timing groups, the
+       maximum step is 2 ps, and the block energy study moves to
+       ``make study``. In the plan (architecture sections 2.3, 5, 7.4 and
+       9.5), not built yet.
+     - Not built yet. The step times that ``.ci/run`` will print against the
+       budget table, and a benchmark of one cell's characterisation.
+   * - R2
+     - Specify delays taken from tt at the smallest slew and load fall below
+       the ss_125C_1v60 table minimum (and2 A to X is 45.1 ps rising against
+       75.9 ps, and 112.5 ps falling against 196.5 ps). The liberty check
+       then fails at ss for every cell.
+     - serious
+     - Delays are taken from the slow corner's smallest table entry. In the
+       plan (architecture section 4), not built yet.
+     - Not built yet. A test that every specify delay lies inside the table
+       range of each shipped corner, and the signoff liberty check at both
+       Liberty corners.
+   * - R3
+     - One pair event (A rising while A_N falls) is written to four arcs.
+       With the whole event energy on each arc, pin A reads twice the 20 to
+       24 fJ of one ngspice event, beyond the allowed factor of 1.35, and an
+       arc whose output rail falls has no CV^2 taken off (88.7 fJ at 20 fF).
+     - serious
+     - One measurement per event, less leakage and the CV^2 of the rising
+       rail, is split equally between the two output groups of the same
+       related pin. In the plan (architecture section 2.3), not built yet.
+     - Not built yet. ``signoff run --only arcs`` on and2_1 before the
+       templates are fixed, and a test that sums one pin's energy and
+       compares it with one ngspice event.
+   * - R4
+     - The kit ships no Liberty at 27 C or 125 C. At ss_125C_1v60 OpenSTA
+       cannot link ``dfxtp_1``, and the kit's ss_100C_1v60 file used in its
+       place times kit cells 25 C too cool (dfxtp_1 clock to Q is about 6%
+       fast at heavy load).
+     - serious
+     - The kit cells that either block uses are characterised at
+       tt_027C_1v80, ss_125C_1v60 and tt_025C_1v80 and signed off by
+       ``signoff/kit_cells.toml``. Until then each report names the kit
+       corner it used. In the plan (architecture section 5.2), not built
+       yet.
+     - Not built yet. ``signoff run signoff/kit_cells.toml`` with its
+       reference check at tt_025C_1v80.
+   * - R5
+     - While ``make`` wrote views straight into the committed folders, the
+       rebuilt check compared each new file with itself. An nfet widened in
+       the layout script and CDL without recharacterising would have passed.
+     - serious
+     - Built for the LEF. Magic writes it under ``build/lef``, ``make
+       views`` copies it into ``lef/``, and the rebuilt entry pairs the two.
+       Liberty, Verilog and datasheets are in the plan (architecture
+       section 5.1), not built yet.
+     - The rebuilt check of ``signoff run signoff/oprix.toml`` for the LEF.
+       The fault that changes a cell's source without its views, which must
+       fail rebuilt, is not built yet.
+   * - R6
+     - With the cross-coupled pfet widened to 1.68 um, the core node stops
+       at 1.37 V and the output does not flip. The flip bench's crossing
+       measures then fail, and a failed measure voids the run, which
+       signoff counts as a crash rather than a catch.
+     - serious
+     - Each flip is decided from the settled level at the end of a 10 ns
+       window, the crossing measures are listed in ``may_fail``, and the
+       fault is named ``spec:flip_fails``. In the plan (architecture
+       sections 6.2 and 9.3), not built yet.
+     - Not built yet. The fault entry, and a test that runs the bench on the
+       widened netlist and expects ``fails`` of at least 1 with exit
+       status 0.
+   * - R7
+     - The temperature spread in the datasheet had no source. Between the
+       two Liberty corners and2 X rise goes from 394 to 536 ps (+36%), while
+       temperature alone at ss 1.60 V moves it by -2% (548 to 536 ps). A
+       spread taken between the corners would be 10 to 20 times too large
+       and of the wrong sign.
+     - serious
+     - A bench gives each cell's delay per edge at tt 1.80 V and ss 1.60 V,
+       each at -40, 27 and 125 C. In the plan (architecture section 6.3),
+       not built yet.
+     - Not built yet. A test that holds the bench's tt 27 C value to the tt
+       Liberty at the same slew and load.
+   * - R8
+     - With only the four central cells, the block generator still emits
+       s2d, xor2, or2 and decode. ORFS cannot find those masters, ``make``
+       fails, and the routed block cannot be built first.
+     - serious
+     - Each missing cell is replaced by a Boolean stand-in until it exists.
+       In the plan (architecture section 2.2), not built yet.
+     - Not built yet. Icarus runs on each generated netlist, exhaustive for
+       N = 4 and random for N = 16.
+   * - R9
+     - ``make corners`` failed on every pending row with no grid miss under
+       it, including ``brief:cell:oprix_dcvsl__or2_1``, so CI would fail on
+       every change.
+     - serious
+     - Grid rows carry their own prefix (``corners:``), and the runner
+       judges only those rows. In the plan (architecture section 8), not
+       built yet.
+     - Not built yet. Tests that an unlisted miss fails, that a listed row
+       with no miss fails, that a foreign row is ignored, and that a missing
+       or garbled pending file fails.
+   * - R10
+     - The locked levels left out LT and EQ of decode_1. An EQ that settles
+       at 0.12 V (7.5% of 1.60 V) would pass signoff's default of 10%
+       although 5% is specified.
+     - serious
+     - LT and EQ are in the locked levels, and the pending list holds a row
+       under ``logic:levels`` until decode_1 exists (architecture sections
+       6.2 and 9.4).
+     - Not built yet. The signoff logic check, and a test that every output
+       pin of every LEF has a levels entry.
+   * - M1
+     - A 1.68 um pfet does not fit in one finger of the 2.72 um row (the
+       kit's largest pfet finger is 1.0 um). The flip fault as first
+       written, and the drive-2 inverters, would break extraction.
+     - minor
+     - Wide devices are drawn as fingers and written with m in the CDL. The
+       0.84 um output pfets of ao21_1 and and2_1 are two fingers (m=2). The
+       flip fault and the drive-2 cells are in the plan (architecture
+       sections 3.1 and 9.3), not built yet.
+     - The lvs check of ``signoff run signoff/oprix.toml`` for the
+       two-finger pfets of the two cells. The fault entry and LVS of the
+       drive-2 cells are not built yet.
+   * - M2
+     - The flip is hardest at ss 27 C and fs -40 C, not at sf 125 C. A
+       series pfet of 1.14 um stops it at ss 27 C, against 1.56 um at
+       sf 125 C.
+     - minor
+     - Stated in architecture section 6.1. The sign-off corner fs_n40C_1v60
+       and ss at 27 C in the PVT grid carry the hardest cases. The corners
+       are in the locked limits, and the bench and the grid are not built
+       yet.
+     - Not built yet. The flip bench at the four sign-off corners, and the
+       PVT grid.
+   * - M3
+     - TC was not stated to be registered, and no test changed TC between
+       vectors, so a mode change that slipped by one cycle would go unseen.
+     - minor
+     - TC is registered through dfxtp_1 and s2d, and the vectors change TC.
+       In the plan (architecture sections 7.1 and 7.4), not built yet.
+     - Not built yet. The Icarus random run with TC changing between
+       vectors, and TC toggled with the operands held at 0x8000 and 0x7FFF.
+   * - M4
+     - The stated depth was wrong, because GT is eight cells from TC or
+       bit 15. Also, 41 nets with a fanout above one are driven by s2d and
+       xnor2, which have no drive-2 version.
+     - minor
+     - The depth is corrected and the drive-2 rule is limited to ao21 and
+       and2. In the plan (architecture section 7.2), not built yet.
+     - Not built yet. The block's STA report, which lists every stage of
+       the critical path.
+
+
+2  Findings from the first cells
+================================
+
+Drawing ao21_1 and and2_1 gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Kit cells carry hvtp (78/44) over their full width from y = 1.25 um
+       to the row edge at 2.72 um, and these cells had none. Where rows of
+       mixed cells meet at a row edge, the hvtp shapes of the two rows touch
+       over short lengths and break hvtp.1 (width 0.38 um) and hvtp.2
+       (spacing 0.38 um), as the abutment check of sign-off showed.
+     - serious
+     - Each cell draws an hvtp strip 0.38 um tall along its upper row edge
+       over its full width. The pMOS fingers stay 0.36 um (hvtp.4) below the
+       strip, which leaves room for fingers up to 0.495 um. Pull-up fingers
+       are therefore 0.42 um, and each 0.84 um output pfet is two fingers
+       (m=2 in the CDL). The strip covers no
+       diffusion, and the devices remain ``pfet_01v8``. This replaces the
+       statement of architecture section 3.1 that the cells carry no hvtp.
+     - The abutment check of ``signoff run signoff/oprix.toml``.
+   * - P2
+     - The li1 of diffusion contacts near the rails, and near the gate
+       contacts in the poly contact band, came closer than li.3 (0.17 um) in
+       Magic's DRC.
+     - minor
+     - Diffusion contacts are placed at least li.3 from the rail li1 and
+       from the li1 of the band.
+     - The drc check of ``signoff run signoff/oprix.toml``.
+   * - P3
+     - The cells are large. The and2_1 cell takes 15 sites (18.77 um2)
+       against 10.01 um2 for the kit's and2_1 with nand2_1, and the ao21_1
+       cell takes 18 sites (22.52 um2) against 12.51 um2 for a21o_1 with
+       a21oi_1. The input networks sit beside the core and leave the pMOS
+       row above them empty.
+     - minor, open
+     - No fix yet.
+     - The area figures of the lvs check of ``signoff run
+       signoff/oprix.toml``.
+
+
+3  Second review of the plan
+============================
+
+A second review of the plan, raised as an issue, gave the findings below.
+The issue assigns them no severity, so the grades here are the project's.
+Both have a row in the pending list, which keeps a release from being cut
+until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The library has no sequential cell, and the work is ordered as
+       central cells, routed block, then sequential cells with Liberty arcs.
+       A release could be cut with no flip-flop and no levels for Q and Q_N.
+     - serious
+     - A dual-rail flip-flop with setup, hold and clock-to-output arcs is
+       added to the plan after the central cells, and Q and Q_N must have
+       levels. Not built yet.
+     - Not built yet.
+   * - S2
+     - Nothing compares the area, delay and energy of each cell with those
+       of its kit counterpart in the same bench.
+     - minor
+     - A generated comparison document that names the kit counterpart of
+       each cell, planned for the addition of xnor2_1 and d2s_1. Not built
+       yet.
+     - Not built yet. The generated comparison document.

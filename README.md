@@ -1,0 +1,45 @@
+# Oprix DCVSL cells for SKY130
+
+Oprix is a library of differential cascode voltage switch logic (DCVSL) standard cells for the sky130A process. Every cell takes both rails of each input and drives both rails of its output, so inversion costs nothing. The cells sit on the kit's `unithd` site and abut `sky130_fd_sc_hd` cells, sharing their rails, taps and routing grid. The library will carry the single-cycle 16-bit magnitude comparator `oprix_cmp16`.
+
+## 1 Cells
+
+Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMOS pull-ups) with a static inverter on each output rail. The cells below are drawn and pass DRC, abutment, LVS, extraction, LEF and originality in `signoff run signoff/oprix.toml`.
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| `oprix_dcvsl__and2_1` | X = A & B, X_N = !X | 15 | 18.77 |
+| `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 18 | 22.52 |
+
+The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. Liberty, Verilog models and datasheets are not built yet. Every item that is not built or not met stands in `signoff/pending`.
+
+## 2 Set-up
+
+Two commands do all the set-up on a fresh machine, from the root of a clone:
+
+```
+make        # every view under build/ (GDS and LEF so far)
+make test   # pytest, then signoff run signoff/oprix.toml
+```
+
+`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF into `lef/`, which is committed. CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands and prints `signoff/pending`.
+
+## 3 Tools
+
+The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `sky130A`.
+
+| tool | use |
+|---|---|
+| Python 3.11 (`python3`) with klayout 0.30 and pytest | layout generation and tests |
+| Magic 8.3 | LEF abstracts; DRC and extraction through `signoff` |
+| Netgen 1.5, KLayout 0.30 | LVS and DRC through `signoff` |
+| ngspice 45 | simulation through `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` judges what the project builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that file holds a row.
+
+## 4 Layout
+
+`layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes. `layout/draw.py` holds the drawing primitives (klayout.db, no PCells), and `layout/dcvsl.py` draws the core and the input networks. Each family in `cells/` has its CDL netlists and a short `layout.py` that orders its input devices. Device sizes are read from the CDL, so the schematic and the layout share them.
+
+Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet, and its pMOS fingers stay 0.36 um below the strip.
