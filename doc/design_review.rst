@@ -44,21 +44,24 @@ of section 2.1, not of any layout. The findings are listed below.
      - serious
      - One transient per pair event writes all four timing groups, the
        maximum step is 2 ps, and the block energy study moves to
-       ``make study``. In the plan (architecture sections 2.3, 5, 7.4 and
-       9.5), not built yet.
-     - Not built yet. The step times that ``.ci/run`` will print against the
-       budget table, and a benchmark of one cell's characterisation.
+       ``make study`` (architecture sections 2.3, 5, 7.4 and 9.5). Built in
+       ``char/characterise.py`` for the first two cells. The study is not
+       built yet.
+     - ``.ci/run`` prints each step's time against the budget table, and
+       ``make`` prints the characterisation time of each cell and corner.
+       On the first two cells a cell and corner took 34 to 172 s on one
+       core (196 transients for and2_1, 490 for ao21_1).
    * - R2
      - Specify delays taken from tt at the smallest slew and load fall below
        the ss_125C_1v60 table minimum (and2 A to X is 45.1 ps rising against
        75.9 ps, and 112.5 ps falling against 196.5 ps). The liberty check
        then fails at ss for every cell.
      - serious
-     - Delays are taken from the slow corner's smallest table entry. In the
-       plan (architecture section 4), not built yet.
-     - Not built yet. A test that every specify delay lies inside the table
-       range of each shipped corner, and the signoff liberty check at both
-       Liberty corners.
+     - Delays are taken from the slow corner's smallest table entry
+       (``char/verilog.py``).
+     - ``tests/test_models.py`` holds every specify delay inside the table
+       range of each shipped corner, and the liberty check of ``signoff
+       run`` covers both Liberty corners.
    * - R3
      - One pair event (A rising while A_N falls) is written to four arcs.
        With the whole event energy on each arc, pin A reads twice the 20 to
@@ -67,10 +70,13 @@ of section 2.1, not of any layout. The findings are listed below.
      - serious
      - One measurement per event, less leakage and the CV^2 of the rising
        rail, is split equally between the two output groups of the same
-       related pin. In the plan (architecture section 2.3), not built yet.
-     - Not built yet. ``signoff run --only arcs`` on and2_1 before the
-       templates are fixed, and a test that sums one pin's energy and
-       compares it with one ngspice event.
+       related pin (``char/write_liberty.py``).
+     - ``signoff run --only arcs`` was run on both cells and its energy items
+       read: the sum of one output's rise and fall power for a related pin
+       is half of what the supplies give for the two events, which sign-off
+       accepts. ``tests/test_energy.py`` sums pin A's groups of and2_1 at one
+       grid point and compares them with a separate ngspice deck of one
+       event, within 10%.
    * - R4
      - The kit ships no Liberty at 27 C or 125 C. At ss_125C_1v60 OpenSTA
        cannot link ``dfxtp_1``, and the kit's ss_100C_1v60 file used in its
@@ -89,13 +95,13 @@ of section 2.1, not of any layout. The findings are listed below.
        rebuilt check compared each new file with itself. An nfet widened in
        the layout script and CDL without recharacterising would have passed.
      - serious
-     - Built for the LEF. Magic writes it under ``build/lef``, ``make
-       views`` copies it into ``lef/``, and the rebuilt entry pairs the two.
-       Liberty, Verilog and datasheets are in the plan (architecture
-       section 5.1), not built yet.
-     - The rebuilt check of ``signoff run signoff/oprix.toml`` for the LEF.
-       The fault that changes a cell's source without its views, which must
-       fail rebuilt, is not built yet.
+     - Every view is built under ``build/``, ``make views`` copies the LEF,
+       Liberty and Verilog into the committed folders, and a rebuilt entry
+       pairs each with its twin. Datasheets are not built yet.
+     - The rebuilt check of ``signoff run signoff/oprix.toml``, and the
+       fault ``and2_widened_views_stale``, which widens an nfet of and2_1
+       in its schematic without renewing the views and must fail
+       rebuilt.
    * - R6
      - With the cross-coupled pfet widened to 1.68 um, the core node stops
        at 1.37 V and the output does not flip. The flip bench's crossing

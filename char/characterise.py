@@ -1,0 +1,374 @@
+#==============================================================================
+# characterise.py : ngspice characterisation of one cell at one corner
+#==============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(HERE))
+from kit import KitError, kit_file
+from logic import LogicError, load_library
+
+LIMITS = ROOT / "signoff" / "oprix.limits.toml"
+GRID = {"slews_ns": (0.01, 1.5), "loads_pf": (0.0005, 0.1)}
+POINTS = 7
+START_NS = 0.05
+MAX_STEP_PS = 2
+SETTLE_NS = 0.4
+SETTLE_NS_PER_PF = 25.0
+SLOW_SUPPLY = 1.7       # below this, windows are doubled
+SETTLED = 0.05          # share of the swing an output may lie off its rail at the window's end
+OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16"
+MEASURE = re.compile(r"^([RL]) (\d+) (.*)$")
+PAIR = re.compile(r"(\w+)=(\S*)")
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"could not find a valid modelname|Unable to open", re.M)
+
+
+class CharError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Corners and grid
+#------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path=LIMITS):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{path}: cannot read the corners: {error}") from None
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            for entry in table.get("corner", [])}
+
+
+def geometric(low, high, count=POINTS):
+    ratio = (high / low) ** (1 / (count - 1))
+    return [float(f"{low * ratio ** k:.7g}") for k in range(count)]
+
+
+def grid():
+    return {axis: geometric(*ends) for axis, ends in GRID.items()}
+
+
+#------------------------------------------------------------------------------
+# Netlist
+#------------------------------------------------------------------------------
+
+def subckt_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no extracted netlist; run signoff extract first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{path}: no .subckt {cell}")
+
+
+def node(port):
+    return port.lower()
+
+
+#------------------------------------------------------------------------------
+# Runs
+#------------------------------------------------------------------------------
+
+@dataclass
+class Event:
+    pin: str                  # true rail of the pair that switches
+    side: dict                # true rails of the other inputs
+    edge: str                 # of the true rail: rise or fall
+    before: dict = field(default_factory=dict)
+    after: dict = field(default_factory=dict)
+
+
+def events(logic):
+    found = []
+    for pin in logic.inputs:
+        for side in logic.side_states(pin):
+            for edge in ("rise", "fall"):
+                start = 0 if edge == "rise" else 1
+                before = _rails(logic, side | {pin: start})
+                after = _rails(logic, side | {pin: 1 - start})
+                found.append(Event(pin, side, edge, before, after))
+    return found
+
+
+def _rails(logic, true):
+    state = {}
+    for pin in logic.inputs:
+        state[pin], state[pin + "_N"] = true[pin], 1 - true[pin]
+    value = logic.value(true)
+    state[logic.output], state[logic.output_n] = value, 1 - value
+    return state
+
+
+def window(corner, slew_ns, load_pf):
+    ramp = slew_ns / 0.6
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+    if corner.vdd < SLOW_SUPPLY:
+        settle *= 2
+    return ramp, START_NS + ramp + settle
+
+
+def pwl(level, vdd, edge_at=None, ramp=None, end=None):
+    if edge_at is None:
+        return f"[ 0 {level * vdd:g} 1 {level * vdd:g} ]"
+    other = 1 - level
+    times = [f"{ns * 1e-9:.9g}" for ns in (edge_at, edge_at + ramp, end)]
+    return f"[ 0 {level * vdd:g} {times[0]} {level * vdd:g} {times[1]} {other * vdd:g} {times[2]} {other * vdd:g} ]"
+
+
+def deck(cell, logic, corner, netlist, models):
+    ports = subckt_ports(netlist, cell)
+    inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
+    outputs = [logic.output, logic.output_n]
+    supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
+    missing = set(inputs + outputs + list(supplies)) - set(ports)
+    if missing:
+        raise CharError(f"{netlist}: {cell} lacks the ports {', '.join(sorted(missing))}")
+    axes = grid()
+    half, low, high = corner.vdd / 2, 0.2 * corner.vdd, 0.8 * corner.vdd
+
+    lines = [f"* {cell} at {corner.name}", f'.lib "{models}" {corner.process}', f'.include "{netlist}"',
+             f".temp {corner.temp:g}", f".option {OPTIONS}"]
+    lines += [f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies.items()]
+    lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
+    lines += [f"c{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    lines += [f"xdut {' '.join(node(port) for port in ports)} {cell}", ".control"]
+    sources = [f"v{node(port)}" for port in ["VPWR", "VPB", *inputs]]
+
+    # Leakage in every legal state
+    for k, state in enumerate(logic.states()):
+        for pin in inputs:
+            lines.append(f"alter @v{node(pin)}[pwl] = {pwl(state[pin], corner.vdd)}")
+        lines += ["op", *(f"let i_{name} = i({name})" for name in sources)]
+        lines += [f"echo L {k} " + " ".join(f"i_{name}=$&i_{name}" for name in sources), "destroy all"]
+
+    # One transient a pair event and grid point, both rails loaded alike
+    runs = []
+    for event in events(logic):
+        for s, slew in enumerate(axes["slews_ns"]):
+            for c, load in enumerate(axes["loads_pf"]):
+                ramp, end = window(corner, slew, load)
+                k = len(runs)
+                runs.append({"event": event, "slew": s, "load": c})
+                for pin in inputs:
+                    moves = pin in (event.pin, event.pin + "_N")
+                    lines.append(f"alter @v{node(pin)}[pwl] = "
+                                 + pwl(event.before[pin], corner.vdd, START_NS if moves else None, ramp, end + 1))
+                lines += [f"alter c{node(pin)} = {load * 1e-12:.6g}" for pin in outputs]
+                lines.append(f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}")
+                names = []
+                for pin in outputs:
+                    way = "rise" if event.after[pin] > event.before[pin] else "fall"
+                    for tag, level in (("mid", half), ("low", low), ("high", high)):
+                        lines.append(f"meas tran t_{tag}_{node(pin)} when v({node(pin)})={level:g} {way}=last")
+                        names.append(f"t_{tag}_{node(pin)}")
+                    lines.append(f"meas tran v_end_{node(pin)} find v({node(pin)}) at={(end - 0.001) * 1e-9:.9g}")
+                    names.append(f"v_end_{node(pin)}")
+                for name in sources:
+                    lines.append(f"meas tran q_{name} integ i({name}) from=0 to={end * 1e-9:.9g}")
+                    names.append(f"q_{name}")
+                lines += [f"echo R {k} " + " ".join(f"{name}=$&{name}" for name in names), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", runs, sources
+
+
+def run_ngspice(text, folder, minutes=30):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise CharError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice ran past {minutes} minutes in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise CharError(f"ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
+    if match := ERRORS.search(log):
+        raise CharError(f"ngspice reported '{match.group(0).strip()}'; see {folder / 'ngspice.log'}")
+    return log
+
+
+#------------------------------------------------------------------------------
+# Reduction
+#------------------------------------------------------------------------------
+
+def parse_log(log, leakage_count, run_count):
+    """{"L": {k: {name: value}}, "R": {k: {name: value}}} from the echo lines; every line must read."""
+    found = {"L": {}, "R": {}}
+    for line in log.splitlines():
+        if not line.startswith(("L ", "R ")):
+            continue
+        match = MEASURE.match(line)
+        if not match:
+            raise CharError(f"cannot read the ngspice line {line!r}")
+        kind, k, rest = match.group(1), int(match.group(2)), match.group(3)
+        values = {}
+        for word in rest.split():
+            pair = PAIR.fullmatch(word)
+            if not pair:
+                raise CharError(f"cannot read {word!r} in the ngspice line {line!r}")
+            try:
+                number = float(pair.group(2))
+            except ValueError:
+                raise CharError(f"a measure failed: {word!r} in the ngspice line {line!r}") from None
+            if not math.isfinite(number):
+                raise CharError(f"a measure is not finite: {word!r}")
+            values[pair.group(1)] = number
+        found[kind][k] = values
+    for kind, count in (("L", leakage_count), ("R", run_count)):
+        missing = [k for k in range(count) if k not in found[kind]]
+        if missing:
+            raise CharError(f"ngspice gave no {kind} line for run {missing[0]} (of {count})")
+    return found
+
+
+def reduce(cell, logic, corner, runs, sources, measured):
+    axes = grid()
+    vdd = corner.vdd
+    outputs = [logic.output, logic.output_n]
+    inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
+    size = len(axes["slews_ns"])
+    result = {"cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp,
+              "slews_ns": axes["slews_ns"], "loads_pf": axes["loads_pf"], "events": [], "leakage_nw": [],
+              "capacitance_pf": {}}
+
+    supply_leakage = {}
+    for k, state in enumerate(logic.states()):
+        values = measured["L"][k]
+        watts = -sum((vdd if name in ("vvpwr", "vvpb") else state[_pin_of(name, inputs)] * vdd) * values[f"i_{name}"]
+                     for name in sources)
+        result["leakage_nw"].append({"state": state, "value": watts * 1e9})
+        supply_leakage[_key(state, inputs)] = -vdd * sum(values[f"i_{name}"] for name in ("vvpwr", "vvpb"))
+
+    tables = {}
+    for k, run in enumerate(runs):
+        event, values = run["event"], measured["R"][k]
+        key = (event.pin, tuple(sorted(event.side.items())), event.edge)
+        entry = tables.setdefault(key, {"pin": event.pin, "side": event.side, "edge": event.edge,
+                                        "outputs": {pin: ("rise" if event.after[pin] else "fall") for pin in outputs},
+                                        "delay_ns": {pin: _empty(size) for pin in outputs},
+                                        "transition_ns": {pin: _empty(size) for pin in outputs},
+                                        "energy_pj": _empty(size), "charge_pc": {}})
+        s, c = run["slew"], run["load"]
+        slew, load = axes["slews_ns"][s], axes["loads_pf"][c]
+        ramp, end = window(corner, slew, load)
+        middle = (START_NS + ramp / 2) * 1e-9
+        for pin in outputs:
+            target = event.after[pin] * vdd
+            if abs(values[f"v_end_{node(pin)}"] - target) > SETTLED * vdd:
+                raise CharError(f"{cell} at {corner.name}: {pin} has not settled by {end:.3g} ns "
+                                f"after {event.pin} {event.edge} (slew {slew} ns, load {load} pF)")
+            entry["delay_ns"][pin][s][c] = (values[f"t_mid_{node(pin)}"] - middle) * 1e9
+            entry["transition_ns"][pin][s][c] = abs(values[f"t_high_{node(pin)}"] - values[f"t_low_{node(pin)}"]) * 1e9
+        # Leakage of the state before the input's mid-point and of the state after it
+        standing = (supply_leakage[_key(event.before, inputs)] * middle
+                    + supply_leakage[_key(event.after, inputs)] * (end * 1e-9 - middle))
+        supply = -vdd * sum(values[f"q_{name}"] for name in ("vvpwr", "vvpb")) - standing
+        rising = sum(load * 1e-12 * vdd ** 2 for pin in outputs if event.after[pin] > event.before[pin])
+        entry["energy_pj"][s][c] = (supply - rising) * 1e12
+        for pin in (event.pin, event.pin + "_N"):
+            charge = entry["charge_pc"].setdefault(pin, _empty(size))
+            charge[s][c] = -values[f"q_v{node(pin)}"] * 1e12
+    result["events"] = list(tables.values())
+
+    # Pin capacitance from the charge of each input's own edge, at the lightest load
+    quick = min(range(size), key=lambda s: abs(axes["slews_ns"][s] - 0.05))
+    for pin in inputs:
+        by_edge = {}
+        for entry in result["events"]:
+            if pin not in entry["charge_pc"]:
+                continue
+            rises = (entry["edge"] == "rise") == (not pin.endswith("_N"))
+            by_edge.setdefault("rise" if rises else "fall", []).append(abs(entry["charge_pc"][pin][quick][0]) / vdd)
+        if set(by_edge) != {"rise", "fall"}:
+            raise CharError(f"{cell}: no run moves {pin} both ways")
+        result["capacitance_pf"][pin] = {edge: max(values) for edge, values in by_edge.items()}
+    return result
+
+
+def _pin_of(source, inputs):
+    for pin in inputs:
+        if source == f"v{node(pin)}":
+            return pin
+    raise CharError(f"no input drives {source}")
+
+
+def _key(state, inputs):
+    return tuple(state[pin] for pin in inputs)
+
+
+def _empty(size):
+    return [[None] * size for _ in range(size)]
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+def characterise(cell, corner_name, netlist, out, folder):
+    corners = load_corners()
+    if corner_name not in corners:
+        raise CharError(f"no corner {corner_name} in {LIMITS}")
+    library = load_library()
+    if cell not in library:
+        raise CharError(f"{cell} is not in {HERE / 'library.toml'}")
+    corner, logic = corners[corner_name], library[cell]
+    started = time.monotonic()
+    text, runs, sources = deck(cell, logic, corner, Path(netlist).resolve(), kit_file("models"))
+    log = run_ngspice(text, Path(folder))
+    measured = parse_log(log, 2 ** len(logic.inputs), len(runs))
+    result = reduce(cell, logic, corner, runs, sources, measured)
+    result["seconds"] = round(time.monotonic() - started, 1)
+    result["transients"] = len(runs)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise one cell at one corner.")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
+    parser.add_argument("--out", help="default build/char/CORNER/CELL.json")
+    args = parser.parse_args(argv)
+    netlist = args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice"
+    out = Path(args.out or ROOT / "build" / "char" / args.corner / f"{args.cell}.json")
+    try:
+        result = characterise(args.cell, args.corner, netlist, out, out.with_suffix(""))
+    except (CharError, KitError, LogicError) as error:
+        sys.exit(f"characterise: {error}")
+    print(f"characterised {args.cell} at {args.corner} in {result['seconds']} s ({result['transients']} transients)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,279 @@
+#==============================================================================
+# test_liberty.py : Liberty arcs, writer and read-back
+#==============================================================================
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "char"))
+import write_liberty
+from characterise import Corner
+from write_liberty import (LibertyError, arc, check, library_model, main, number, rounded, slowest, timing_sense,
+                     write)
+from logic import load_library
+
+CORNER = Corner("tt_027C_1v80", "tt", 1.8, 27.0)
+SLEWS  = [0.01, 0.02305058, 0.05313293, 0.1224745, 0.2823108, 0.6507428, 1.5]
+LOADS  = [0.0005, 0.001209136, 0.002924018, 0.007071068, 0.01709976, 0.04135186, 0.1]
+AREAS  = {"oprix_dcvsl__and2_1": (6.9, 2.72), "oprix_dcvsl__ao21_1": (8.28, 2.72)}
+
+
+#------------------------------------------------------------------------------
+# Synthetic characterisation
+#------------------------------------------------------------------------------
+
+def grid(function):
+    return [[function(slew, load) for load in LOADS] for slew in SLEWS]
+
+
+def characterisation(logic, corner=CORNER):
+    """Data shaped like char/characterise.py output, with values that need rounding and differ between events."""
+    rails = [pin for true in logic.inputs for pin in (true, true + "_N")]
+    events = []
+    for k, pin in enumerate(logic.inputs):
+        for j, side in enumerate(logic.side_states(pin)):
+            for edge in ("rise", "fall"):
+                high = logic.value(side | {pin: int(edge == "rise")})
+                outputs = {logic.output: "rise" if high else "fall", logic.output_n: "fall" if high else "rise"}
+                scale = (1 + 0.1 * k + 0.07 * j + (0.3 if edge == "fall" else 0)) / 3
+                events.append({
+                    "pin": pin, "side": side, "edge": edge, "outputs": outputs,
+                    "delay_ns": {out: grid(lambda s, c, n=n: scale * (0.2 + 0.3 * s + 7 * c + 0.01 * n))
+                                 for n, out in enumerate(outputs)},
+                    "transition_ns": {out: grid(lambda s, c, n=n: scale * (0.1 + 0.2 * s + 11 * c + 0.01 * n))
+                                      for n, out in enumerate(outputs)},
+                    "energy_pj": grid(lambda s, c: scale * (0.035 + 0.01 * s - 0.2 * c)),
+                    "charge_pc": {},
+                })
+    leakage = [{"state": state, "value": 0.094 + k / 7000} for k, state in enumerate(logic.states())]
+    capacitance = {pin: {"rise": 0.001 + k / 70000, "fall": 0.001 + k / 90000} for k, pin in enumerate(rails)}
+    return {"cell": logic.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+            "temp": corner.temp, "slews_ns": SLEWS, "loads_pf": LOADS, "events": events,
+            "leakage_nw": leakage, "capacitance_pf": capacitance, "seconds": 1.0, "transients": 0}
+
+
+def event(pin, edge, outputs, delay, transition=0.05, energy=0.03):
+    """One event with the same value at every grid point."""
+    return {"pin": pin, "side": {}, "edge": edge, "outputs": outputs,
+            "delay_ns": {out: grid(lambda s, c: delay) for out in outputs},
+            "transition_ns": {out: grid(lambda s, c: transition) for out in outputs},
+            "energy_pj": grid(lambda s, c: energy)}
+
+
+def inputs(tmp_path, cells):
+    """Characterisation and LEF folders for the named cells."""
+    library = load_library()
+    for name in cells:
+        folder = tmp_path / "char" / CORNER.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.json").write_text(json.dumps(characterisation(library[name])))
+        (tmp_path / "lef").mkdir(exist_ok=True)
+        width, height = AREAS[name]
+        (tmp_path / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE {width:.3f} BY {height:.3f} ;\nEND {name}\n")
+    return ["--char", str(tmp_path / "char"), "--lef", str(tmp_path / "lef")]
+
+
+@pytest.fixture
+def and2():
+    return load_library()["oprix_dcvsl__and2_1"]
+
+
+@pytest.fixture
+def small(tmp_path, and2):
+    """A correctly written one-cell library and its model."""
+    model = library_model(CORNER, [(and2, characterisation(and2), 6.9 * 2.72)])
+    path = tmp_path / "small.lib"
+    write(model, path)
+    return path, model
+
+
+#------------------------------------------------------------------------------
+# Slowest event
+#------------------------------------------------------------------------------
+
+def test_slowest_picks_larger_delay_in_either_order():
+    fast = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.1, transition=0.01, energy=0.02)
+    slow = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.3, transition=0.04, energy=0.06)
+    assert slowest([fast, slow], "X", 2, 3) is slow
+    assert slowest([slow, fast], "X", 2, 3) is slow
+
+
+def test_slowest_tie_keeps_first():
+    first = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.2, transition=0.01)
+    second = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.2, transition=0.04)
+    assert slowest([first, second], "X", 0, 0) is first
+    assert slowest([second, first], "X", 0, 0) is second
+
+
+def test_slowest_chosen_per_point():
+    early = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.1, transition=0.01, energy=0.02)
+    late = event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.2, transition=0.04, energy=0.06)
+    early["delay_ns"]["X"][0][0] = 0.5
+    fall = event("A", "fall", {"X": "fall", "X_N": "rise"}, 0.1)
+    for order in ([early, late, fall], [late, early, fall]):
+        built = arc(order, "A", ["A", "B"], "X", (7, 7))
+        assert built["timing"]["cell_rise"][0][0] == 0.5
+        assert built["timing"]["rise_transition"][0][0] == 0.01
+        assert built["power"]["rise_power"][0][0] == 0.01
+        assert built["timing"]["rise_transition"][1][1] == 0.04
+        assert built["power"]["rise_power"][1][1] == 0.03
+
+
+#------------------------------------------------------------------------------
+# Timing sense and power
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rail, output, sense", [
+    ("A",   "X",   "positive_unate"),
+    ("A_N", "X",   "negative_unate"),
+    ("B",   "X_N", "negative_unate"),
+    ("B_N", "X_N", "positive_unate"),
+])
+def test_timing_sense_of_and2(and2, rail, output, sense):
+    assert timing_sense(characterisation(and2)["events"], rail, and2.inputs, output) == sense
+
+
+def test_timing_sense_non_unate():
+    events = [event("A", "rise", {"X": "rise", "X_N": "fall"}, 0.1),
+              event("A", "rise", {"X": "fall", "X_N": "rise"}, 0.1)]
+    assert timing_sense(events, "A", ["A", "B"], "X") == "non_unate"
+
+
+def test_rise_power_is_half_the_event_energy(and2):
+    data = characterisation(and2)
+    model = library_model(CORNER, [(and2, data, 18.768)])
+    output = model["cells"][0]["outputs"][0]
+    assert output["name"] == "X"
+    built = next(item for item in output["arcs"] if item["related_pin"] == "A")
+    rising = next(item for item in data["events"] if item["pin"] == "A" and item["edge"] == "rise")
+    for s in range(7):
+        for c in range(7):
+            assert built["power"]["rise_power"][s][c] == rounded(rising["energy_pj"][s][c] / 2)
+            assert built["timing"]["cell_rise"][s][c] == rounded(rising["delay_ns"]["X"][s][c])
+
+
+def test_unmeasured_point_fails(and2):
+    data = characterisation(and2)
+    data["events"][0]["delay_ns"]["X"][3][4] = None
+    with pytest.raises(LibertyError, match="oprix_dcvsl__and2_1: X rise from A, slew 4, load 5: None is not a finite"):
+        library_model(CORNER, [(and2, data, 18.768)])
+
+
+def test_written_numbers_read_back_exactly():
+    for value in (0.123456789, 5.0e-05, -0.0012345678, 27.0, 1234567.89):
+        assert float(number(rounded(value))) == rounded(value)
+    assert number(rounded(0.123456789)) == "0.1234568"
+
+
+#------------------------------------------------------------------------------
+# Read-back
+#------------------------------------------------------------------------------
+
+def edited(path, pattern, replacement):
+    text = path.read_text()
+    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+    assert count == 1, f"{pattern!r} is not in {path.name}"
+    path.write_text(changed)
+    return path
+
+
+def without_first(path, header):
+    lines = path.read_text().splitlines(keepends=True)
+    start = next(n for n, line in enumerate(lines) if line.strip() == header)
+    indent = lines[start][:len(lines[start]) - len(lines[start].lstrip())]
+    end = next(n for n in range(start + 1, len(lines)) if lines[n] == indent + "}\n")
+    path.write_text("".join(lines[:start] + lines[end + 1:]))
+    return path
+
+
+def test_small_library_reads_back(small):
+    path, model = small
+    check(path, model)
+    text = path.read_text()
+    assert 'when : "A&!A_N&!B&B_N";' in re.sub(r" +:", " :", text)
+    assert text.count("timing () {") == 8 and text.count("internal_power () {") == 8
+
+
+def test_altered_table_value_fails(small):
+    path, model = small
+    edited(path, r'(cell_rise \("del_1_7_7"\) \{\n(?:.*\n){2}\s*values \("[0-9.]+)', r"\g<1>1")
+    with pytest.raises(LibertyError, match=r"cell oprix_dcvsl__and2_1 / pin X / timing \(related_pin A\) / "
+                                           r"cell_rise: values row 1 column 1 wrote 0\.06883333, read 0\.068833331"):
+        check(path, model)
+
+
+def test_missing_timing_group_fails(small):
+    path, model = small
+    without_first(path, "timing () {")
+    with pytest.raises(LibertyError, match=r"pin X: 3 timing groups where 4 were written"):
+        check(path, model)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'(values \("[0-9]+\.[0-9]{2})', r"\g<1>x", r"pin X / timing \(related_pin A\) / cell_rise: values row 1 holds"),
+    (r"(area +: [0-9]+)\.", r"\g<1>..", r"cell oprix_dcvsl__and2_1: area wrote 18.768, read 18..768 \(not a number\)"),
+])
+def test_garbled_number_fails(small, pattern, replacement, message):
+    path, model = small
+    edited(path, pattern, replacement)
+    with pytest.raises(LibertyError, match=message):
+        check(path, model)
+
+
+def test_unparsable_file_fails(small):
+    path, model = small
+    edited(path, r"^    cell \(", "    cell (( ")
+    with pytest.raises(LibertyError, match="cannot parse"):
+        check(path, model)
+
+
+def test_missing_file_fails(tmp_path, small):
+    with pytest.raises(LibertyError, match="no such Liberty file"):
+        check(tmp_path / "absent.lib", small[1])
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+def test_main_writes_both_cells(tmp_path):
+    out = tmp_path / "lib" / "out.lib"
+    main([CORNER.name, *inputs(tmp_path, AREAS), "--out", str(out)])
+    text = out.read_text()
+    assert text.startswith('library ("oprix_dcvsl__tt_027C_1v80") {')
+    assert text.count("cell (") == 2
+
+
+def test_missing_characterisation_fails(tmp_path):
+    options = inputs(tmp_path, ["oprix_dcvsl__and2_1"])
+    out = tmp_path / "out.lib"
+    with pytest.raises(SystemExit) as failure:
+        main([CORNER.name, *options, "--out", str(out)])
+    assert "no characterisation of oprix_dcvsl__ao21_1 at tt_027C_1v80" in str(failure.value.code)
+    assert not out.exists()
+
+
+def test_other_supply_fails(tmp_path, and2):
+    data = characterisation(and2, Corner("tt_027C_1v80", "tt", 1.6, 27.0))
+    with pytest.raises(LibertyError, match="characterised at 1.6 V"):
+        library_model(CORNER, [(and2, data, 18.768)])
+
+
+def test_failed_read_back_deletes_file(tmp_path, monkeypatch):
+    options = inputs(tmp_path, AREAS)
+    render = write_liberty.render
+
+    def garbled(model):
+        return render(model).replace("area", "ara", 1)
+
+    monkeypatch.setattr(write_liberty, "render", garbled)
+    out = tmp_path / "out.lib"
+    with pytest.raises(SystemExit) as failure:
+        main([CORNER.name, *options, "--out", str(out)])
+    assert "cell oprix_dcvsl__and2_1: 0 area attributes where one was written" in str(failure.value.code)
+    assert not out.exists()

@@ -1,0 +1,33 @@
+//==============================================================================
+// oprix_dcvsl__and2_1.v : dual-rail model, written by char/verilog.py
+//==============================================================================
+
+`timescale 1ns / 1ps
+
+`celldefine
+module oprix_dcvsl__and2_1 (A, A_N, B, B_N, X, X_N
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+  input  A, A_N, B, B_N;
+  output X, X_N;
+`ifdef USE_POWER_PINS
+  inout  VGND, VNB, VPB, VPWR;
+`endif
+
+  assign X = (A & B) & ~(A_N | B_N);
+  assign X_N = (A_N | B_N) & ~(A & B);
+
+  specify
+    (A => X) = (0.1339, 0.3376);
+    (A_N => X) = (0.1339, 0.3376);
+    (B => X) = (0.1411, 0.3542);
+    (B_N => X) = (0.1411, 0.3542);
+    (A => X_N) = (0.1310, 0.3364);
+    (A_N => X_N) = (0.1310, 0.3364);
+    (B => X_N) = (0.1239, 0.3437);
+    (B_N => X_N) = (0.1239, 0.3437);
+  endspecify
+endmodule
+`endcelldefine

@@ -11,18 +11,18 @@ Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMO
 | `oprix_dcvsl__and2_1` | X = A & B, X_N = !X | 15 | 18.77 |
 | `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 18 | 22.52 |
 
-The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. Liberty, Verilog models and datasheets are not built yet. Every item that is not built or not met stands in `signoff/pending`.
+The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. Both cells are characterised at tt_027C_1v80 and ss_125C_1v60, and their Liberty and Verilog models pass the logic, liberty and arcs checks. Datasheets are not built yet. Every item that is not built or not met stands in `signoff/pending`.
 
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 ```
-make        # every view under build/ (GDS and LEF so far)
+make        # every view under build/: GDS, LEF, extracted netlists, Liberty, Verilog
 make test   # pytest, then signoff run signoff/oprix.toml
 ```
 
-`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF into `lef/`, which is committed. CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands and prints `signoff/pending`.
+`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
 
 ## 3 Tools
 
@@ -30,7 +30,7 @@ The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `s
 
 | tool | use |
 |---|---|
-| Python 3.11 (`python3`) with klayout 0.30 and pytest | layout generation and tests |
+| Python 3.11 (`python3`) with the packages of `requirements.txt` | layout, characterisation, Liberty and tests |
 | Magic 8.3 | LEF abstracts; DRC and extraction through `signoff` |
 | Netgen 1.5, KLayout 0.30 | LVS and DRC through `signoff` |
 | ngspice 45 | simulation through `signoff` |
@@ -43,3 +43,9 @@ The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `s
 `layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes. `layout/draw.py` holds the drawing primitives (klayout.db, no PCells), and `layout/dcvsl.py` draws the core and the input networks. Each family in `cells/` has its CDL netlists and a short `layout.py` that orders its input devices. Device sizes are read from the CDL, so the schematic and the layout share them.
 
 Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet, and its pMOS fingers stay 0.36 um below the strip.
+
+## 5 Characterisation
+
+`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF, with a maximum step of 2 ps. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
+
+Block energy must be taken from ngspice, never from Liberty, because a power tool that toggles both rails of an input counts each event twice.
