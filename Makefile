@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= 2
 MAKEFLAGS += -j$(JOBS)
 
-FAMILIES := and2 ao21
+FAMILIES := and2 ao21 d2s xnor2
 CELLS    := $(foreach family,$(FAMILIES),$(basename $(notdir $(wildcard cells/$(family)/oprix_dcvsl__*.cdl))))
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)

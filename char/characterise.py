@@ -140,15 +140,15 @@ def pwl(level, vdd, edge_at=None, ramp=None, end=None):
     return f"[ 0 {level * vdd:g} {times[0]} {level * vdd:g} {times[1]} {other * vdd:g} {times[2]} {other * vdd:g} ]"
 
 
-def deck(cell, logic, corner, netlist, models):
+def deck(cell, logic, corner, netlist, models, axes=None):
     ports = subckt_ports(netlist, cell)
     inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
-    outputs = [logic.output, logic.output_n]
+    outputs = logic.outputs
     supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
     missing = set(inputs + outputs + list(supplies)) - set(ports)
     if missing:
         raise CharError(f"{netlist}: {cell} lacks the ports {', '.join(sorted(missing))}")
-    axes = grid()
+    axes = axes or grid()
     half, low, high = corner.vdd / 2, 0.2 * corner.vdd, 0.8 * corner.vdd
 
     lines = [f"* {cell} at {corner.name}", f'.lib "{models}" {corner.process}', f'.include "{netlist}"',
@@ -164,7 +164,9 @@ def deck(cell, logic, corner, netlist, models):
         for pin in inputs:
             lines.append(f"alter @v{node(pin)}[pwl] = {pwl(state[pin], corner.vdd)}")
         lines += ["op", *(f"let i_{name} = i({name})" for name in sources)]
-        lines += [f"echo L {k} " + " ".join(f"i_{name}=$&i_{name}" for name in sources), "destroy all"]
+        lines += [f"let v_{node(pin)} = v({node(pin)})" for pin in outputs]
+        lines += [f"echo L {k} " + " ".join([*(f"i_{name}=$&i_{name}" for name in sources),
+                                             *(f"v_{node(pin)}=$&v_{node(pin)}" for pin in outputs)]), "destroy all"]
 
     # One transient a pair event and grid point, both rails loaded alike
     runs = []
@@ -251,10 +253,10 @@ def parse_log(log, leakage_count, run_count):
     return found
 
 
-def reduce(cell, logic, corner, runs, sources, measured):
-    axes = grid()
+def reduce(cell, logic, corner, runs, sources, measured, axes=None):
+    axes = axes or grid()
     vdd = corner.vdd
-    outputs = [logic.output, logic.output_n]
+    outputs = logic.outputs
     inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
     size = len(axes["slews_ns"])
     result = {"cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp,
@@ -266,7 +268,8 @@ def reduce(cell, logic, corner, runs, sources, measured):
         values = measured["L"][k]
         watts = -sum((vdd if name in ("vvpwr", "vvpb") else state[_pin_of(name, inputs)] * vdd) * values[f"i_{name}"]
                      for name in sources)
-        result["leakage_nw"].append({"state": state, "value": watts * 1e9})
+        levels = {pin: values[f"v_{node(pin)}"] for pin in outputs}
+        result["leakage_nw"].append({"state": state, "value": watts * 1e9, "outputs_v": levels})
         supply_leakage[_key(state, inputs)] = -vdd * sum(values[f"i_{name}"] for name in ("vvpwr", "vvpb"))
 
     tables = {}

@@ -128,6 +128,11 @@ class CellLogic:
     inputs: list      # true rails, in port order
     output: str       # true output rail
     function: str     # of the true output, in true inputs
+    single: bool = False  # drives the true output rail alone
+
+    @property
+    def outputs(self):
+        return [self.output] if self.single else [self.output, self.output_n]
 
     @property
     def tree(self):
@@ -138,9 +143,10 @@ class CellLogic:
         return self.output + "_N"
 
     def rails(self):
-        """{output pin: Liberty function naming both rails of every input}."""
-        true, dual = text(self.tree), text(complement_network(self.tree))
-        return {self.output: f"{true}&!{dual}", self.output_n: f"{dual}&!{true}"}
+        """{output pin: Liberty function naming both rails of every input}; a single-rail cell has one."""
+        tree, dual = self.tree, complement_network(self.tree)
+        rails = {self.output: f"{text(tree)}&{text(_negated(dual))}", self.output_n: f"{text(dual)}&{text(_negated(tree))}"}
+        return {pin: function for pin, function in rails.items() if pin in self.outputs}
 
     def legal(self):
         return " & ".join(f"({pin} ^ {pin}_N)" for pin in self.inputs)
@@ -177,7 +183,7 @@ def load_library(path=LIBRARY):
     cells = {}
     for name, entry in table.get("cell", {}).items():
         try:
-            cell = CellLogic(name, list(entry["inputs"]), entry["output"], entry["function"])
+            cell = CellLogic(name, list(entry["inputs"]), entry["output"], entry["function"], bool(entry.get("single", False)))
         except KeyError as error:
             raise LogicError(f"{path}: cell {name} lacks {error}") from None
         if names(cell.tree) != set(cell.inputs):

@@ -75,7 +75,7 @@ def expression(function):
 
 def model(cell, logic, arcs):
     inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
-    outputs = [logic.output, logic.output_n]
+    outputs = logic.outputs
     ports = inputs + outputs
     lines = ["//" + "=" * 78,
              f"// {cell}.v : dual-rail model, written by char/verilog.py",

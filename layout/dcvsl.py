@@ -94,16 +94,20 @@ def core(cell, devices, c1):
 
     pMOS row  VPWR | c1 | X | c1b | VPWR | c2 | cn ... fn | c3 | VPWR | c4 | X_N | c4b | VPWR
     nMOS row  VGND | c1 | X                                     X_N | c4b | VGND
-    c1, c1b and c2 carry fn, joined over the pMOS row; c3, c4 and c4b carry cn.
+    c1, c1b and c2 carry fn, joined over the pMOS row; c3, c4 and c4b carry cn. A cell with
+    a single-rail output has no X_N inverter, and c3 stands alone.
     Returns the x of each strap landing and the right end of the drawn devices.
     """
     r, p = cell.rules, Pitches(cell.rules)
-    inv_x, inv_xn = devices["NX"], devices["NXN"]
-    pull_x, pull_xn = devices["PX"], devices["PXN"]
+    inv_x, pull_x = devices["NX"], devices["PX"]
+    inv_xn, pull_xn = devices.get("NXN"), devices.get("PXN")
     keep_fn, keep_cn = devices["PF"], devices["PC"]
+    dual = inv_xn is not None
     for device, fingers in ((pull_x, 2), (pull_xn, 2), (keep_fn, 1), (keep_cn, 1), (inv_x, 1), (inv_xn, 1)):
-        if device.fingers != fingers:
+        if device is not None and device.fingers != fingers:
             raise ValueError(f"{cell.name}: the core draws X{device.name} with {fingers} finger(s), not {device.fingers}")
+    if dual != (pull_xn is not None):
+        raise ValueError(f"{cell.name}: the complement inverter needs both XNXN and XPXN")
 
     c1b = c1 + p.contacted
     c2 = c1b + max(p.contacted, p.pad_column)
@@ -115,44 +119,55 @@ def core(cell, devices, c1):
     x_out, xn_out = c1 + p.drain, c4b - p.drain
 
     pmos = cell.chain("p", [
-        Drain(c1 - p.drain, "VPWR", reach=r.row_height), Gate(c1, pull_x.width, "fn"), Drain(x_out, "X"),
+        Drain(c1 - p.drain, "VPWR", reach=r.row_height), Gate(c1, pull_x.width, "fn"), Drain(x_out, inv_x.drain),
         Gate(c1b, pull_x.width, "fn"), Drain(p.middle(c1b, c2), "VPWR", reach=r.row_height),
         Gate(c2, keep_cn.width, "fn"), Drain(cn_x, "cn", reach=Straps.cn_low(r))])
-    pmos_right = cell.chain("p", [
-        Drain(fn_x, "fn", reach=r.gate_licon_y), Gate(c3, keep_fn.width, "cn"),
-        Drain(p.middle(c3, c4), "VPWR", reach=r.row_height), Gate(c4, pull_xn.width, "cn"), Drain(xn_out, "X_N"),
-        Gate(c4b, pull_xn.width, "cn"), Drain(c4b + p.drain, "VPWR", reach=r.row_height)])
-    nmos = cell.chain("n", [Drain(c1 - p.drain, "VGND", reach=0), Gate(c1, inv_x.width, "fn"), Drain(x_out, "X")])
-    nmos_right = cell.chain("n", [Drain(xn_out, "X_N"), Gate(c4b, inv_xn.width, "cn"), Drain(c4b + p.drain, "VGND", reach=0)])
+    nmos = cell.chain("n", [Drain(c1 - p.drain, "VGND", reach=0), Gate(c1, inv_x.width, "fn"), Drain(x_out, inv_x.drain)])
+    if dual:
+        pmos_right = cell.chain("p", [
+            Drain(fn_x, "fn", reach=r.gate_licon_y), Gate(c3, keep_fn.width, "cn"),
+            Drain(p.middle(c3, c4), "VPWR", reach=r.row_height), Gate(c4, pull_xn.width, "cn"), Drain(xn_out, inv_xn.drain),
+            Gate(c4b, pull_xn.width, "cn"), Drain(c4b + p.drain, "VPWR", reach=r.row_height)])
+        nmos_right = cell.chain("n", [Drain(xn_out, inv_xn.drain), Gate(c4b, inv_xn.width, "cn"),
+                                      Drain(c4b + p.drain, "VGND", reach=0)])
+    else:
+        cell.chain("p", [Drain(fn_x, "fn", reach=r.gate_licon_y), Gate(c3, keep_fn.width, "cn"),
+                         Drain(c3 + p.drain, "VPWR", reach=r.row_height)])
 
-    # Gates, joined in threes above the pMOS row
-    tallest = max(pull_x.width, pull_xn.width, keep_fn.width, keep_cn.width)
-    join = cell.diff_span("p", tallest)[1] + r.poly_past_diff
+    # Gates, joined above the pMOS row
+    pulls = [device.width for device in (pull_x, pull_xn, keep_fn, keep_cn) if device is not None]
+    join = cell.diff_span("p", max(pulls))[1] + r.poly_past_diff
     top = join + r.poly_width
     if top > r.row_height - r.poly_edge:
         raise ValueError(f"{cell.name}: the poly join at {top} nm crosses the row edge")
     low = r.ndiff_bottom - r.poly_past_diff
     pad_low = r.gate_licon_y - r.poly_around_licon_end
     pmos_low = r.pdiff_bottom - r.poly_past_diff
-    cell.poly(c1, low, top)
-    cell.poly(c4b, low, top)
-    cell.poly(c1b, pmos_low, top)
-    cell.poly(c4, pmos_low, top)
-    cell.poly(c2, pad_low, top)
-    cell.poly(c3, pad_low, top)
     half = r.gate_length // 2
+    cell.poly(c1, low, top)
+    cell.poly(c1b, pmos_low, top)
+    cell.poly(c2, pad_low, top)
     cell.rect("poly", c1 - half, join, c2 + half, top)
-    cell.rect("poly", c3 - half, join, c4b + half, top)
+    if dual:
+        cell.poly(c4b, low, top)
+        cell.poly(c4, pmos_low, top)
+        cell.poly(c3, pad_low, top)
+        cell.rect("poly", c3 - half, join, c4b + half, top)
+    else:
+        cell.poly(c3, pad_low, cell.diff_span("p", keep_fn.width)[1] + r.poly_past_diff)
     cell.gate_pad(c2)
     pad_cn = cell.gate_pad(c3)
     cell.rect("li", pad_cn.left, Straps.cn_low(r), pad_cn.right, pad_cn.top)
 
     # Outputs
-    for n_li, p_li, net in ((nmos[2], pmos[2], "X"), (nmos_right[0], pmos_right[4], "X_N")):
+    wires = [(nmos[2], pmos[2], inv_x.drain)]
+    if dual:
+        wires.append((nmos_right[0], pmos_right[4], inv_xn.drain))
+    for n_li, p_li, net in wires:
         wire = cell.rect("li", n_li.left, n_li.bottom, n_li.right, p_li.top)
         cell.pin(net, wire)
 
-    right = c4b + p.drain + p.end
+    right = (c4b if dual else c3) + p.drain + p.end
     return {"fn": [c2, fn_x], "cn": [cn_x, c3], "right": right}
 
 
@@ -180,62 +195,89 @@ class Straps:
 # Input networks
 #------------------------------------------------------------------------------
 
-def network(cell, devices, plan, start):
+def network(cell, devices, plan, start, joins=None):
     """Draw the nMOS input networks from a plan, the first gate centred at start.
 
     plan is a list of device names and drains between them: ("VGND",), ("fn", "riser"),
-    ("cn",) or (None,) for an uncontacted drain. Returns the x of each strap landing and the right end.
+    ("cn",) or (None,) for an uncontacted drain, with ("break",) between diffusion strips.
+    An input with several fingers needs an entry in joins: ("poly", level) joins the
+    fingers over the empty pMOS row at that level from the top, and only the first
+    finger has a contact; ("li",) gives every finger a contact and joins them in li1.
+    Returns the x of each strap landing and the right end.
     """
     r, p = cell.rules, Pitches(cell.rules)
-    items, x, landings, pins = [], start, {"fn": [], "cn": []}, []
-    previous_gate = None
+    joins = joins or {}
+    chains, landings, gates = [[]], {"fn": [], "cn": []}, []
+    previous = None
     for n, step in enumerate(plan):
+        if step == ("break",):
+            chains.append([])
+            continue
         if isinstance(step, str):
             device = devices[step]
-            if previous_gate is not None:
-                x = max(x, previous_gate + p.pads)
-            items.append(Gate(x, device.width, device.gate))
-            pins.append((device.gate, x))
-            previous_gate = x
+            chains[-1].append(Gate(next_gate, device.width, device.gate))
+            gates.append((device.gate, next_gate))
+            previous = next_gate
             continue
         net, kind = step[0], step[1] if len(step) > 1 else ""
-        if previous_gate is None:
-            offset = p.li if kind == "riser" else p.drain
-            drain_x, x = start - offset, start
-        elif n == len(plan) - 1:
-            drain_x = previous_gate + (p.li if kind == "riser" else p.drain)
+        offset = p.li if kind == "riser" else p.drain
+        last = n == len(plan) - 1 or plan[n + 1] == ("break",)
+        if not chains[-1]:
+            drain_x = start - offset if previous is None else chains[-2][-1].x + p.break_
+            next_gate = drain_x + offset
+        elif last:
+            drain_x = previous + offset
         else:
             gap = 2 * p.li if kind == "riser" else p.pads
-            if devices[plan[n + 1]].width != items[-1].width:
+            if devices[plan[n + 1]].width != chains[-1][-1].width:
                 gap = max(gap, p.stepped)
-            x = previous_gate + gap
-            drain_x = p.middle(previous_gate, x)
+            next_gate = previous + gap
+            drain_x = p.middle(previous, next_gate)
         reach = {"VGND": 0, "riser": Straps.fn_y(r) + r.mcon_size // 2}.get(kind or net)
-        items.append(Drain(drain_x, net or "", contact=net is not None, reach=reach))
+        chains[-1].append(Drain(drain_x, net or "", contact=net is not None, reach=reach))
         if net in landings:
             landings[net].append(drain_x)
-    cell.chain("n", items)
+    for items in chains:
+        cell.chain("n", items)
 
-    # Input gates, each with a contact in the band and an li pin up the empty pMOS row. A second
-    # finger of an input has no contact; its poly joins the first above the pins' reach.
+    # Input gates: a contact in the band and an li pin up the empty pMOS row
     pad_top = r.gate_licon_y + r.licon_size + r.poly_around_licon_end
     pin_top = r.row_height - r.li_rail // 2 - r.li_space
-    join_top = r.row_height - r.poly_edge
-    join = join_top - r.poly_width
+    access = Straps.fn_y(r) + r.mcon_size // 2 + r.met1_around_mcon + r.met1_space
+    short_top = access + r.met1_around_mcon + r.mcon_size + r.mcon_size // 2
+    li_join = short_top + r.li_space
     low = r.ndiff_bottom - r.poly_past_diff
-    first = {}
-    for net, x in pins:
-        if net in first:
-            cell.poly(x, low, join_top)
-            cell.poly(first[net], pad_top, join_top)
-            cell.rect("poly", first[net] - r.gate_length // 2, join, x + r.gate_length // 2, join_top)
-            continue
-        first[net] = x
-        cell.poly(x, low, pad_top)
-        pad = cell.gate_pad(x)
-        wire = cell.rect("li", pad.left, pad.bottom, pad.right, pin_top)
-        cell.pin(net, wire)
-    right = items[-1].x + p.end
+    fingers = {}
+    for net, x in gates:
+        fingers.setdefault(net, []).append(x)
+    for net, xs in fingers.items():
+        if len(xs) > 1 and net not in joins:
+            raise ValueError(f"{cell.name}: input {net} has {len(xs)} fingers and no join")
+    spans = [(min(xs), max(xs)) for net, xs in fingers.items() if joins.get(net, ("",))[0] == "li"]
+    for net, xs in fingers.items():
+        kind = joins.get(net, ("",))[0]
+        padded = xs if kind == "li" else xs[:1]
+        pieces = []
+        for x in padded:
+            cell.poly(x, low, pad_top)
+            pad = cell.gate_pad(x)
+            under = any(left < x < right for left, right in spans)
+            top = li_join + r.li_width if kind == "li" else short_top if under else pin_top
+            pieces.append(cell.rect("li", pad.left, pad.bottom, pad.right, top))
+        if kind == "li":
+            pieces.append(cell.rect("li", min(xs) - r.li_width // 2, li_join, max(xs) + r.li_width // 2, li_join + r.li_width))
+        elif kind == "poly":
+            level = joins[net][1]
+            top = r.row_height - r.poly_edge - level * (r.poly_width + r.poly_space)
+            if top - r.poly_width < pad_top + r.poly_space:
+                raise ValueError(f"{cell.name}: poly join level {level} of {net} reaches the gate contacts")
+            cell.poly(xs[0], pad_top, top)
+            for x in xs[1:]:
+                cell.poly(x, low, top)
+            cell.rect("poly", min(xs) - r.gate_length // 2, top - r.poly_width, max(xs) + r.gate_length // 2, top)
+        for piece in pieces:
+            cell.pin(net, piece)
+    right = chains[-1][-1].x + p.end
     return landings, right
 
 
@@ -243,7 +285,7 @@ def network(cell, devices, plan, start):
 # Cell
 #------------------------------------------------------------------------------
 
-def build(name, cdl, plan, out):
+def build(name, cdl, plan, out, joins=None):
     """Draw one cell from its CDL and input plan, and write its GDS."""
     rules = load_rules()
     p = Pitches(rules)
@@ -252,7 +294,7 @@ def build(name, cdl, plan, out):
     # First pass finds the width, the second draws
     probe = Cell(name, 1, rules)
     first = plan_start(rules, plan)
-    _, net_right = network(probe, devices, plan, first)
+    _, net_right = network(probe, devices, plan, first, joins)
     c1 = net_right + rules.diff_space + p.end + p.drain
     extent = core(probe, devices, c1)["right"] + rules.pdiff_hvtp_space
     sites = sites_for(extent, rules.site_width)
@@ -260,7 +302,7 @@ def build(name, cdl, plan, out):
     cell = Cell(name, sites, rules)
     cell.template()
     cell.npc_band()
-    landings, _ = network(cell, devices, plan, first)
+    landings, _ = network(cell, devices, plan, first, joins)
     inner = core(cell, devices, c1)
     cell.strap(Straps.fn_y(rules), landings["fn"] + inner["fn"])
     cell.strap(Straps.cn_y(rules), landings["cn"] + inner["cn"])

@@ -134,7 +134,7 @@ def test_unsettled_output_fails():
     logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
     event = events(logic)[0]
     assert event.after["X"] == 1
-    leakage = {k: {"i_vvpwr": 0.0, "i_vvpb": 0.0} for k in range(4)}
+    leakage = {k: {"i_vvpwr": 0.0, "i_vvpb": 0.0, "v_x": 0.0, "v_x_n": 0.0} for k in range(4)}
     measured = {"L": leakage, "R": {0: {"v_end_x": 0.5 * CORNER.vdd, "v_end_x_n": 0.0}}}
     with pytest.raises(CharError, match="X has not settled by"):
         reduce(AND2, logic, CORNER, [{"event": event, "slew": 0, "load": 0}], ["vvpwr", "vvpb"], measured)

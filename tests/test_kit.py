@@ -62,8 +62,8 @@ def test_make_lef_names_unknown_kit(tmp_path):
 
     gds = subprocess.run(["make", "gds"], cwd=tmp_path, env=env, capture_output=True, text=True)
     assert gds.returncode == 0, gds.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "gds").iterdir()) == [
-        "oprix_dcvsl__and2_1.gds", "oprix_dcvsl__ao21_1.gds"]
+    drawn = sorted(path.name for path in (tmp_path / "build" / "gds").iterdir())
+    assert drawn == sorted(path.with_suffix(".gds").name for path in ROOT.glob("cells/*/oprix_dcvsl__*.cdl"))
 
     # make echoes the recipe with the kit name in it, so look for the message on stderr only
     lef = subprocess.run(["make", "lef", "PDK=nokit"], cwd=tmp_path, env=env, capture_output=True, text=True)

@@ -20,7 +20,8 @@ from logic import load_library
 CORNER = Corner("tt_027C_1v80", "tt", 1.8, 27.0)
 SLEWS  = [0.01, 0.02305058, 0.05313293, 0.1224745, 0.2823108, 0.6507428, 1.5]
 LOADS  = [0.0005, 0.001209136, 0.002924018, 0.007071068, 0.01709976, 0.04135186, 0.1]
-AREAS  = {"oprix_dcvsl__and2_1": (6.9, 2.72), "oprix_dcvsl__ao21_1": (8.28, 2.72)}
+AREAS  = {"oprix_dcvsl__and2_1": (6.9, 2.72), "oprix_dcvsl__ao21_1": (8.28, 2.72),
+          "oprix_dcvsl__xnor2_1": (9.2, 2.72), "oprix_dcvsl__d2s_1": (5.06, 2.72)}
 
 
 #------------------------------------------------------------------------------
@@ -241,12 +242,13 @@ def test_missing_file_fails(tmp_path, small):
 # Main
 #------------------------------------------------------------------------------
 
-def test_main_writes_both_cells(tmp_path):
+def test_main_writes_every_cell(tmp_path):
     out = tmp_path / "lib" / "out.lib"
     main([CORNER.name, *inputs(tmp_path, AREAS), "--out", str(out)])
     text = out.read_text()
-    assert text.startswith('library ("oprix_dcvsl__tt_027C_1v80") {')
-    assert text.count("cell (") == 2
+    assert text.startswith("/* oprix_dcvsl__tt_027C_1v80.lib : written by char/write_liberty.py")
+    assert '\nlibrary ("oprix_dcvsl__tt_027C_1v80") {' in text
+    assert text.count("cell (") == len(AREAS)
 
 
 def test_missing_characterisation_fails(tmp_path):
