@@ -111,7 +111,7 @@ def test_specify_delays_within_liberty_tables(verilog, liberty):
 def test_assign_names_both_rails(verilog):
     logic = load_library()[verilog.stem]
     assigns = ASSIGN.findall(verilog.read_text())
-    assert sorted(output for output, _ in assigns) == sorted([logic.output, logic.output_n])
+    assert sorted(output for output, _ in assigns) == sorted(logic.outputs)
 
     for output, expression in assigns:
         names = set(re.findall(r"\w+", expression))
