@@ -83,7 +83,10 @@ def deck(library):
         for pin in outputs:
             node = f"{prefix}_{pin.lower()}"
             lines += [f"c{node} {node} 0 {LOAD_F:g}", f"b{node}_share {node}_share 0 v=v({node})/v(vpwr)"]
-        order, _ = read_cdl(next(ROOT.glob(f"cells/*/{cell}.cdl")))
+        schematics = sorted(ROOT.glob(f"cells/*/{cell}.cdl"))
+        if not schematics:
+            raise ValueError(f"no schematic cells/*/{cell}.cdl for the flip bench")
+        order, _ = read_cdl(schematics[0])
         supplies = {"VGND", "VNB", "VPB", "VPWR"}
         ports = [port.lower() if port in supplies else f"{prefix}_{port.lower()}" for port in order]
         lines.append(f"x{prefix} {' '.join(ports)} {cell}")
@@ -95,11 +98,19 @@ def deck(library):
                 expected = value if output == logic.output else 1 - value
                 checks.append((cell, f"{prefix}_{output.lower()}_share", k, expected))
     end = longest * WINDOW_NS
+    control, may_fail = judgement(checks, ramp)
+    lines += ["", ".control", f"tran 5p {end:g}n", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n", may_fail
 
-    # Each flip is judged by the level at the window's end, so one that never flips still lets the run finish
-    lines += ["", ".control", f"tran 5p {end:g}n", "let fails = 0", "let delay_max = 0"]
-    may_fail = []
-    for n, (cell, node, k, expected) in enumerate(checks):
+
+def judgement(checks, ramp):
+    """Control lines that count the flips that fail and keep the longest delay of those that flip.
+
+    checks are (cell, node holding the output over the supply, window, expected level). Each flip is
+    judged by the level at the window's end, so one that never flips still lets the run finish.
+    """
+    lines, may_fail = ["let fails = 0", "let delay_max = 0"], []
+    for n, (_, node, k, expected) in enumerate(checks):
         start, stop = k * WINDOW_NS, (k + 1) * WINDOW_NS
         middle = start + EDGE_AT_NS + ramp / 2
         test = f"level_{n} gt {HIGH}" if expected else f"level_{n} lt {LOW}"
@@ -114,9 +125,8 @@ def deck(library):
                   "  let fails = fails + 1",
                   "end"]
         may_fail.append(f"cross_{n}")
-    lines += ["let delay_max_ps = delay_max * 1e12", 'echo "fails = $&fails"', 'echo "delay_max_ps = $&delay_max_ps"',
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", may_fail
+    lines += ["let delay_max_ps = delay_max * 1e12", 'echo "fails = $&fails"', 'echo "delay_max_ps = $&delay_max_ps"']
+    return lines, may_fail
 
 
 def main(argv=None):

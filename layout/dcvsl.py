@@ -103,7 +103,7 @@ def core(cell, devices, c1):
     inv_xn, pull_xn = devices.get("NXN"), devices.get("PXN")
     keep_fn, keep_cn = devices["PF"], devices["PC"]
     dual = inv_xn is not None
-    for device, fingers in ((pull_x, 2), (pull_xn, 2), (keep_fn, 1), (keep_cn, 1), (inv_x, 1), (inv_xn, 1)):
+    for device, fingers in ((pull_x, 2), (pull_xn, 2), (keep_cn, 1), (inv_x, 1), (inv_xn, 1)):
         if device is not None and device.fingers != fingers:
             raise ValueError(f"{cell.name}: the core draws X{device.name} with {fingers} finger(s), not {device.fingers}")
     if dual != (pull_xn is not None):
@@ -114,7 +114,10 @@ def core(cell, devices, c1):
     cn_x = max(c2 + p.li, c2 + p.drain)
     fn_x = cn_x + p.break_
     c3 = max(fn_x + p.li, fn_x + p.drain)
-    c4 = c3 + max(p.contacted, p.pad_column)
+    keeps = [c3 + k * p.contacted for k in range(keep_fn.fingers)]
+    c4 = keeps[-1] + max(p.contacted, p.pad_column)
+    if keep_fn.fingers % 2 == 0:
+        c4 = keeps[-1] + p.drain + p.break_ + p.drain
     c4b = c4 + p.contacted
     x_out, xn_out = c1 + p.drain, c4b - p.drain
 
@@ -123,16 +126,29 @@ def core(cell, devices, c1):
         Gate(c1b, pull_x.width, "fn"), Drain(p.middle(c1b, c2), "VPWR", reach=r.row_height),
         Gate(c2, keep_cn.width, "fn"), Drain(cn_x, "cn", reach=Straps.cn_low(r))])
     nmos = cell.chain("n", [Drain(c1 - p.drain, "VGND", reach=0), Gate(c1, inv_x.width, "fn"), Drain(x_out, inv_x.drain)])
+    # The fn pull-up's fingers alternate fn and VPWR drains; every fn drain lands on the fn strap
+    keeping, fn_drains = [Drain(fn_x, "fn", reach=r.gate_licon_y)], [fn_x]
+    for k, x in enumerate(keeps):
+        keeping.append(Gate(x, keep_fn.width, "cn"))
+        after = keeps[k + 1] if k + 1 < len(keeps) else c4
+        if k % 2 == 0:
+            keeping.append(Drain(p.middle(x, after) if k + 1 < len(keeps) or dual else x + p.drain, "VPWR", reach=r.row_height))
+        else:
+            keeping.append(Drain(x + p.drain, "fn", reach=r.gate_licon_y))
+            fn_drains.append(x + p.drain)
     if dual:
-        pmos_right = cell.chain("p", [
-            Drain(fn_x, "fn", reach=r.gate_licon_y), Gate(c3, keep_fn.width, "cn"),
-            Drain(p.middle(c3, c4), "VPWR", reach=r.row_height), Gate(c4, pull_xn.width, "cn"), Drain(xn_out, inv_xn.drain),
-            Gate(c4b, pull_xn.width, "cn"), Drain(c4b + p.drain, "VPWR", reach=r.row_height)])
+        inverter = [Gate(c4, pull_xn.width, "cn"), Drain(xn_out, inv_xn.drain),
+                    Gate(c4b, pull_xn.width, "cn"), Drain(c4b + p.drain, "VPWR", reach=r.row_height)]
+        if keep_fn.fingers % 2:
+            pmos_right = cell.chain("p", keeping + inverter)
+            xn_li = pmos_right[len(keeping) + 1]
+        else:
+            cell.chain("p", keeping)
+            xn_li = cell.chain("p", [Drain(c4 - p.drain, "VPWR", reach=r.row_height)] + inverter)[2]
         nmos_right = cell.chain("n", [Drain(xn_out, inv_xn.drain), Gate(c4b, inv_xn.width, "cn"),
                                       Drain(c4b + p.drain, "VGND", reach=0)])
     else:
-        cell.chain("p", [Drain(fn_x, "fn", reach=r.gate_licon_y), Gate(c3, keep_fn.width, "cn"),
-                         Drain(c3 + p.drain, "VPWR", reach=r.row_height)])
+        cell.chain("p", keeping)
 
     # Gates, joined above the pMOS row
     pulls = [device.width for device in (pull_x, pull_xn, keep_fn, keep_cn) if device is not None]
@@ -148,11 +164,16 @@ def core(cell, devices, c1):
     cell.poly(c1b, pmos_low, top)
     cell.poly(c2, pad_low, top)
     cell.rect("poly", c1 - half, join, c2 + half, top)
+    for x in keeps[1:]:
+        cell.poly(x, pmos_low, top)
     if dual:
         cell.poly(c4b, low, top)
         cell.poly(c4, pmos_low, top)
         cell.poly(c3, pad_low, top)
         cell.rect("poly", c3 - half, join, c4b + half, top)
+    elif len(keeps) > 1:
+        cell.poly(c3, pad_low, top)
+        cell.rect("poly", c3 - half, join, keeps[-1] + half, top)
     else:
         cell.poly(c3, pad_low, cell.diff_span("p", keep_fn.width)[1] + r.poly_past_diff)
     cell.gate_pad(c2)
@@ -162,13 +183,13 @@ def core(cell, devices, c1):
     # Outputs
     wires = [(nmos[2], pmos[2], inv_x.drain)]
     if dual:
-        wires.append((nmos_right[0], pmos_right[4], inv_xn.drain))
+        wires.append((nmos_right[0], xn_li, inv_xn.drain))
     for n_li, p_li, net in wires:
         wire = cell.rect("li", n_li.left, n_li.bottom, n_li.right, p_li.top)
         cell.pin(net, wire)
 
-    right = (c4b if dual else c3) + p.drain + p.end
-    return {"fn": [c2, fn_x], "cn": [cn_x, c3], "right": right}
+    right = (c4b if dual else keeps[-1]) + p.drain + p.end
+    return {"fn": [c2, *fn_drains], "cn": [cn_x, c3], "right": right}
 
 
 #------------------------------------------------------------------------------
