@@ -21,12 +21,15 @@ CHAR     := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 LIBS     := $(CORNERS:%=build/lib/oprix_dcvsl__%.lib)
 MODELS   := $(CELLS:%=build/verilog/%.v)
 CHARSRC  := char/characterise.py char/logic.py char/library.toml signoff/oprix.limits.toml layout/kit.py
+KITCELLS := and2_1 nand2_1 a21o_1 a21oi_1 xnor2_1 xor2_1 buf_1
+KITNETS  := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+SHEETS   := $(CELLS:%=build/datasheets/%.rst)
 
-.PHONY: all gds lef extract char lib verilog views test pytest signoff clean
+.PHONY: all gds lef extract char lib verilog benches datasheets views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef lib verilog
+all: gds lef lib verilog datasheets build/doc/cells_vs_kit.rst
 
 #------------------------------------------------------------------------------
 # Layout
@@ -53,8 +56,11 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/kit.py
 
 extract: $(NETLISTS)
 
-build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/*/$$*.cdl)
-	$(SIGNOFF) extract signoff/oprix.toml $* > /dev/null
+build/extracted/oprix_dcvsl__%.spice: build/gds/oprix_dcvsl__%.gds $$(wildcard cells/*/oprix_dcvsl__$$*.cdl)
+	$(SIGNOFF) extract signoff/oprix.toml oprix_dcvsl__$* > /dev/null
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	$(SIGNOFF) extract signoff/oprix.toml sky130_fd_sc_hd__$* > /dev/null
 
 char: $(CHAR)
 
@@ -75,13 +81,35 @@ $(MODELS) &: build/lib/oprix_dcvsl__$(SLOW).lib char/verilog.py char/logic.py
 	$(PYTHON) char/verilog.py
 
 #------------------------------------------------------------------------------
+# Benches, datasheets and the comparison with the kit
+#------------------------------------------------------------------------------
+
+benches: build/bench/temperature.json build/bench/versus_kit.json
+
+build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC)
+	$(PYTHON) benches/temperature.py --jobs $(JOBS)
+
+build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py $(CHARSRC)
+	$(PYTHON) benches/versus_kit.py
+
+datasheets: $(SHEETS)
+
+$(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py
+	$(PYTHON) char/datasheet.py --lib build/lib --lef build/lef
+
+build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py
+	$(PYTHON) char/versus_kit_doc.py --lef build/lef
+
+#------------------------------------------------------------------------------
 # Committed views
 #------------------------------------------------------------------------------
 
-views: lef lib verilog
+views: lef lib verilog datasheets build/doc/cells_vs_kit.rst
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	cp $(SHEETS) doc/datasheets/
+	cp build/doc/cells_vs_kit.rst doc/
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

@@ -107,14 +107,17 @@ def judgement(checks, ramp):
     """Control lines that count the flips that fail and keep the longest delay of those that flip.
 
     checks are (cell, node holding the output over the supply, window, expected level). Each flip is
-    judged by the level at the window's end, so one that never flips still lets the run finish.
+    judged by the levels before the edge and at the window's end, so one that never flips still lets
+    the run finish.
     """
     lines, may_fail = ["let fails = 0", "let delay_max = 0"], []
     for n, (_, node, k, expected) in enumerate(checks):
         start, stop = k * WINDOW_NS, (k + 1) * WINDOW_NS
         middle = start + EDGE_AT_NS + ramp / 2
-        test = f"level_{n} gt {HIGH}" if expected else f"level_{n} lt {LOW}"
-        lines += [f"meas tran level_{n} find v({node}) at={stop - 0.01:.4g}n",
+        # A flip starts on the other side of half the supply: after a failed flip the output may already sit there
+        test = (f"level_{n} gt {HIGH} and before_{n} lt 0.5" if expected else f"level_{n} lt {LOW} and before_{n} gt 0.5")
+        lines += [f"meas tran before_{n} find v({node}) at={start + EDGE_AT_NS:.4g}n",
+                  f"meas tran level_{n} find v({node}) at={stop - 0.01:.4g}n",
                   f"if {test}",
                   f"  meas tran cross_{n} when v({node})=0.5 cross=last from={start:.4g}n to={stop:.4g}n",
                   f"  let delay_{n} = cross_{n} - {middle * 1e-9:.6g}",

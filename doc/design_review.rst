@@ -11,14 +11,15 @@ itself follow, from drawing the first two cells (P1 to P3) and from a second
 review of the plan (S1 and S2). Section numbers in the tables refer to the
 architecture.
 
-At present the library holds two cells, ``oprix_dcvsl__ao21_1`` and
-``oprix_dcvsl__and2_1``. Their layout is drawn from the rule table, their
-LEF is written by Magic, and ``signoff run signoff/oprix.toml`` runs the
-drc, abutment, lvs, pex, lef, original, rebuilt and lock checks on them.
-The characteriser, Liberty, Verilog models, benches, datasheets, block
-generator, routed block and kit-cell characterisation are not built. A row
-whose covering test or run does not exist yet says "not built yet" and
-names what will cover it.
+At present the library holds the four central cells, ``ao21_1``,
+``and2_1``, ``xnor2_1`` and ``d2s_1``. Their layout is drawn from the rule
+table, their LEF is written by Magic, and they are characterised into
+Liberty and Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run
+signoff/oprix.toml`` runs every check on them but the routed block, and the
+flip bench meets its rows at the four sign-off corners. The block
+generator, routed block, PVT grid and kit-cell characterisation are not
+built. A row whose covering test or run does not exist yet says "not built
+yet" and names what will cover it.
 
 
 1  Review of the plan
@@ -110,11 +111,14 @@ of section 2.1, not of any layout. The findings are listed below.
      - serious
      - Each flip is decided from the settled level at the end of a 10 ns
        window, the crossing measures are listed in ``may_fail``, and the
-       fault is named ``spec:flip_fails``. In the plan (architecture
-       sections 6.2 and 9.3), not built yet.
-     - Not built yet. The fault entry, and a test that runs the bench on the
-       widened netlist and expects ``fails`` of at least 1 with exit
-       status 0.
+       fault is named ``spec:flip_fails``. A flip also needs the output on
+       the other side of half the supply before the edge, because after a
+       failed flip the output may already sit at its next level, where the
+       crossing measure would fail.
+     - The fault ``and2_keep_pfet_wide`` (four fingers of the fn pull-up of
+       and2_1), and ``tests/test_flip.py``, which runs the bench on the
+       widened schematic at fs 1.60 V -40 C and expects ``fails`` of at
+       least 1 with exit status 0.
    * - R7
      - The temperature spread in the datasheet had no source. Between the
        two Liberty corners and2 X rise goes from 394 to 536 ps (+36%), while
@@ -123,10 +127,9 @@ of section 2.1, not of any layout. The findings are listed below.
        and of the wrong sign.
      - serious
      - A bench gives each cell's delay per edge at tt 1.80 V and ss 1.60 V,
-       each at -40, 27 and 125 C. In the plan (architecture section 6.3),
-       not built yet.
-     - Not built yet. A test that holds the bench's tt 27 C value to the tt
-       Liberty at the same slew and load.
+       each at -40, 27 and 125 C (``benches/temperature.py``).
+     - ``tests/test_datasheet.py`` holds the bench's tt 27 C value to the tt
+       Liberty at the same slew and load, within 5%.
    * - R8
      - With only the four central cells, the block generator still emits
        s2d, xor2, or2 and decode. ORFS cannot find those masters, ``make``
@@ -155,31 +158,32 @@ of section 2.1, not of any layout. The findings are listed below.
      - LT and EQ are in the locked levels, and the pending list holds a row
        under ``logic:levels`` until decode_1 exists (architecture sections
        6.2 and 9.4).
-     - Not built yet. The signoff logic check, and a test that every output
-       pin of every LEF has a levels entry.
+     - The logic check of ``signoff run``, and ``tests/test_levels.py``,
+       which finds a levels entry for every output pin of every LEF.
    * - M1
      - A 1.68 um pfet does not fit in one finger of the 2.72 um row (the
        kit's largest pfet finger is 1.0 um). The flip fault as first
        written, and the drive-2 inverters, would break extraction.
      - minor
      - Wide devices are drawn as fingers and written with m in the CDL. The
-       0.84 um output pfets of ao21_1 and and2_1 are two fingers (m=2). The
-       flip fault and the drive-2 cells are in the plan (architecture
-       sections 3.1 and 9.3), not built yet.
+       0.84 um output pfets are two fingers (m=2), and the core draws the fn
+       pull-up with any number of fingers. The drive-2 cells are not built
+       yet.
      - The lvs check of ``signoff run signoff/oprix.toml`` for the
-       two-finger pfets of the two cells. The fault entry and LVS of the
-       drive-2 cells are not built yet.
+       two-finger pfets, and the fault ``and2_keep_pfet_wide``, whose
+       four-finger pull-up is drawn and extracted before the flip bench
+       catches it. LVS of the drive-2 cells is not built yet.
    * - M2
      - The flip is hardest at ss 27 C and fs -40 C, not at sf 125 C. A
        series pfet of 1.14 um stops it at ss 27 C, against 1.56 um at
        sf 125 C.
      - minor
      - Stated in architecture section 6.1. The sign-off corner fs_n40C_1v60
-       and ss at 27 C in the PVT grid carry the hardest cases. The corners
-       are in the locked limits, and the bench and the grid are not built
-       yet.
-     - Not built yet. The flip bench at the four sign-off corners, and the
-       PVT grid.
+       and ss at 27 C in the PVT grid carry the hardest cases. The PVT grid
+       is not built yet.
+     - The flip bench at the four sign-off corners (worst flip delay
+       883.65 ps at ss_125C_1v60 in ``signoff sim``). The PVT grid is not
+       built yet.
    * - M3
      - TC was not stated to be registered, and no test changed TC between
        vectors, so a mode change that slipped by one cycle would go unseen.
@@ -237,15 +241,18 @@ Drawing ao21_1 and and2_1 gave the findings below.
        from the li1 of the band.
      - The drc check of ``signoff run signoff/oprix.toml``.
    * - P3
-     - The cells are large. The and2_1 cell takes 15 sites (18.77 um2)
-       against 10.01 um2 for the kit's and2_1 with nand2_1, and the ao21_1
-       cell takes 18 sites (22.52 um2) against 12.51 um2 for a21o_1 with
-       a21oi_1. The input networks sit beside the core and leave the pMOS
-       row above them empty.
+     - The cells are large, slow on falling outputs and costly in energy.
+       Against the kit pairs (and2_1 with nand2_1, a21o_1 with a21oi_1,
+       xnor2_1 with xor2_1, buf_1) the areas are 1.43 to 3.67 times, the
+       slowest edges 1.44 to 1.65 times and the energy per event 2.1 to 3.3
+       times, in the comparison bench at tt 1.80 V 27 C. The input
+       networks sit beside the core and leave the pMOS row above them
+       empty, and the complement rail falls only after the cross-coupled
+       pull-up has flipped the core.
      - minor, open
      - No fix yet.
-     - The area figures of the lvs check of ``signoff run
-       signoff/oprix.toml``.
+     - The generated comparison with the kit, and the area figures of the
+       lvs check of ``signoff run signoff/oprix.toml``.
 
 
 3  Second review of the plan
@@ -278,7 +285,6 @@ until they are built.
      - Nothing compares the area, delay and energy of each cell with those
        of its kit counterpart in the same bench.
      - minor
-     - A generated comparison document that names the kit counterpart of
-       each cell, planned for the addition of xnor2_1 and d2s_1. Not built
-       yet.
-     - Not built yet. The generated comparison document.
+     - A generated comparison names the kit pair of each cell and measures
+       both in one ngspice run (``benches/versus_kit.py``).
+     - The comparison document, and ``tests/test_versus_kit.py``.

@@ -40,7 +40,7 @@ def judged(crossings, tmp_path):
     lines = ["* judgement", "vvpwr vpwr 0 1.8"]
     checks = []
     for n, at in enumerate(crossings):
-        points = "0 0 10n 0" if at is None else f"0 0 {at - 0.1:g}n 0 {at + 0.1:g}n 1"
+        points = {None: "0 0 10n 0", "high": "0 1 10n 1"}.get(at) or f"0 0 {at - 0.1:g}n 0 {at + 0.1:g}n 1"
         lines.append(f"vout{n} out{n} 0 pwl({points})")
         checks.append(("cell", f"out{n}", 0, 1))
     control, _ = flip.judgement(checks, flip.SLEW_NS / 0.6)
@@ -62,6 +62,11 @@ def test_output_that_never_flips_is_counted_and_left_out_of_the_delay(tmp_path):
     figures = judged((1.0, None), tmp_path)
     assert figures["fails"] == 1
     assert figures["delay_max_ps"] == pytest.approx((1.0 - flip.EDGE_AT_NS - flip.SLEW_NS / 1.2) * 1e3, abs=5)
+
+
+def test_output_already_at_its_new_level_is_counted_without_a_failed_measure(tmp_path):
+    figures = judged((1.0, "high"), tmp_path)
+    assert figures["fails"] == 1
 
 
 #------------------------------------------------------------------------------

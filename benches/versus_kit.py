@@ -1,0 +1,327 @@
+#==============================================================================
+# versus_kit.py : Oprix cells beside the kit's pairs
+#==============================================================================
+
+import argparse
+import json
+import sys
+from collections import deque
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "layout"))
+from characterise import CharError, parse_log, run_ngspice, subckt_ports
+from kit import KitError, kit_file
+from logic import LogicError, load_library
+
+NETLISTS    = ROOT / "build" / "extracted"
+OUT         = ROOT / "build" / "bench" / "versus_kit.json"
+PROCESS     = "tt"
+VDD         = 1.80
+TEMP        = 27.0
+SLEW_NS     = 0.1224745     # 20% to 80%
+LOAD_F      = 7.071068e-15
+WINDOW_NS   = 10.0
+EDGE_AT_NS  = 0.5
+MAX_STEP_PS = 2
+SETTLED     = 0.05          # share of the supply an output may lie off its rail at the window's end
+OPTIONS     = "klu method=gear reltol=1e-4 chgtol=1e-16"
+JOBS        = 2             # ngspice processes at once, one thread each
+SUPPLIES    = ("VPWR", "VPB")
+GROUNDS     = ("VGND", "VNB")
+
+# Oprix cell: kit cell of the true rail, kit cell of the complement rail
+PAIRS = {
+    "oprix_dcvsl__and2_1":  ("sky130_fd_sc_hd__and2_1",  "sky130_fd_sc_hd__nand2_1"),
+    "oprix_dcvsl__ao21_1":  ("sky130_fd_sc_hd__a21o_1",  "sky130_fd_sc_hd__a21oi_1"),
+    "oprix_dcvsl__xnor2_1": ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__xor2_1"),
+    "oprix_dcvsl__d2s_1":   ("sky130_fd_sc_hd__buf_1",   None),
+}
+
+
+#------------------------------------------------------------------------------
+# Events
+#------------------------------------------------------------------------------
+
+def flip(state, pin):
+    return state | {pin: 1 - state[pin]}
+
+
+def _key(logic, state):
+    return tuple(state[pin] for pin in logic.inputs)
+
+
+def windows(logic):
+    """[(pin, true inputs before, counted)]: every output-changing flip from every legal state, chained."""
+    states = [{pin: state[pin] for pin in logic.inputs} for state in logic.states()]
+    key = lambda state: _key(logic, state)
+    moves = {key(state): [pin for pin in logic.inputs if logic.value(flip(state, pin)) != logic.value(state)]
+             for state in states}
+
+    # Each flip has its reverse, so the flips of one connected group form a closed walk (Hierholzer)
+    found, held = [], None
+    while any(moves.values()):
+        start = next(state for state in states if moves[key(state)])
+        if held is not None:
+            found += [(pin, before, False) for pin, before in _route(logic, held, start)]
+        stack, walk = [(start, None)], []
+        while stack:
+            state, _ = stack[-1]
+            if moves[key(state)]:
+                pin = moves[key(state)].pop(0)
+                stack.append((flip(state, pin), pin))
+            else:
+                walk.append(stack.pop())
+        walk.reverse()
+        found += [(pin, walk[k - 1][0], True) for k, (_, pin) in enumerate(walk) if pin is not None]
+        held = walk[-1][0]
+    return found
+
+
+def _route(logic, start, goal):
+    """The shortest chain of single pair flips from start to goal, as [(pin, before)]."""
+    key = lambda state: _key(logic, state)
+    came, queue = {key(start): None}, deque([start])
+    while queue:
+        state = queue.popleft()
+        if key(state) == key(goal):
+            break
+        for pin in logic.inputs:
+            after = flip(state, pin)
+            if key(after) not in came:
+                came[key(after)] = (pin, state)
+                queue.append(after)
+    route, state = [], goal
+    while came[key(state)] is not None:
+        pin, before = came[key(state)]
+        route.append((pin, before))
+        state = before
+    return route[::-1]
+
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+
+class Instance:
+    """One cell in the deck, with the role (true or complement) of each output port."""
+
+    def __init__(self, tag, cell, outputs):
+        self.tag = tag
+        self.cell = cell
+        self.outputs = outputs
+
+    def sources(self):
+        return [f"v{self.tag}_{supply.lower()}" for supply in SUPPLIES]
+
+    def node(self, port):
+        return f"{self.tag}_{port.lower()}"
+
+
+def sides(cell, logic, netlists):
+    """{"ours": [Instance], "kit": [Instance]} for one Oprix cell and its kit pair."""
+    ours = Instance("ours", cell, {pin: role for pin, role in zip(logic.outputs, ("true", "complement"))})
+    true_cell, complement_cell = PAIRS[cell]
+    kit = [Instance("kit", true_cell, {_kit_output(true_cell, logic, netlists): "true"})]
+    if complement_cell:
+        kit.append(Instance("kit_n", complement_cell, {_kit_output(complement_cell, logic, netlists): "complement"}))
+    return {"ours": [ours], "kit": kit}
+
+
+def _kit_output(cell, logic, netlists):
+    ports = subckt_ports(netlists / f"{cell}.spice", cell)
+    others = [port for port in ports if port not in logic.inputs + list(SUPPLIES + GROUNDS)]
+    if set(logic.inputs) - set(ports) or len(others) != 1:
+        raise CharError(f"{cell}: expected the inputs {', '.join(logic.inputs)} and one output, "
+                        f"found {' '.join(ports)}")
+    return others[0]
+
+
+def level(logic, state, role):
+    value = logic.value(state)
+    return value if role == "true" else 1 - value
+
+
+def source(pin, levels, ramp):
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        edge = (k - 1) * WINDOW_NS + EDGE_AT_NS
+        points += [(edge, levels[k - 1]), (edge + ramp, levels[k])]
+    text = " ".join(f"{ns * 1e-9:.9g} {bit * VDD:g}" for ns, bit in points)
+    return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
+
+
+def deck(cell, logic, netlists, models):
+    ramp = SLEW_NS / 0.6
+    plan = windows(logic)
+    if not plan:
+        raise CharError(f"{cell}: no input flip changes the output")
+    groups = sides(cell, logic, netlists)
+    instances = [instance for group in groups.values() for instance in group]
+    rails = [pin for true in logic.inputs for pin in (true, true + "_N")]
+    end = len(plan) * WINDOW_NS
+
+    lines = [f"* {cell} beside {' and '.join(name for name in PAIRS[cell] if name)}",
+             f'.lib "{models}" {PROCESS}']
+    lines += [f'.include "{netlists / f"{instance.cell}.spice"}"' for instance in instances]
+    lines += [f".temp {TEMP:g}", f".option {OPTIONS}", ""]
+
+    # Supplies of each cell
+    for instance in instances:
+        lines += [f"{name} {name[1:]} 0 {VDD:g}" for name in instance.sources()]
+
+    # Inputs, both rails for ours and the true rail for the kit
+    states = [before for _, before, _ in plan] + [flip(plan[-1][1], plan[-1][0])]
+    for pin in logic.inputs:
+        lines.append(source(pin, [state[pin] for state in states], ramp))
+        lines.append(source(pin + "_N", [1 - state[pin] for state in states], ramp))
+
+    # Cells and loads
+    for instance in instances:
+        nodes = {pin: pin.lower() for pin in rails} | {ground: "0" for ground in GROUNDS}
+        nodes |= {supply: instance.node(supply) for supply in SUPPLIES}
+        nodes |= {port: instance.node(port) for port in instance.outputs}
+        ports = subckt_ports(netlists / f"{instance.cell}.spice", instance.cell)
+        if unknown := [port for port in ports if port not in nodes]:
+            raise CharError(f"{instance.cell}: no node for the ports {' '.join(unknown)}")
+        lines.append(f"x{instance.tag} {' '.join(nodes[port] for port in ports)} {instance.cell}")
+        lines += [f"c{instance.node(port)} {instance.node(port)} 0 {LOAD_F:.7g}" for port in instance.outputs]
+
+    # One window a flip
+    lines += ["", ".control", f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}"]
+    for k, (pin, before, counted) in enumerate(plan):
+        start, stop = k * WINDOW_NS * 1e-9, (k + 1) * WINDOW_NS * 1e-9
+        after = flip(before, pin)
+        names = []
+        for instance in instances:
+            for port, role in instance.outputs.items():
+                node = instance.node(port)
+                if counted:
+                    way = "rise" if level(logic, after, role) else "fall"
+                    lines.append(f"meas tran t_{node}_{k} when v({node})={VDD / 2:g} {way}=last "
+                                 f"from={start:.9g} to={stop:.9g}")
+                    names.append(f"t_{node}")
+                lines.append(f"meas tran v_{node}_{k} find v({node}) at={stop - 0.01e-9:.9g}")
+                names.append(f"v_{node}")
+            if counted:
+                for name in instance.sources():
+                    lines.append(f"meas tran q_{name}_{k} integ i({name}) from={start:.9g} to={stop:.9g}")
+                    names.append(f"q_{name}")
+        lines.append(f"echo R {k} " + " ".join(f"{name}=$&{name}_{k}" for name in names))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", plan, groups
+
+
+#------------------------------------------------------------------------------
+# Reduction
+#------------------------------------------------------------------------------
+
+def worst_delays(records):
+    """{edge: largest delay} from (edge, delay) pairs."""
+    worst = {}
+    for edge, delay in records:
+        worst[edge] = max(worst.get(edge, delay), delay)
+    return worst
+
+
+def event_energy(charges, rising, vdd, load):
+    """Supply energy of one event less the CV^2 of each rising output; charges are ngspice source integrals."""
+    return -vdd * sum(charges) - rising * load * vdd ** 2
+
+
+def reduce(cell, logic, plan, groups, measured):
+    ramp = SLEW_NS / 0.6
+    result = {"cell": cell, "kit_cells": [instance.cell for instance in groups["kit"]], "rails": {}, "events": []}
+    for side, instances in groups.items():
+        for instance in instances:
+            for port, role in instance.outputs.items():
+                result["rails"].setdefault(role, {})[side] = f"{instance.cell} {port}"
+    delays = {side: [] for side in groups}
+    energies = {side: [] for side in groups}
+
+    for k, (pin, before, counted) in enumerate(plan):
+        values, after = measured["R"][k], flip(before, pin)
+        for instances in groups.values():
+            for instance in instances:
+                for port, role in instance.outputs.items():
+                    target = level(logic, after, role) * VDD
+                    volts = values[f"v_{instance.node(port)}"]
+                    if abs(volts - target) > SETTLED * VDD:
+                        raise CharError(f"{instance.cell} {port} is at {volts:.3g} V, not {target:g} V, at the end "
+                                        f"of window {k} ({pin} from {before})")
+        if not counted:
+            continue
+
+        # Delays from the input's mid-point, energy from the cell's own supplies
+        event = {"pin": pin, "before": before, "edge": "rise" if after[pin] else "fall"}
+        middle = (k * WINDOW_NS + EDGE_AT_NS + ramp / 2) * 1e-9
+        for side, instances in groups.items():
+            found, rising, charges = {}, 0, []
+            for instance in instances:
+                for port, role in instance.outputs.items():
+                    way = "rise" if level(logic, after, role) else "fall"
+                    delay = (values[f"t_{instance.node(port)}"] - middle) * 1e12
+                    if delay <= 0:
+                        raise CharError(f"{instance.cell} {port} crosses mid-supply before its input "
+                                        f"in window {k} ({pin} from {before})")
+                    found[f"{role} {way}"] = delay
+                    rising += way == "rise"
+                charges += [values[f"q_{name}"] for name in instance.sources()]
+            energy = event_energy(charges, rising, VDD, LOAD_F) * 1e15
+            event[side] = {"delay_ps": found, "energy_fj": energy}
+            delays[side] += found.items()
+            energies[side].append(energy)
+        result["events"].append(event)
+
+    for side in groups:
+        result[side] = {"delay_ps": worst_delays(delays[side]),
+                        "energy_fj": sum(energies[side]) / len(energies[side])}
+    return result
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+def compare(cell, logic, netlists, models, folder):
+    text, plan, groups = deck(cell, logic, netlists, models)
+    log = run_ngspice(text, folder)
+    measured = parse_log(log, 0, len(plan))
+    return reduce(cell, logic, plan, groups, measured)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run every Oprix cell beside its kit pair.")
+    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted netlists")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    try:
+        library = load_library()
+        models = kit_file("models")
+        if missing := [cell for cell in PAIRS if cell not in library]:
+            raise CharError(f"{', '.join(missing)} not in char/library.toml")
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            runs = {cell: pool.submit(compare, cell, library[cell], Path(args.netlists).resolve(), models,
+                                      out.parent / out.stem / cell) for cell in PAIRS}
+            cells = {cell: run.result() for cell, run in runs.items()}
+    except (CharError, KitError, LogicError) as error:
+        sys.exit(f"versus_kit: {error}")
+
+    result = {"process": PROCESS, "vdd": VDD, "temp": TEMP, "slew_ns": SLEW_NS, "load_ff": LOAD_F * 1e15,
+              "window_ns": WINDOW_NS, "cells": cells}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    for cell, found in cells.items():
+        ours, kit = found["ours"], found["kit"]
+        worst = max(ours["delay_ps"].values()) / max(kit["delay_ps"].values())
+        print(f"{cell:22} {len(found['events']):2} events  worst delay x{worst:.2f}  "
+              f"energy {ours['energy_fj']:.2f} fJ against {kit['energy_fj']:.2f} fJ")
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

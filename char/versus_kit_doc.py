@@ -1,0 +1,245 @@
+#==============================================================================
+# versus_kit_doc.py : datasheet section on cells against kit pairs
+#==============================================================================
+
+import argparse
+import json
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "layout"))
+from kit import KitError, kit_file
+
+RESULTS  = ROOT / "build" / "bench" / "versus_kit.json"
+OUT      = ROOT / "build" / "doc" / "cells_vs_kit.rst"
+OUR_LEFS = ROOT / "lef"
+KIT_LEF  = "sky130_fd_sc_hd.lef"
+EDGES    = ("true rise", "true fall", "complement rise", "complement fall")
+SIZE     = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+WIDTH    = 100
+
+
+class DocError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Inputs
+#------------------------------------------------------------------------------
+
+def load_results(path=RESULTS):
+    path = Path(path)
+    if not path.is_file():
+        raise DocError(f"{path}: no comparison results; run benches/versus_kit.py first")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DocError(f"{path}: not readable as JSON: {error}") from None
+    for key in ("process", "vdd", "temp", "slew_ns", "load_ff", "window_ns", "cells"):
+        if key not in results:
+            raise DocError(f"{path}: no {key!r}")
+    if not results["cells"]:
+        raise DocError(f"{path}: no cells")
+    for cell, found in results["cells"].items():
+        for key in ("kit_cells", "rails", "events", "ours", "kit"):
+            if key not in found:
+                raise DocError(f"{path}: {cell} has no {key!r}")
+        for side in ("ours", "kit"):
+            if not {"delay_ps", "energy_fj"} <= set(found[side]):
+                raise DocError(f"{path}: {cell} lacks the delay or energy of {side}")
+        if set(found["ours"]["delay_ps"]) != set(found["kit"]["delay_ps"]):
+            raise DocError(f"{path}: {cell} and its kit pair were timed on different edges")
+    return results
+
+
+def macro_area(text, macro, source):
+    """SIZE of one MACRO in a LEF text, in um2."""
+    match = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
+    if not match:
+        raise DocError(f"{source}: no MACRO {macro}")
+    size = SIZE.search(match.group(1))
+    if not size:
+        raise DocError(f"{source}: MACRO {macro} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def our_area(cell, folder=OUR_LEFS):
+    path = Path(folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise DocError(f"{path}: no LEF for {cell}")
+    return macro_area(path.read_text(), cell, path.name)
+
+
+def kit_area(cells):
+    """Summed area of kit cells, from the library LEF that sits beside the kit's tech LEF."""
+    path = kit_file("techlef").parents[1] / "lef" / KIT_LEF
+    if not path.is_file():
+        raise DocError(f"the kit has no {KIT_LEF}")
+    text = path.read_text()
+    return sum(macro_area(text, cell, KIT_LEF) for cell in cells)
+
+
+#------------------------------------------------------------------------------
+# Text
+#------------------------------------------------------------------------------
+
+def table(header, rows):
+    """An RST simple table, numbers right-aligned."""
+    cells = [header] + rows
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        parts = []
+        for k, text in enumerate(row):
+            numeric = k > 0 and re.fullmatch(r"[-0-9.]+", text) is not None
+            parts.append(text.rjust(widths[k]) if numeric else text.ljust(widths[k]))
+        return "  ".join(parts).rstrip()
+
+    return [rule, line(header), rule, *(line(row) for row in rows), rule]
+
+
+def heading(text):
+    return [text, "=" * len(text), ""]
+
+
+def code(name):
+    return f"``{name}``"
+
+
+def pin(rail):
+    """The port name of a rail entry such as 'sky130_fd_sc_hd__and2_1 X'."""
+    return rail.split()[1]
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return f"{low:.2f}" if f"{low:.2f}" == f"{high:.2f}" else f"{low:.2f} to {high:.2f}"
+
+
+def unit(value, name):
+    """A value and its unit, kept on one line."""
+    return f"{value}\xa0{name}"
+
+
+def paragraph(text):
+    return [line.replace("\xa0", " ") for line in textwrap.wrap(text, WIDTH, break_on_hyphens=False)] + [""]
+
+
+def document(results, areas):
+    cells = results["cells"]
+    vdd, temp = unit(f"{results['vdd']:.2f}", "V"), unit(f"{results['temp']:g}", "C")
+    window, slew = unit(f"{results['window_ns']:g}", "ns"), unit(f"{results['slew_ns'] * 1e3:.1f}", "ps")
+    load = unit(f"{results['load_ff']:.2f}", "fF")
+    run = f"comparison bench at {results['process']} {vdd} {temp}, {code('benches/versus_kit.py')}"
+    area_ratios = [areas[cell][0] / areas[cell][1] for cell in cells]
+    delay_ratios = [max(found["ours"]["delay_ps"].values()) / max(found["kit"]["delay_ps"].values())
+                    for found in cells.values()]
+    energy_ratios = [found["ours"]["energy_fj"] / found["kit"]["energy_fj"] for found in cells.values()]
+
+    # Opening
+    title = "Oprix Cells Against Kit Cell Pairs"
+    lines = [".. Written by char/versus_kit_doc.py from the results of benches/versus_kit.py.",
+             ".. Change the scripts and run them again rather than editing this file.", "",
+             "=" * len(title), title, "=" * len(title), ""]
+    lines += paragraph(
+        "An Oprix cell takes both rails of every input and drives both rails of its output. The nearest "
+        "equivalent in the kit is a pair of sky130_fd_sc_hd cells, one for each output rail, fed from the "
+        "true input rails. This section sets every Oprix cell against such a pair for area, delay and "
+        "energy. A ratio is always the Oprix figure divided by the figure of the kit pair.")
+    lines += paragraph(
+        f"Over the cells below, an Oprix cell takes {span(area_ratios)} times the area of its kit "
+        f"pair. Its slowest output edge takes {span(delay_ratios)} times as long as the slowest edge of the "
+        f"pair, and it draws {span(energy_ratios)} times the energy per event. The delay and energy figures "
+        f"come from the {run}.")
+
+    # Pairs and bench
+    lines += heading("1  Pairs and bench")
+    lines += paragraph(
+        "The kit cells that stand in for each output rail are listed below. The single-rail output of "
+        "d2s_1 is matched by one buffer.")
+    rows = []
+    for cell, found in cells.items():
+        rails = [found["rails"].get(role) for role in ("true", "complement")]
+        row = [code(cell), ", ".join(pin(rail["ours"]) for rail in rails if rail)]
+        row += [f"{code(rail['kit'].split()[0])} ({pin(rail['kit'])})" if rail else "none" for rail in rails]
+        rows.append(row)
+    lines += table(["Oprix cell", "rails", "true rail from", "complement rail from"], rows) + [""]
+    lines += paragraph(
+        f"Each Oprix cell and its kit pair are simulated side by side in one ngspice run on their "
+        f"extracted netlists, at process {results['process']}, {vdd} and {temp}. Every cell has its own "
+        f"VPWR and VPB sources, so the energy of each is measured apart. Both see the same input events, "
+        f"which are every flip of one input that changes the output, from every legal state, one in each "
+        f"{window} window. Each event starts from the state that the last one left, and where no such "
+        f"chain exists a window that is not measured moves the inputs on. The Oprix cell sees both rails "
+        f"of the input pair switch together and cross at mid-supply, and the kit cells see the true rail. "
+        f"Every input ramps in a straight line, taking {slew} from 20% to 80% of the supply. Each output "
+        f"rail of the Oprix cell and the output of each kit cell carries {load}.")
+
+    # Area
+    lines += heading("2  Area")
+    lines += paragraph(
+        "The areas below are the SIZE of each cell in its LEF view, from the library's own LEF and the "
+        "sky130_fd_sc_hd LEF of the kit, with the two cells of a kit pair added together.")
+    rows = [[code(cell), f"{ours:.2f}", f"{kit:.2f}", f"{ours / kit:.2f}"] for cell, (ours, kit) in areas.items()]
+    lines += table(["cell", "Oprix (um2)", "kit pair (um2)", "ratio"], rows) + [""]
+
+    # Delay
+    lines += heading("3  Delay")
+    lines += paragraph(
+        f"Delay is taken from the 50% point of the input to the 50% point of the output. The table below "
+        f"gives, for each output edge, the largest delay over the events that make that edge, from the "
+        f"{run}. The kit figure of an edge is that of the kit cell which drives the same rail.")
+    rows = []
+    for cell, found in cells.items():
+        for edge in EDGES:
+            if edge not in found["ours"]["delay_ps"]:
+                continue
+            role, way = edge.split()
+            ours, kit = found["ours"]["delay_ps"][edge], found["kit"]["delay_ps"][edge]
+            rows.append([code(cell), f"{pin(found['rails'][role]['ours'])} {way}", f"{ours:.1f}", f"{kit:.1f}",
+                         f"{ours / kit:.2f}"])
+    lines += table(["cell", "edge", "Oprix (ps)", "kit pair (ps)", "ratio"], rows) + [""]
+
+    # Energy
+    lines += heading("4  Energy")
+    lines += paragraph(
+        f"The energy of an event is the supply voltage times the charge drawn from the VPWR and VPB sources "
+        f"of the cell over the window of the event, less CV^2 for each output that rises. It is therefore "
+        f"the internal energy, with the energy taken by the load left out and the standing leakage of the "
+        f"window left in. The table below gives its mean over the events, from the {run}.")
+    rows = [[code(cell), str(len(found["events"])), f"{found['ours']['energy_fj']:.2f}",
+             f"{found['kit']['energy_fj']:.2f}", f"{found['ours']['energy_fj'] / found['kit']['energy_fj']:.2f}"]
+            for cell, found in cells.items()]
+    lines += table(["cell", "events", "Oprix (fJ)", "kit pair (fJ)", "ratio"], rows)
+    return "\n".join(lines) + "\n"
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet section on cells against kit pairs.")
+    parser.add_argument("--results", default=str(RESULTS))
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--lef", default=str(OUR_LEFS), help="folder of the library's LEF (default lef)")
+    args = parser.parse_args(argv)
+    try:
+        results = load_results(args.results)
+        areas = {cell: (our_area(cell, args.lef), kit_area(found["kit_cells"])) for cell, found in results["cells"].items()}
+        text = document(results, areas)
+    except (DocError, KitError) as error:
+        sys.exit(f"versus_kit_doc: {error}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

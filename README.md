@@ -10,19 +10,21 @@ Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMO
 |---|---|---|---|
 | `oprix_dcvsl__and2_1` | X = A & B, X_N = !X | 15 | 18.77 |
 | `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 18 | 22.52 |
+| `oprix_dcvsl__xnor2_1` | Y = !(A ^ B), Y_N = !Y | 20 | 25.02 |
+| `oprix_dcvsl__d2s_1` | X = A (single-rail output) | 11 | 13.76 |
 
-The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. Both cells are characterised at tt_027C_1v80 and ss_125C_1v60, and their Liberty and Verilog models pass the logic, liberty and arcs checks. Datasheets are not built yet. Every item that is not built or not met stands in `signoff/pending`.
+The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. The cells are characterised at tt_027C_1v80 and ss_125C_1v60, their Liberty and Verilog models pass the logic, liberty and arcs checks, and the flip bench meets the contention rows at the four sign-off corners. Each cell has a datasheet in `doc/datasheets/`, and `doc/cells_vs_kit.rst` sets each cell beside its kit pair; the Oprix cells are larger, slower on falling outputs and use more energy per event than the kit pairs. Every item that is not built or not met stands in `signoff/pending`.
 
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 ```
-make        # every view under build/: GDS, LEF, extracted netlists, Liberty, Verilog
+make        # every view under build/: GDS, LEF, netlists, Liberty, Verilog, datasheets
 make test   # pytest, then signoff run signoff/oprix.toml
 ```
 
-`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
+`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty, Verilog, datasheets and kit comparison into `lef/`, `lib/`, `verilog/` and `doc/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
 
 ## 3 Tools
 
