@@ -24,12 +24,13 @@ CHARSRC  := char/characterise.py char/logic.py char/library.toml signoff/oprix.l
 KITCELLS := and2_1 nand2_1 a21o_1 a21oi_1 xnor2_1 xor2_1 buf_1
 KITNETS  := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 SHEETS   := $(CELLS:%=build/datasheets/%.rst)
+BLOCK    := build/block/dcvsl/results/sky130hd/oprix_cmp16/base
 
-.PHONY: all gds lef extract char lib verilog benches datasheets views test pytest signoff clean
+.PHONY: all gds lef extract char lib verilog benches datasheets block icarus views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef lib verilog datasheets build/doc/cells_vs_kit.rst
+all: gds lef lib verilog datasheets build/doc/cells_vs_kit.rst block
 
 #------------------------------------------------------------------------------
 # Layout
@@ -101,6 +102,27 @@ build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_d
 	$(PYTHON) char/versus_kit_doc.py --lef build/lef
 
 #------------------------------------------------------------------------------
+# Comparator block
+#------------------------------------------------------------------------------
+
+block: $(BLOCK)/6_final.odb
+
+build/block/oprix_cmp16.v: block/generate.py
+	@mkdir -p build/block
+	$(PYTHON) block/generate.py --bits 16 --out $@
+
+# The flow runs on its own, one job at a time, with NUM_CORES for its tools
+$(BLOCK)/6_final.odb: build/block/oprix_cmp16.v block/dcvsl.mk block/oprix_cmp16.sdc $(LEF) $(GDS) $(LIBS)
+	rm -rf build/block/dcvsl
+	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/dcvsl.mk OPRIX=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/build/block/dcvsl NUM_CORES=$(JOBS) > build/block/dcvsl.log 2>&1 \
+	  || { tail -20 build/block/dcvsl.log; exit 1; }
+	@test -s $(BLOCK)/6_final.gds || { echo "the flow left no GDS, see build/block/dcvsl.log"; exit 1; }
+
+icarus: $(MODELS)
+	$(PYTHON) block/testbench.py
+
+#------------------------------------------------------------------------------
 # Committed views
 #------------------------------------------------------------------------------
 
@@ -118,6 +140,8 @@ views: lef lib verilog datasheets build/doc/cells_vs_kit.rst
 test: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	  echo "pytest took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@start=$$(date +%s); $(MAKE) --no-print-directory icarus; status=$$?; \
+	  echo "icarus took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	  echo "signoff run took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 

@@ -1,0 +1,17 @@
+#==============================================================================
+# dcvsl.mk : OpenROAD flow settings of the DCVSL comparator
+#==============================================================================
+# OPRIX names the project's root; the Makefile passes it.
+
+export DESIGN_NAME         = oprix_cmp16
+export PLATFORM            = sky130hd
+
+export SYNTH_NETLIST_FILES = $(OPRIX)/build/block/oprix_cmp16.v
+export SDC_FILE            = $(OPRIX)/block/oprix_cmp16.sdc
+
+export ADDITIONAL_LEFS     = $(wildcard $(OPRIX)/build/lef/oprix_dcvsl__*.lef)
+export ADDITIONAL_LIBS     = $(OPRIX)/build/lib/oprix_dcvsl__tt_027C_1v80.lib
+export ADDITIONAL_GDS      = $(wildcard $(OPRIX)/build/gds/oprix_dcvsl__*.gds)
+
+export CORE_UTILIZATION    = 40
+export OR_SEED             = 1
