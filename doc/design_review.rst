@@ -15,10 +15,10 @@ At present the library holds the four central cells, ``ao21_1``,
 ``and2_1``, ``xnor2_1`` and ``d2s_1``. Their layout is drawn from the rule
 table, their LEF is written by Magic, and they are characterised into
 Liberty and Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run
-signoff/oprix.toml`` runs every check on them but the routed block, and the
-flip bench meets its rows at the four sign-off corners. The block
-generator, routed block, PVT grid and kit-cell characterisation are not
-built. A row whose covering test or run does not exist yet says "not built
+signoff/oprix.toml`` runs every check on them and on the routed
+comparator, and the flip bench meets its rows at the four sign-off corners.
+The synthesised block, the critical-path study, the PVT grid and the
+kit-cell characterisation are not built. A row whose covering test or run does not exist yet says "not built
 yet" and names what will cover it.
 
 
@@ -135,10 +135,11 @@ of section 2.1, not of any layout. The findings are listed below.
        s2d, xor2, or2 and decode. ORFS cannot find those masters, ``make``
        fails, and the routed block cannot be built first.
      - serious
-     - Each missing cell is replaced by a Boolean stand-in until it exists.
-       In the plan (architecture section 2.2), not built yet.
-     - Not built yet. Icarus runs on each generated netlist, exhaustive for
-       N = 4 and random for N = 16.
+     - Each missing cell is replaced by a Boolean stand-in until it exists,
+       from one table in ``block/generate.py``.
+     - ``block/testbench.py`` (``make icarus``), exhaustive for N = 4 and
+       2108 seeded vectors for N = 16, and the routed check of ``signoff
+       run``, which finds every row cell in the routed block.
    * - R9
      - ``make corners`` failed on every pending row with no grid miss under
        it, including ``brief:cell:oprix_dcvsl__or2_1``, so CI would fail on
@@ -188,17 +189,19 @@ of section 2.1, not of any layout. The findings are listed below.
      - TC was not stated to be registered, and no test changed TC between
        vectors, so a mode change that slipped by one cycle would go unseen.
      - minor
-     - TC is registered through dfxtp_1 and s2d, and the vectors change TC.
-       In the plan (architecture sections 7.1 and 7.4), not built yet.
-     - Not built yet. The Icarus random run with TC changing between
-       vectors, and TC toggled with the operands held at 0x8000 and 0x7FFF.
+     - TC is registered like the operands (through dfxbp_1 until s2d_1
+       exists), and the vectors change TC.
+     - ``block/testbench.py``: the N = 16 run changes TC between random
+       vectors and toggles TC with the operands held at 0x8000 and
+       0x7FFF.
    * - M4
      - The stated depth was wrong, because GT is eight cells from TC or
        bit 15. Also, 41 nets with a fanout above one are driven by s2d and
        xnor2, which have no drive-2 version.
      - minor
      - The depth is corrected and the drive-2 rule is limited to ao21 and
-       and2. In the plan (architecture section 7.2), not built yet.
+       and2 (``block/generate.py``; the drive-2 cells stand in as drive 1
+       until they exist).
      - Not built yet. The block's STA report, which lists every stage of
        the critical path.
 

@@ -51,3 +51,9 @@ Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use sta
 `char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF, with a maximum step of 2 ps. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
 
 Block energy must be taken from ngspice, never from Liberty, because a power tool that toggles both rails of an input counts each event twice.
+
+## 6 Comparator block
+
+`block/generate.py --bits N` writes the structural Verilog of the comparator `oprix_cmpN` for N a power of two from 4 to 64: input registers, a bitwise pre-encoder (xnor2 for P, and2 for G), radix-2 DOT levels of ao21 and and2, the decode of LT and EQ, the less-or-equal chain that gives GT, and output registers. Cells that are not built yet stand in as Boolean equivalents from one table: kit `dfxbp_1` registers give both rails of each input in place of s2d_1, and or2_1, xor2_1, decode_1 and the drive-2 cells are built from the cells that exist. `block/reference.py` computes the expected outputs, and `make icarus` runs every operand pair for N = 4 and 2108 seeded vectors for N = 16 in Icarus Verilog with the cells' models.
+
+`make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it.
