@@ -25,12 +25,14 @@ KITCELLS := and2_1 nand2_1 a21o_1 a21oi_1 xnor2_1 xor2_1 buf_1
 KITNETS  := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 SHEETS   := $(CELLS:%=build/datasheets/%.rst)
 BLOCK    := build/block/dcvsl/results/sky130hd/oprix_cmp16/base
+SYNTH    := build/block/synth/results/sky130hd/oprix_cmp16_reference/base
+FLOWLOCK := build/block/flow.lock
 
-.PHONY: all gds lef extract char lib verilog benches datasheets block icarus views test pytest signoff clean
+.PHONY: all gds lef extract char lib verilog benches datasheets block synth-block icarus views test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef lib verilog datasheets build/doc/cells_vs_kit.rst block
+all: gds lef lib verilog datasheets build/doc/cells_vs_kit.rst block $(SYNTH)/6_final.odb build/doc/block_report.rst
 
 #------------------------------------------------------------------------------
 # Layout
@@ -111,13 +113,24 @@ build/block/oprix_cmp16.v: block/generate.py
 	@mkdir -p build/block
 	$(PYTHON) block/generate.py --bits 16 --out $@
 
-# The flow runs on its own, one job at a time, with NUM_CORES for its tools
+# Each flow runs on its own, one job at a time, with NUM_CORES for its tools.
+# The lock keeps the two flows from sharing the cores under make -j.
 $(BLOCK)/6_final.odb: build/block/oprix_cmp16.v block/dcvsl.mk block/oprix_cmp16.sdc $(LEF) $(GDS) $(LIBS)
 	rm -rf build/block/dcvsl
-	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/dcvsl.mk OPRIX=$(CURDIR) \
+	MAKEFLAGS= flock $(FLOWLOCK) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/dcvsl.mk OPRIX=$(CURDIR) \
 	  WORK_HOME=$(CURDIR)/build/block/dcvsl NUM_CORES=$(JOBS) > build/block/dcvsl.log 2>&1 \
 	  || { tail -20 build/block/dcvsl.log; exit 1; }
 	@test -s $(BLOCK)/6_final.gds || { echo "the flow left no GDS, see build/block/dcvsl.log"; exit 1; }
+
+synth-block: $(SYNTH)/6_final.odb
+
+$(SYNTH)/6_final.odb: rtl/oprix_cmp_reference.v block/synth.mk block/oprix_cmp16_reference.sdc
+	rm -rf build/block/synth
+	@mkdir -p build/block
+	MAKEFLAGS= flock $(FLOWLOCK) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/synth.mk OPRIX=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/build/block/synth NUM_CORES=$(JOBS) > build/block/synth.log 2>&1 \
+	  || { tail -20 build/block/synth.log; exit 1; }
+	@test -s $(SYNTH)/6_final.gds || { echo "the flow left no GDS, see build/block/synth.log"; exit 1; }
 
 icarus: $(MODELS)
 	$(PYTHON) block/testbench.py
@@ -153,3 +166,27 @@ signoff:
 
 clean:
 	rm -rf build
+
+#------------------------------------------------------------------------------
+# Critical path in ngspice
+#------------------------------------------------------------------------------
+
+.PHONY: pathsim report
+
+pathsim: build/block/pathsim.json
+
+build/block/extract/%.spice: $$(wildcard build/block/$$*/results/sky130hd/*/base/6_final.odb) block/extract.py block/extract.tcl layout/kit.py
+	$(PYTHON) block/extract.py $*
+
+build/block/pathsim.json: build/block/sta.json build/block/extract/dcvsl.spice build/block/extract/synth.spice block/pathsim.py $(CHARSRC)
+	$(PYTHON) block/pathsim.py --jobs $(JOBS)
+
+build/block/sta.json: $(BLOCK)/6_final.odb $(SYNTH)/6_final.odb $(LIBS) $(LEF) block/sta.py
+	$(PYTHON) block/sta.py
+
+# The study runs outside CI; make report renews the committed report after make study
+build/doc/block_report.rst: build/block/sta.json build/block/pathsim.json block/report.py $$(wildcard build/block/study.json)
+	$(PYTHON) block/report.py
+
+report: build/doc/block_report.rst
+	cp build/doc/block_report.rst doc/

@@ -15,3 +15,7 @@ export ADDITIONAL_GDS      = $(wildcard $(OPRIX)/build/gds/oprix_dcvsl__*.gds)
 
 export CORE_UTILIZATION    = 40
 export OR_SEED             = 1
+
+# I/O pins on the top and bottom edges only: on the right edge the router could not
+# separate the met3 pins from the power grid of the small synthesised die
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

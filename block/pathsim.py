@@ -1,0 +1,491 @@
+#==============================================================================
+# pathsim.py : ngspice run of the STA critical path
+#==============================================================================
+
+import argparse
+import dataclasses
+import json
+import os
+import random
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(HERE))
+from characterise import OPTIONS, CharError, load_corners, run_ngspice
+from extract import BUILD, OUT, ExtractError, node, results
+from kit import KitError, kit_file
+from logic import LogicError, evaluate, load_library, parse
+
+STA         = BUILD / "sta.json"
+RESULT      = BUILD / "pathsim.json"
+RUNS        = BUILD / "pathsim"
+CORNERS     = ("tt_027C_1v80", "ss_125C_1v60")
+KIT_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SEED        = 1
+COUNT       = 4096
+START_NS    = 0.2
+TAIL_NS     = 1.0
+SPAN        = 3.0       # simulated time in STA path delays after the launch
+MAX_STEP_PS = 50
+SETTINGS    = "klu method=gear reltol=1e-3 chgtol=1e-16"
+EDGES       = ("rise", "fall")
+CONSTANTS   = {"1'b0": False, "1'b1": True}
+
+
+class PathError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Cell functions
+#------------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name: str
+    outputs: dict                                # pin: expression tree, None for a register output
+    sequential: bool = False
+    complements: dict = field(default_factory=dict)   # true input: complement input, Oprix cells only
+    inverted: set = field(default_factory=set)        # register outputs that carry the complement
+
+    def evaluate(self, instance, values):
+        """{output pin: bool} of a combinational cell from {input pin: bool}."""
+        for true, complement in self.complements.items():
+            if true in values and complement in values and values[true] == values[complement]:
+                raise PathError(f"{instance}: the rails {true} and {complement} are both {int(values[true])}")
+        try:
+            return {pin: evaluate(tree, values) if isinstance(tree, tuple | str) else tree for pin, tree in self.outputs.items()}
+        except LogicError as error:
+            raise PathError(f"{instance} ({self.name}): {error}") from None
+
+
+def liberty_function(text):
+    """A Liberty function in the names, !, &, | and ^ of logic.parse, or a constant."""
+    text = text.strip()
+    if text in ("0", "1"):
+        return text == "1"
+    return parse(text.replace("+", "|").replace("*", "&"))
+
+
+def oprix_cells():
+    cells = {}
+    for name, logic in load_library().items():
+        tree = logic.tree
+        outputs = {logic.output: tree}
+        if not logic.single:
+            outputs[logic.output_n] = ("!", tree)
+        cells[name] = Cell(name, outputs, complements={pin: pin + "_N" for pin in logic.inputs})
+    return cells
+
+
+def liberty_cells(path, wanted):
+    """The cells of wanted found in one Liberty file, read from their pin directions and functions."""
+    path = Path(os.path.expandvars(str(path)))
+    if not path.is_file():
+        raise PathError(f"{path}: no Liberty file")
+    cells, cell, pin, direction = {}, None, None, None
+    for line in path.read_text().splitlines():
+        if match := re.match(r'\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', line):
+            cell = Cell(match.group(1), {}) if match.group(1) in wanted else None
+            if cell:
+                cells[cell.name] = cell
+            pin = None
+        elif cell is None:
+            continue
+        elif re.match(r"\s*(ff|latch)\s*\(", line):
+            cell.sequential = True
+        elif match := re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line):
+            pin, direction = match.group(1), None
+        elif match := re.match(r'\s*direction\s*:\s*"?(\w+)"?', line):
+            direction = match.group(1)
+        elif (match := re.match(r'\s*function\s*:\s*"([^"]*)"', line)) and pin and direction == "output":
+            function = match.group(1).strip()
+            if re.fullmatch(r"I\w*", function):
+                cell.outputs[pin] = None
+                if function.endswith("N"):
+                    cell.inverted.add(pin)
+            else:
+                try:
+                    cell.outputs[pin] = liberty_function(function)
+                except LogicError as error:
+                    raise PathError(f"{path}: cannot read the function of {cell.name}/{pin}: {error}") from None
+    return cells
+
+
+def load_cells(used, liberty=KIT_LIBERTY):
+    cells = oprix_cells()
+    cells.update(liberty_cells(liberty, set(used) - set(cells)))
+    missing = sorted(set(used) - set(cells))
+    if missing:
+        raise PathError(f"no function for the cells {', '.join(missing)}")
+    return cells
+
+
+#------------------------------------------------------------------------------
+# Gate-level netlist
+#------------------------------------------------------------------------------
+
+@dataclass
+class Netlist:
+    instances: dict          # name: (cell, {pin: net})
+    inputs: list             # primary input nets
+
+
+def identifier(text):
+    return text.strip().lstrip("\\").strip()
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"{path}: no gate-level netlist")
+    text = re.sub(r"//.*", "", path.read_text())
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", "", text, flags=re.S)
+    if re.search(r"\bassign\b", text):
+        raise PathError(f"{path}: assign statements are not read")
+    instances, inputs = {}, []
+    for statement in text.split(";"):
+        statement = " ".join(statement.split())
+        if match := re.match(r"input\s+(?:\[(\d+):(\d+)\]\s+)?(.+)$", statement):
+            for name in match.group(3).split(","):
+                name = identifier(name)
+                if match.group(1) is None:
+                    inputs.append(name)
+                else:
+                    high, low = int(match.group(1)), int(match.group(2))
+                    inputs += [f"{name}[{bit}]" for bit in range(min(high, low), max(high, low) + 1)]
+        elif match := re.match(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)$", statement):
+            if match.group(1) in ("module", "input", "output", "wire"):
+                continue
+            pins = {pin: identifier(net) for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match.group(3))}
+            instances[identifier(match.group(2))] = (match.group(1), pins)
+    if not instances:
+        raise PathError(f"{path}: no cell instances")
+    return Netlist(instances, inputs)
+
+
+#------------------------------------------------------------------------------
+# Logic simulation
+#------------------------------------------------------------------------------
+
+class Simulator:
+    def __init__(self, netlist, cells):
+        self.netlist, self.cells, self.drivers = netlist, cells, {}
+        for name, (cell, pins) in netlist.instances.items():
+            if cell not in cells:
+                raise PathError(f"{name}: no function for {cell}")
+            for pin, net in pins.items():
+                if pin in cells[cell].outputs and net:
+                    if net in self.drivers:
+                        raise PathError(f"{net} has two drivers: {self.drivers[net][0]} and {name}")
+                    self.drivers[net] = (name, pin)
+        self.registers = sorted(name for name, (cell, _pins) in netlist.instances.items() if cells[cell].sequential)
+
+    def run(self, state):
+        """{net: bool} with every register at its bit in state and every primary input at 0."""
+        values = {net: False for net in self.netlist.inputs} | {net: value for net, value in CONSTANTS.items()}
+        for name in self.registers:
+            cell, pins = self.netlist.instances[name]
+            for pin in self.cells[cell].outputs:
+                if pins.get(pin):
+                    values[pins[pin]] = bool(state[name]) != (pin in self.cells[cell].inverted)
+        for net in self.drivers:
+            self._net(net, values, set())
+        return values
+
+    def _net(self, net, values, open_nets):
+        if net in values:
+            return values[net]
+        if net not in self.drivers:
+            raise PathError(f"{net} has no driver")
+        if net in open_nets:
+            raise PathError(f"a combinational loop runs through {net}")
+        open_nets.add(net)
+        name, _pin = self.drivers[net]
+        cell, pins = self.netlist.instances[name]
+        inputs = {pin: self._net(other, values, open_nets) for pin, other in pins.items()
+                  if other and pin not in self.cells[cell].outputs and self._known(other)}
+        for pin, value in self.cells[cell].evaluate(name, inputs).items():
+            if pins.get(pin):
+                values[pins[pin]] = value
+        open_nets.discard(net)
+        return values[net]
+
+    def _known(self, net):
+        return net in self.drivers or net in self.netlist.inputs or net in CONSTANTS
+
+
+#------------------------------------------------------------------------------
+# Vector finder
+#------------------------------------------------------------------------------
+
+def sensitise(simulator, launch, path, seed=SEED, count=COUNT):
+    """(before, after, whether the edges are STA's) register states, differing only at launch.
+
+    A pair under which every (net, edge) of path toggles its own way is taken first. STA does not
+    know the logic, so its edges can be impossible together; then a pair under which every net of
+    the path toggles at all is taken, and its edges are the simulation's.
+    """
+    if launch not in simulator.registers:
+        raise PathError(f"{launch} is not a register of the netlist")
+    generator = random.Random(seed)
+    toggling = None
+    for _ in range(count):
+        before = {name: generator.getrandbits(1) for name in simulator.registers}
+        for bit in (0, 1):
+            before[launch] = bit
+            after = before | {launch: 1 - bit}
+            first, second = simulator.run(before), simulator.run(after)
+            if all(first[net] == (edge == "fall") and second[net] == (edge == "rise") for net, edge in path):
+                return before, after, True
+            if toggling is None and all(first[net] != second[net] for net, _ in path):
+                toggling = (dict(before), dict(after))
+    if toggling:
+        return *toggling, False
+    raise PathError(f"no vector pair in {count} seeded tries (seed {seed}) makes every net of the path from "
+                    f"{launch} toggle")
+
+
+#------------------------------------------------------------------------------
+# STA path
+#------------------------------------------------------------------------------
+
+@dataclass
+class Stage:
+    instance: str
+    pin: str
+    cell: str
+    edge: str
+    arrival_ns: float
+    slew_ns: float | None
+
+
+def stage(entry):
+    try:
+        instance, pin = entry["pin"].rsplit("/", 1)
+        edge, arrival, slew = entry["edge"], float(entry["arrival_ns"]), entry.get("slew_ns")
+        cell = entry["cell"]
+    except (KeyError, ValueError, TypeError, AttributeError):
+        raise PathError(f"cannot read the STA stage {entry}") from None
+    if edge not in EDGES:
+        raise PathError(f"the STA stage {entry['pin']} has the edge {edge!r}")
+    return Stage(instance, pin, cell, edge, arrival, None if slew is None else float(slew))
+
+
+def critical_path(sta, block, corner):
+    try:
+        entries = sta[block][corner]["stages"]
+    except KeyError:
+        raise PathError(f"the STA results hold no path for {block} at {corner}") from None
+    return [stage(entry) for entry in entries]
+
+
+#------------------------------------------------------------------------------
+# ngspice deck
+#------------------------------------------------------------------------------
+
+@dataclass
+class Nodes:
+    power: str
+    ground: str
+    nets: dict               # netlist net: SPICE node
+
+    def __getitem__(self, net):
+        if net not in self.nets:
+            raise PathError(f"the extraction labelled no node for the net {net}")
+        return self.nets[net]
+
+
+def read_labels(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines()[1:]]
+    if any(len(row) != 8 for row in rows):
+        raise PathError(f"{path}: expected eight fields a line; run block/extract.py again")
+    found = {use: [row[0] for row in rows if row[6] == use] for use in ("POWER", "GROUND")}
+    if any(len(nodes) != 1 for nodes in found.values()):
+        raise PathError(f"{path}: expected one power and one ground net, found {found}")
+    return Nodes(found["POWER"][0], found["GROUND"][0], {row[7]: row[0] for row in rows})
+
+
+def pwl(high, vdd, edge_at=None, ramp=None):
+    level = vdd if high else 0.0
+    if edge_at is None:
+        return f"dc {level:g}"
+    other = 0.0 if high else vdd
+    return f"pwl(0 {level:g} {edge_at * 1e-9:.9g} {level:g} {(edge_at + ramp) * 1e-9:.9g} {other:g})"
+
+
+def deck(block, corner, spice, models, nodes, netlist, simulator, before, after, launch, probes, sta_delay):
+    ramp = launch.slew_ns / 0.6
+    end = START_NS + ramp + SPAN * sta_delay + TAIL_NS
+    half = corner.vdd / 2
+    lines = [f"* {block} critical path at {corner.name}", f'.lib "{models}" {corner.process}', f'.include "{spice}"',
+             f".temp {corner.temp:g}", f".option {SETTINGS}",
+             f"vpower {nodes.power} 0 {corner.vdd:g}", f"vground {nodes.ground} 0 0"]
+    lines += [f"vin_{nodes[net]} {nodes[net]} 0 0" for net in netlist.inputs]
+
+    # Register outputs as ideal sources
+    for name in simulator.registers:
+        cell, pins = netlist.instances[name]
+        for pin in simulator.cells[cell].outputs:
+            if not pins.get(pin):
+                continue
+            inverted = pin in simulator.cells[cell].inverted
+            first, second = bool(before[name]) != inverted, bool(after[name]) != inverted
+            edge_at = START_NS if first != second else None
+            lines.append(f"vreg_{nodes[pins[pin]]} {nodes[pins[pin]]} 0 {pwl(first, corner.vdd, edge_at, ramp)}")
+
+    # The last crossing of each net, so that a glitch ahead of the settled edge is passed over
+    lines += [".control", f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}"]
+    names = []
+    for k, (net, edge) in enumerate(probes):
+        lines += [f"meas tran t_{k} when v({net})={half:g} {edge}=last",
+                  f"meas tran v_{k} find v({net}) at={(end - 0.01) * 1e-9:.9g}"]
+        names += [f"t_{k}", f"v_{k}"]
+    lines += ["echo R " + " ".join(f"{name}=$&{name}" for name in names), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(log, corner, probes):
+    """The time of each probe's crossing after the first one's, in ns."""
+    match = re.search(r"^R (.*)$", log, re.M)
+    if not match:
+        raise PathError("ngspice gave no measurement line")
+    values = dict(pair.split("=", 1) for pair in match.group(1).split())
+    times = []
+    for k, (net, edge) in enumerate(probes):
+        try:
+            crossing, level = float(values[f"t_{k}"]), float(values[f"v_{k}"])
+        except (KeyError, ValueError):
+            raise PathError(f"ngspice could not measure the {edge} of {net}") from None
+        if (level > corner.vdd / 2) != (edge == "rise"):
+            raise PathError(f"{net} ends at {level:.3f} V, not at its {edge} level")
+        times.append(crossing * 1e9)
+    return [moment - times[0] for moment in times]
+
+
+#------------------------------------------------------------------------------
+# One block at one corner
+#------------------------------------------------------------------------------
+
+def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extracted=OUT, runs=RUNS):
+    base = results(block, build)
+    spice, labels = extracted / f"{block}.spice", extracted / f"{block}.labels"
+    if not spice.is_file() or not labels.is_file():
+        raise PathError(f"{spice}: no extracted netlist; run block/extract.py {block} first")
+    netlist = read_netlist(base / "6_final.v")
+    simulator = Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+
+    strangers = sorted({each.instance for each in stages} - set(netlist.instances))
+    if strangers:
+        raise PathError(f"the {block} path at {corner.name} names instances that 6_final.v lacks: {', '.join(strangers)}")
+    starts = [index for index, each in enumerate(stages)
+              if each.instance in simulator.registers and each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
+    if not starts:
+        raise PathError(f"the {block} path at {corner.name} starts at no register output")
+    launch, endpoint = stages[starts[0]], stages[-1]
+    if launch.slew_ns is None:
+        raise PathError(f"the STA path gives no slew at {launch.instance}/{launch.pin}")
+    if endpoint.instance not in simulator.registers:
+        raise PathError(f"the {block} path at {corner.name} ends at {endpoint.instance}/{endpoint.pin}, not at a register")
+    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[starts[0]:]]
+    before, after, as_sta = sensitise(simulator, launch.instance, path, seed, count)
+    if not as_sta:
+        settled = simulator.run(after)
+        edges = {net: ("rise" if settled[net] else "fall") for net, _ in path}
+        stages = [dataclasses.replace(each, edge=edges[netlist.instances[each.instance][1][each.pin]])
+                  if index >= starts[0] else each for index, each in enumerate(stages)]
+        launch, endpoint = stages[starts[0]], stages[-1]
+
+    sta_delay = endpoint.arrival_ns - launch.arrival_ns
+    try:
+        models = kit_file("models")
+    except KitError as error:
+        raise PathError(str(error)) from None
+    outputs = [each for each in stages[starts[0]:] if each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
+    outputs.append(endpoint)
+    nodes = read_labels(labels)
+    probes = [(nodes[netlist.instances[each.instance][1][each.pin]], each.edge) for each in outputs]
+    text = deck(block, corner, spice.resolve(), models, nodes, netlist, simulator, before, after, launch, probes, sta_delay)
+    started = time.monotonic()
+    try:
+        log = run_ngspice(text, runs / block / corner.name)
+    except CharError as error:
+        raise PathError(str(error)) from None
+    seconds = time.monotonic() - started
+    arrivals = measure(log, corner, probes)
+    spice_delay = arrivals[-1]
+    return {
+        "launch":         f"{launch.instance}/{launch.pin}",
+        "launch_edge":    launch.edge,
+        "launch_slew_ns": launch.slew_ns,
+        "endpoint":       f"{endpoint.instance}/{endpoint.pin}",
+        "endpoint_edge":  endpoint.edge,
+        "stages":         len(path),
+        "sta_delay_ns":   round(sta_delay, 4),
+        "spice_delay_ns": round(spice_delay, 4),
+        "difference_ns":  round(spice_delay - sta_delay, 4),
+        "difference_pct": round(100 * (spice_delay - sta_delay) / sta_delay, 2),
+        "arrivals":       [{"pin": f"{each.instance}/{each.pin}", "sta_ns": round(each.arrival_ns - launch.arrival_ns, 4),
+                            "spice_ns": round(moment, 4)} for each, moment in zip(outputs, arrivals)],
+        "ones_before":    [name for name in simulator.registers if before[name]],
+        "edges_as_sta":   as_sta,
+        "seed":           seed,
+        "ngspice_s":      round(seconds, 1),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="simulate the STA critical path of each routed block in ngspice")
+    parser.add_argument("--sta", type=Path, default=STA)
+    parser.add_argument("--blocks", nargs="+")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--count", type=int, default=COUNT)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", type=Path, default=RESULT)
+    args = parser.parse_args(argv)
+    found, failed = {}, False
+    try:
+        if not args.sta.is_file():
+            raise PathError(f"{args.sta}: no STA results")
+        sta = json.loads(args.sta.read_text())
+        corners = load_corners()
+        unknown = [name for name in args.corners if name not in corners]
+        if unknown:
+            raise PathError(f"unknown corners {', '.join(unknown)}")
+        runs = [(block, name, critical_path(sta, block, name)) for block in args.blocks or sorted(sta) for name in args.corners]
+    except (PathError, CharError, json.JSONDecodeError) as error:
+        print(f"pathsim.py: {error}", file=sys.stderr)
+        return 1
+
+    # Each run is one ngspice process on one thread
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {(block, name): pool.submit(simulate, block, corners[name], stages, args.seed, args.count)
+                   for block, name, stages in runs}
+        for (block, name), future in futures.items():
+            try:
+                entry = future.result()
+            except (PathError, ExtractError, CharError) as error:
+                print(f"pathsim.py: {block} at {name}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            found.setdefault(block, {})[name] = entry
+            print(f"{block} {name}: STA {entry['sta_delay_ns']:.3f} ns, ngspice {entry['spice_delay_ns']:.3f} ns "
+                  f"({entry['difference_pct']:+.1f} %), ngspice ran {entry['ngspice_s']:.0f} s")
+    if failed:
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(found, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

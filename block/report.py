@@ -1,0 +1,150 @@
+#==============================================================================
+# report.py : block report of the two comparators
+#==============================================================================
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+from sta import BLOCKS, KIT_LEFS, OUR_LEFS, StaError, block_area, kit_folder
+
+BUILD = ROOT / "build" / "block"
+OUT = ROOT / "build" / "doc" / "block_report.rst"
+NAMES = {"dcvsl": "DCVSL (Oprix cells)", "synth": "synthesised (kit cells)"}
+CORE = re.compile(r"Core area:\s+([\d.]+) um\^2")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Inputs
+#------------------------------------------------------------------------------
+
+def load(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no {what}; run the make target that writes it")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not readable: {error}") from None
+
+
+def core_area(block):
+    logs = sorted((BUILD / block / "logs").glob("sky130hd/*/base/2_1_floorplan.log"))
+    if not logs:
+        raise ReportError(f"no floorplan log of the {block} block")
+    found = CORE.findall(logs[0].read_text())
+    if not found:
+        raise ReportError(f"{logs[0]}: no core area line")
+    return float(found[-1])
+
+
+def areas(block):
+    base = next((BUILD / block / "results" / "sky130hd").glob("*/base"), None)
+    if base is None:
+        raise ReportError(f"no routed {block} block under {BUILD / block}")
+    lefs = [kit_folder() / "lef" / name for name in KIT_LEFS] + sorted(OUR_LEFS.glob("oprix_dcvsl__*.lef"))
+    try:
+        return block_area(base / "6_final.v", base / "6_final.def", lefs), core_area(block)
+    except StaError as error:
+        raise ReportError(str(error)) from None
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise ReportError("git cannot name the commit")
+    return done.stdout.strip()
+
+
+#------------------------------------------------------------------------------
+# Text
+#------------------------------------------------------------------------------
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule]
+
+
+def document(sta, paths, area, study, revision):
+    lines = [".. block_report.rst : written by block/report.py from the flow, STA, ngspice and study results", "",
+             "=========================", "oprix_cmp16 block report", "=========================", "",
+             "The 16-bit comparator is built twice: from the Oprix DCVSL cells by ``block/generate.py``, and from the",
+             "kit's cells by Yosys from ``rtl/oprix_cmp_reference.v``. Both are placed and routed by",
+             "OpenROAD-flow-scripts on sky130hd with 40% core utilisation, seed 1 and a 4.0 ns clock (``make block``",
+             "and ``make synth-block``). No result is required to favour either block, and the figures are given as",
+             "measured.", "", "1  Area", "=======", "",
+             "The table gives the cells of each routed block, counted from its final netlist and DEF with the areas",
+             "of their LEF views, and the core area that the flow set.", ""]
+    rows = []
+    for block in ("dcvsl", "synth"):
+        found, core = area[block]
+        rows.append([NAMES[block], found.count["cells"], f"{found.um2['cells']:.2f}",
+                     found.count["tap"], found.count["fill"], f"{core:.1f}"])
+    lines += table(["Block", "Cells", "Cell area (um2)", "Taps", "Fill", "Core area (um2)"], rows)
+    lines += ["", "2  Critical path", "================", "",
+              "OpenSTA times each routed block with the parasitics of its routed layout (``block/sta.py``). The kit",
+              "ships no Liberty at 27 C or 125 C, and its cells are not characterised there yet, so kit cells are",
+              "timed from its tt_025C_1v80 and ss_100C_1v60 files while the Oprix cells use their own corners. The",
+              "delay runs from the launching register's clock pin to the endpoint's D pin.", ""]
+    rows = []
+    for block in ("dcvsl", "synth"):
+        for corner, found in sta[block].items():
+            rows.append([block, corner, f"{found['startpoint']} to {found['endpoint']}", found["cells"],
+                         f"{found['arrival_ns']:.3f}", f"{found['slack_ns']:+.3f}"])
+    lines += table(["Block", "Corner", "Path", "Cells", "Delay (ns)", "Slack (ns)"], rows)
+    lines += ["", "The same paths are simulated in ngspice on each block's layout, extracted by Magic with the cells",
+              "flattened and capacitance only (``block/pathsim.py``). The launching register's output is driven with",
+              "a vector that makes every net of the path switch, found by evaluating the routed netlist. Where no",
+              "vector gives the edges that STA chose, the simulation's own edges are used and the table says so. The",
+              "table compares the delay from that output to the endpoint's D pin with the same segment in STA.", ""]
+    rows = []
+    for block in ("dcvsl", "synth"):
+        for corner, found in paths[block].items():
+            rows.append([block, corner, f"{found['sta_delay_ns']:.3f}", f"{found['spice_delay_ns']:.3f}",
+                         f"{found['difference_pct']:+.1f}", "yes" if found["edges_as_sta"] else "no"])
+    lines += table(["Block", "Corner", "STA (ns)", "ngspice (ns)", "Difference (%)", "STA's edges"], rows)
+    lines += ["", "3  Energy", "=========", ""]
+    if study is None:
+        lines += ["The energy per comparison comes from ``make study``, which is run outside CI and has not been run",
+                  f"for this report (commit {revision})."]
+    else:
+        lines += [f"The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the",
+                  f"extracted block at tt 1.80 V 27 C, divided by 32 (``make study`` on commit {revision}).", ""]
+        rows = [[NAMES[block], f"{study[block]['energy_per_comparison_pj']:.3f}"] for block in ("dcvsl", "synth")]
+        lines += table(["Block", "Energy per comparison (pJ)"], rows)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the block report.")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        sta = load(BUILD / "sta.json", "STA result")
+        paths = load(BUILD / "pathsim.json", "ngspice path result")
+        study_path = BUILD / "study.json"
+        study = load(study_path, "study result") if study_path.exists() else None
+        area = {block: areas(block) for block in BLOCKS}
+        text = document(sta, paths, area, study, commit())
+    except ReportError as error:
+        sys.exit(f"report: {error}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
