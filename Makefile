@@ -175,8 +175,11 @@ clean:
 
 pathsim: build/block/pathsim.json
 
-build/block/extract/%.spice: $$(wildcard build/block/$$*/results/sky130hd/*/base/6_final.odb) block/extract.py block/extract.tcl layout/kit.py
-	$(PYTHON) block/extract.py $*
+build/block/extract/dcvsl.spice: $(BLOCK)/6_final.odb block/extract.py block/extract.tcl layout/kit.py
+	$(PYTHON) block/extract.py dcvsl
+
+build/block/extract/synth.spice: $(SYNTH)/6_final.odb block/extract.py block/extract.tcl layout/kit.py
+	$(PYTHON) block/extract.py synth
 
 build/block/pathsim.json: build/block/sta.json build/block/extract/dcvsl.spice build/block/extract/synth.spice block/pathsim.py $(CHARSRC)
 	$(PYTHON) block/pathsim.py --jobs $(JOBS)
@@ -190,3 +193,14 @@ build/doc/block_report.rst: build/block/sta.json build/block/pathsim.json block/
 
 report: build/doc/block_report.rst
 	cp build/doc/block_report.rst doc/
+
+#------------------------------------------------------------------------------
+# Energy study, outside CI
+#------------------------------------------------------------------------------
+
+.PHONY: study
+
+study: build/block/study.json
+
+build/block/study.json: build/block/extract/dcvsl.spice build/block/extract/synth.spice block/study.py block/pathsim.py block/reference.py $(CHARSRC)
+	$(PYTHON) block/study.py --jobs $(JOBS)

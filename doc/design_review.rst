@@ -7,7 +7,7 @@ and its 16-bit comparator. The plan, *Oprix DCVSL Library and 16-bit Comparator:
 Architecture*, was reviewed against the requirements before design work
 began, and that review is recorded in *Design review of the architecture*.
 Its findings R1 to R10 and M1 to M4 come first. The findings of the project
-itself follow, from drawing the first two cells (P1 to P3) and from a second
+itself follow, from drawing the cells and building the blocks (P1 to P6) and from a second
 review of the plan (S1 and S2). Section numbers in the tables refer to the
 architecture.
 
@@ -17,8 +17,9 @@ table, their LEF is written by Magic, and they are characterised into
 Liberty and Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run
 signoff/oprix.toml`` runs every check on them and on the routed
 comparator, and the flip bench meets its rows at the four sign-off corners.
-The synthesised block, the critical-path study, the PVT grid and the
-kit-cell characterisation are not built. A row whose covering test or run does not exist yet says "not built
+The synthesised block is routed too, and both blocks' critical paths are
+timed in STA and simulated in ngspice. The PVT grid and the kit-cell
+characterisation are not built. A row whose covering test or run does not exist yet says "not built
 yet" and names what will cover it.
 
 
@@ -89,8 +90,9 @@ of section 2.1, not of any layout. The findings are listed below.
        ``signoff/kit_cells.toml``. Until then each report names the kit
        corner it used. In the plan (architecture section 5.2), not built
        yet.
-     - Not built yet. ``signoff run signoff/kit_cells.toml`` with its
-       reference check at tt_025C_1v80.
+     - The kit-cell characterisation is not built yet. ``block/sta.py``
+       names the kit corner of every STA run, and the block report says
+       which kit files timed the kit cells.
    * - R5
      - While ``make`` wrote views straight into the committed folders, the
        rebuilt check compared each new file with itself. An nfet widened in
@@ -206,10 +208,10 @@ of section 2.1, not of any layout. The findings are listed below.
        the critical path.
 
 
-2  Findings from the first cells
-================================
+2  Findings from the cells and blocks
+=====================================
 
-Drawing ao21_1 and and2_1 gave the findings below.
+Drawing the cells and building the two blocks gave the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +258,34 @@ Drawing ao21_1 and and2_1 gave the findings below.
      - No fix yet.
      - The generated comparison with the kit, and the area figures of the
        lvs check of ``signoff run signoff/oprix.toml``.
+   * - P4
+     - The DCVSL block misses its 4.0 ns clock at ss_125C_1v60 in STA (slack
+       -0.28 ns on the GT path, with the kit cells timed from ss_100C_1v60).
+       The plan took 4.0 ns to be long enough for both blocks at that corner.
+       The flow times at tt only, so it never sees the miss.
+     - serious, open
+     - No fix yet. The pending list holds the miss.
+     - ``block/sta.py`` and the block report.
+   * - P5
+     - With the synthesised block's small die, the router could not separate
+       I/O pins on met3 at the right edge from the power grid, and detailed
+       routing ran 21 iterations (about 9 minutes) and ended with two met3
+       spacing violations.
+     - minor
+     - Both flows place their pins on the top and bottom edges only, with
+       the same setting, so the blocks still share their flow settings.
+     - The routed check of ``signoff run`` for the DCVSL block, and the flow
+       log of the synthesised block.
+   * - P6
+     - On the DCVSL block's critical path, ngspice on the extracted layout
+       is 31% (tt) and 40% (ss) faster than STA, while the synthesised
+       block's path agrees within 4% to 22%. Inside a block the two rails of
+       a signal do not switch together, while characterisation switches them
+       together, and STA takes the later of the two rails at every stage.
+       The cause is not confirmed.
+     - minor, open
+     - No fix yet.
+     - ``block/pathsim.py`` and the block report.
 
 
 3  Second review of the plan

@@ -56,4 +56,6 @@ Block energy must be taken from ngspice, never from Liberty, because a power too
 
 `block/generate.py --bits N` writes the structural Verilog of the comparator `oprix_cmpN` for N a power of two from 4 to 64: input registers, a bitwise pre-encoder (xnor2 for P, and2 for G), radix-2 DOT levels of ao21 and and2, the decode of LT and EQ, the less-or-equal chain that gives GT, and output registers. Cells that are not built yet stand in as Boolean equivalents from one table: kit `dfxbp_1` registers give both rails of each input in place of s2d_1, and or2_1, xor2_1, decode_1 and the drive-2 cells are built from the cells that exist. `block/reference.py` computes the expected outputs, and `make icarus` runs every operand pair for N = 4 and 2108 seeded vectors for N = 16 in Icarus Verilog with the cells' models.
 
-`make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it.
+`make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1, pins on the top and bottom edges) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it. `make synth-block` routes the same function from `rtl/oprix_cmp_reference.v`, synthesised by Yosys into the kit's cells, with the same settings.
+
+`block/sta.py` times both routed blocks in OpenSTA with their routed parasitics at tt_027C_1v80 and ss_125C_1v60. The kit ships no Liberty at 27 C or 125 C, so kit cells are timed from its tt_025C_1v80 and ss_100C_1v60 files until they are characterised. `block/extract.py` extracts each routed GDS with Magic, cells flattened, and `block/pathsim.py` simulates each STA critical path in ngspice with a sensitising vector found from the routed netlist. `block/report.py` writes `doc/block_report.rst` (`make report`), and `make study` adds the energy per comparison of 32 seeded random vectors, outside CI.
