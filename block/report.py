@@ -120,8 +120,9 @@ def document(sta, paths, area, study, revision):
         lines += ["The energy per comparison comes from ``make study``, which is run outside CI and has not been run",
                   f"for this report (commit {revision})."]
     else:
-        lines += [f"The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the",
-                  f"extracted block at tt 1.80 V 27 C, divided by 32 (``make study`` on commit {revision}).", ""]
+        lines += ["The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the",
+                  f"extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit {revision}).",
+                  "Every output was checked against the reference model in the same run.", ""]
         rows = [[NAMES[block], f"{study[block]['energy_per_comparison_pj']:.3f}"] for block in ("dcvsl", "synth")]
         lines += table(["Block", "Energy per comparison (pJ)"], rows)
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ and its 16-bit comparator. The plan, *Oprix DCVSL Library and 16-bit Comparator:
 Architecture*, was reviewed against the requirements before design work
 began, and that review is recorded in *Design review of the architecture*.
 Its findings R1 to R10 and M1 to M4 come first. The findings of the project
-itself follow, from drawing the cells and building the blocks (P1 to P6) and from a second
+itself follow, from drawing the cells and building the blocks (P1 to P7) and from a second
 review of the plan (S1 and S2). Section numbers in the tables refer to the
 architecture.
 
@@ -286,6 +286,16 @@ Drawing the cells and building the two blocks gave the findings below.
      - minor, open
      - No fix yet.
      - ``block/pathsim.py`` and the block report.
+   * - P7
+     - The energy of one comparison cycle of the DCVSL block, summed as
+       C VDD^2 over the nets that the gate-level evaluator sees rising
+       (0.80 pJ), is 6.4 times below ngspice on the extracted block
+       (5.16 pJ). The sum leaves out the cells' internal nodes, device
+       capacitance and short-circuit current, and the synthesised block
+       shows the same gap.
+     - minor, open
+     - No fix yet. The test stays as a listed miss in the pending list.
+     - ``tests/test_study.py``.
 
 
 3  Second review of the plan
