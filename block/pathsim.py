@@ -19,8 +19,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(HERE))
-from characterise import OPTIONS, CharError, load_corners, run_ngspice
-from extract import BUILD, OUT, ExtractError, node, results
+from characterise import CharError, load_corners, run_ngspice
+from extract import BUILD, OUT, ExtractError, results
 from kit import KitError, kit_file
 from logic import LogicError, evaluate, load_library, parse
 

@@ -16,6 +16,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 from characterise import grid
+from lef import LefError, cell_size
 from logic import LogicError, load_library
 from temperature import EDGES, POINT, SUPPLIES, TEMPS, condition_name
 
@@ -24,7 +25,6 @@ TYPICAL  = CORNERS[0]
 SITE_UM  = 0.46
 DECIMALS = 4            # of the delays in ns, and so of the read-back tolerance
 COLD, ROOM, HOT = TEMPS
-SIZE     = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 WIDTH    = 100          # of a paragraph line, which never breaks before a unit
 UNITS    = {"C", "V", "um", "um2", "ns", "pF", "fF", "nA", "%"}
 HEADING  = re.compile(r"^(\d+)\s+(.*\S)\s*$")
@@ -144,15 +144,10 @@ def liberty_cell(library, path, cell, logic):
 
 def load_size(folder, cell):
     path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)}: no LEF of {cell}; run make lef")
-    match = SIZE.search(path.read_text())
-    if not match:
-        raise DatasheetError(f"{shown(path)}: no SIZE line")
     try:
-        width, height = float(match.group(1)), float(match.group(2))
-    except ValueError:
-        raise DatasheetError(f"{shown(path)}: cannot read {match.group(0).strip()!r}") from None
+        width, height = cell_size(path, cell)
+    except LefError as error:
+        raise DatasheetError(f"{error}; run make lef") from None
     sites = width / SITE_UM
     if abs(sites - round(sites)) > 1e-6:
         raise DatasheetError(f"{shown(path)}: the width {width} um is not a whole number of {SITE_UM} um sites")

@@ -12,14 +12,15 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import KitError, kit_file
+from lef import LefError, cell_size, macro_size
 
 RESULTS  = ROOT / "build" / "bench" / "versus_kit.json"
 OUT      = ROOT / "build" / "doc" / "cells_vs_kit.rst"
 OUR_LEFS = ROOT / "lef"
 KIT_LEF  = "sky130_fd_sc_hd.lef"
 EDGES    = ("true rise", "true fall", "complement rise", "complement fall")
-SIZE     = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 WIDTH    = 100
 
 
@@ -56,22 +57,15 @@ def load_results(path=RESULTS):
     return results
 
 
-def macro_area(text, macro, source):
-    """SIZE of one MACRO in a LEF text, in um2."""
-    match = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
-    if not match:
-        raise DocError(f"{source}: no MACRO {macro}")
-    size = SIZE.search(match.group(1))
-    if not size:
-        raise DocError(f"{source}: MACRO {macro} has no SIZE")
-    return float(size.group(1)) * float(size.group(2))
-
-
 def our_area(cell, folder=OUR_LEFS):
     path = Path(folder) / f"{cell}.lef"
     if not path.is_file():
         raise DocError(f"{path}: no LEF for {cell}")
-    return macro_area(path.read_text(), cell, path.name)
+    try:
+        width, height = cell_size(path, cell)
+    except LefError as error:
+        raise DocError(str(error)) from None
+    return width * height
 
 
 def kit_area(cells):
@@ -80,7 +74,10 @@ def kit_area(cells):
     if not path.is_file():
         raise DocError(f"the kit has no {KIT_LEF}")
     text = path.read_text()
-    return sum(macro_area(text, cell, KIT_LEF) for cell in cells)
+    try:
+        return sum(width * height for width, height in (macro_size(text, cell, KIT_LEF) for cell in cells))
+    except LefError as error:
+        raise DocError(str(error)) from None
 
 
 #------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ ROOT = HERE.parent
 
 sys.path.insert(0, str(HERE))
 from characterise import LIMITS, CharError, load_corners
+from lef import LefError, cell_size
 from logic import LogicError, load_library
 
 TEMPLATES       = HERE / "templates"
@@ -28,7 +28,6 @@ MAX_CAPACITANCE = 0.1       # pF
 TIMING_TABLES   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES    = ("rise_power", "fall_power")
 EDGES           = ("rise", "fall")
-SIZE            = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 # Fixed text of the template, read back with the rest
 HEADER = {
@@ -113,16 +112,10 @@ def load_characterisation(folder, corner, cell):
 
 
 def load_area(folder, cell):
-    path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise LibertyError(f"{path}: no LEF of {cell}")
-    match = SIZE.search(path.read_text())
-    if not match:
-        raise LibertyError(f"{path}: no SIZE line")
     try:
-        width, height = float(match.group(1)), float(match.group(2))
-    except ValueError:
-        raise LibertyError(f"{path}: cannot read the size in {match.group(0).strip()!r}") from None
+        width, height = cell_size(Path(folder) / f"{cell}.lef", cell)
+    except LefError as error:
+        raise LibertyError(str(error)) from None
     return width * height
 
 
