@@ -71,7 +71,7 @@ define corner_rules
 build/char/$(1)/%.json: build/extracted/%.spice $(CHARSRC)
 	$(PYTHON) char/characterise.py $$* $(1)
 
-build/lib/oprix_dcvsl__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(LEF) char/write_liberty.py char/templates/library.lib.j2
+build/lib/oprix_dcvsl__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(LEF) char/write_liberty.py char/lef.py char/templates/library.lib.j2
 	$(PYTHON) char/write_liberty.py $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -97,10 +97,10 @@ build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py $(CHAR
 
 datasheets: $(SHEETS)
 
-$(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py
+$(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py char/lef.py
 	$(PYTHON) char/datasheet.py --lib build/lib --lef build/lef
 
-build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py
+build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py char/lef.py
 	$(PYTHON) char/versus_kit_doc.py --lef build/lef
 
 #------------------------------------------------------------------------------
