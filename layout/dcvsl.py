@@ -1,14 +1,25 @@
 #==============================================================================
-# dcvsl.py : DCVSL core, input networks and cell assembly
+# dcvsl.py : cell assembly from CDL, placement and routing
 #==============================================================================
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from draw import Cell, Drain, Gate, load_rules, sites_for
+import klayout.db as db
+
+from draw import Cell, load_rules
+from place import RAILS, candidates, fingers_of
+from route import Problem, Rect, RouteError, Router, Shape
 
 DEVICE = re.compile(r"^X(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
+ATTEMPTS = 40
+SLACK_STEP = 50
+SLACK_STEPS = 3
+
+
+class LayoutError(ValueError):
+    pass
 
 
 #------------------------------------------------------------------------------
@@ -24,6 +35,7 @@ class Device:
     model: str
     width: int    # nm, one finger
     fingers: int
+    length: int = 0
 
 
 def read_cdl(path):
@@ -53,287 +65,755 @@ def read_cdl(path):
             length = round(float(values["l"]) * 1000)
         except (KeyError, ValueError):
             raise ValueError(f"{path}:{number}: a device needs w, l and an optional whole m") from None
-        devices[name.upper()] = Device(name, drain, gate, source, model, width, fingers)
-        devices[name.upper()].length = length
+        devices[name.upper()] = Device(name, drain, gate, source, model, width, fingers, length)
     if ports is None:
         raise ValueError(f"{path}: no .SUBCKT line")
     return ports, devices
 
 
 #------------------------------------------------------------------------------
-# Positions
+# Frame: numbers that follow from the rule table
 #------------------------------------------------------------------------------
 
-class Pitches:
-    """Centre-to-centre distances that follow from the rule table."""
-
+class Frame:
     def __init__(self, rules):
         r = self.rules = rules
         half = r.gate_length // 2
+        self.half_gate = half
         self.pad_half = r.licon_size // 2 + r.poly_around_licon
-        self.contacted = r.gate_length + 2 * r.licon_gate_space + r.licon_size
-        self.stepped = r.gate_length + r.diff_past_gate + r.poly_diff_space
-        self.pads = 2 * self.pad_half + r.poly_space
-        self.li = r.li_width + r.li_space
+        self.pad_bottom = r.gate_licon_y - r.poly_around_licon_end
+        self.pad_top = r.gate_licon_y + r.licon_size + r.poly_around_licon_end
         self.drain = half + r.licon_gate_space + r.licon_size // 2
         self.end = r.licon_size // 2 + r.diff_around_licon
-        self.break_ = 2 * self.end + r.diff_space
-        self.pad_column = self.pad_half + r.poly_space + half
+        self.contacted = 2 * self.drain
+        self.uncontacted = r.gate_length + r.poly_space
+        self.stepped = r.gate_length + r.diff_past_gate + r.poly_diff_space
+        # A break leaves room for poly to come down from the bar between the strips, and
+        # for its gate contact to clear the li of the far strip's end contact.
+        descent = self.end + r.poly_diff_space + r.poly_width // 2
+        self.broken = 2 * self.drain + max(2 * self.end + r.diff_space,
+                                           descent + r.poly_width // 2 + r.poly_diff_space + self.end,
+                                           descent + r.li_width + r.li_space)
+        self.both_pads = 2 * self.pad_half + r.poly_space
+        self.one_pad = self.pad_half + r.poly_space + half
 
-    def middle(self, left, right):
-        x = (left + right) // 2
-        return x - x % self.rules.grid
+        # pMOS fingers hang from the keep-out line under the hvtp strip
+        strip_bottom = r.row_height - r.hvtp_width
+        self.strip = (strip_bottom, r.row_height)
+        self.ptop = strip_bottom - r.pgate_hvtp_space
+        self.pbottom = max(r.nwell_bottom + r.nwell_around_pdiff, r.psdm_bottom + r.implant_around_diff,
+                           r.gate_licon_y + r.licon_size + r.poly_licon_pdiff)
+        self.nbottom = r.ndiff_bottom
+        self.ntop = min(r.nwell_bottom - r.ndiff_nwell_space, r.nsdm_top - r.implant_around_diff,
+                        r.gate_licon_y - r.poly_licon_ndiff)
+        self.split_max = self.ptop - (self.pad_top + r.poly_space + r.poly_past_diff)
+        self.bar = (self.ptop + r.poly_diff_space, self.ptop + r.poly_diff_space + r.poly_width)
+        if self.bar[1] > r.row_height - r.poly_edge:
+            raise LayoutError(f"the poly bar at {self.bar[1]} nm crosses the row edge")
+        if r.rail_mcon_pitch < r.mcon_size + r.mcon_space:
+            raise LayoutError("rail contacts closer than ct.2")
+        if r.met1_rail < max(r.met1_width, r.mcon_size + 2 * r.met1_around_mcon):
+            raise LayoutError("the met1 rail cannot hold its contacts")
+
+    def span(self, step):
+        finger = step.finger
+        if finger.width < self.rules.diff_width:
+            raise LayoutError(f"{finger.name} is narrower than difftap.1")
+        if finger.row == "n":
+            top = self.nbottom + finger.width
+            if top > self.ntop:
+                raise LayoutError(f"{finger.name} is {finger.width} nm wide; the nMOS row holds {self.ntop - self.nbottom}")
+            return self.nbottom, top
+        bottom = self.ptop - finger.width
+        if bottom < self.pbottom:
+            raise LayoutError(f"{finger.name} is {finger.width} nm wide; the pMOS row holds {self.ptop - self.pbottom}")
+        return bottom, self.ptop
 
 
 #------------------------------------------------------------------------------
-# Core: output inverters and cross-coupled pull-ups
+# Geometry of one placement
 #------------------------------------------------------------------------------
 
-def core(cell, devices, c1):
-    """Draw the core with its first column at c1.
+@dataclass
+class Drain:
+    row: str
+    net: str
+    x: int
+    low: int          # lowest and highest licon centre
+    high: int
+    contacted: bool
+    steps: tuple      # the one or two Steps beside it
 
-    pMOS row  VPWR | c1 | X | c1b | VPWR | c2 | cn ... fn | c3 | VPWR | c4 | X_N | c4b | VPWR
-    nMOS row  VGND | c1 | X                                     X_N | c4b | VGND
-    c1, c1b and c2 carry fn, joined over the pMOS row; c3, c4 and c4b carry cn. A cell with
-    a single-rail output has no X_N inverter, and c3 stands alone.
-    Returns the x of each strap landing and the right end of the drawn devices.
-    """
-    r, p = cell.rules, Pitches(cell.rules)
-    inv_x, pull_x = devices["NX"], devices["PX"]
-    inv_xn, pull_xn = devices.get("NXN"), devices.get("PXN")
-    keep_fn, keep_cn = devices["PF"], devices["PC"]
-    dual = inv_xn is not None
-    for device, fingers in ((pull_x, 2), (pull_xn, 2), (keep_cn, 1), (inv_x, 1), (inv_xn, 1)):
-        if device is not None and device.fingers != fingers:
-            raise ValueError(f"{cell.name}: the core draws X{device.name} with {fingers} finger(s), not {device.fingers}")
-    if dual != (pull_xn is not None):
-        raise ValueError(f"{cell.name}: the complement inverter needs both XNXN and XPXN")
 
-    c1b = c1 + p.contacted
-    c2 = c1b + max(p.contacted, p.pad_column)
-    cn_x = max(c2 + p.li, c2 + p.drain)
-    fn_x = cn_x + p.break_
-    c3 = max(fn_x + p.li, fn_x + p.drain)
-    keeps = [c3 + k * p.contacted for k in range(keep_fn.fingers)]
-    c4 = keeps[-1] + max(p.contacted, p.pad_column)
-    if keep_fn.fingers % 2 == 0:
-        c4 = keeps[-1] + p.drain + p.break_ + p.drain
-    c4b = c4 + p.contacted
-    x_out, xn_out = c1 + p.drain, c4b - p.drain
+@dataclass
+class Plan:
+    placement: object
+    xs: list
+    width: int
+    sites: int
+    drains: list
+    ports: list
+    ends: dict = field(default_factory=dict)    # (row, first column): x of both end drains
 
-    pmos = cell.chain("p", [
-        Drain(c1 - p.drain, "VPWR", reach=r.row_height), Gate(c1, pull_x.width, "fn"), Drain(x_out, inv_x.drain),
-        Gate(c1b, pull_x.width, "fn"), Drain(p.middle(c1b, c2), "VPWR", reach=r.row_height),
-        Gate(c2, keep_cn.width, "fn"), Drain(cn_x, "cn", reach=Straps.cn_low(r))])
-    nmos = cell.chain("n", [Drain(c1 - p.drain, "VGND", reach=0), Gate(c1, inv_x.width, "fn"), Drain(x_out, inv_x.drain)])
-    # The fn pull-up's fingers alternate fn and VPWR drains; every fn drain lands on the fn strap
-    keeping, fn_drains = [Drain(fn_x, "fn", reach=r.gate_licon_y)], [fn_x]
-    for k, x in enumerate(keeps):
-        keeping.append(Gate(x, keep_fn.width, "cn"))
-        after = keeps[k + 1] if k + 1 < len(keeps) else c4
-        if k % 2 == 0:
-            keeping.append(Drain(p.middle(x, after) if k + 1 < len(keeps) or dual else x + p.drain, "VPWR", reach=r.row_height))
-        else:
-            keeping.append(Drain(x + p.drain, "fn", reach=r.gate_licon_y))
-            fn_drains.append(x + p.drain)
-    if dual:
-        inverter = [Gate(c4, pull_xn.width, "cn"), Drain(xn_out, inv_xn.drain),
-                    Gate(c4b, pull_xn.width, "cn"), Drain(c4b + p.drain, "VPWR", reach=r.row_height)]
-        if keep_fn.fingers % 2:
-            pmos_right = cell.chain("p", keeping + inverter)
-            xn_li = pmos_right[len(keeping) + 1]
-        else:
-            cell.chain("p", keeping)
-            xn_li = cell.chain("p", [Drain(c4 - p.drain, "VPWR", reach=r.row_height)] + inverter)[2]
-        nmos_right = cell.chain("n", [Drain(xn_out, inv_xn.drain), Gate(c4b, inv_xn.width, "cn"),
-                                      Drain(c4b + p.drain, "VGND", reach=0)])
+    @property
+    def spread(self):
+        """Summed x extent of the signal nets' terminals, a guess at how hard routing is."""
+        places = {}
+        for drain in self.drains:
+            if drain.contacted and drain.net not in RAILS.values():
+                places.setdefault(drain.net, []).append(drain.x)
+        for k in self.placement.pads:
+            column = self.placement.columns[k]
+            net = column.n.finger.gate if column.n else column.p.finger.gate
+            places.setdefault(net, []).append(self.xs[k])
+        return sum(max(xs) - min(xs) for xs in places.values())
+
+
+def solve(placement, frame, ports, slack=0):
+    """Column positions and drains of a placement, packed to the left with slack nm added
+    to every column pitch."""
+    r = frame.rules
+    columns = placement.columns
+    count = len(columns)
+    pads = placement.pads
+
+    gate_nets = {column.n.finger.gate for column in columns if column.n} | {column.p.finger.gate for column in columns if column.p}
+    occurrences = {}
+    for row in "np":
+        for strip in placement.strips[row]:
+            steps = [getattr(columns[k], row) for k in strip]
+            nets = [steps[0].left] + [step.right for step in steps]
+            for net in nets:
+                occurrences[net] = occurrences.get(net, 0) + 1
+
+    def contacted(net, end):
+        return end or occurrences[net] > 1 or net in gate_nets or net in ports or net in RAILS.values()
+
+    # A net with drains in both rows is joined through the gate contact band, and where
+    # it crosses is left to the router, so a gate contact beside any of its drains must
+    # stand one li pitch away.
+    rows_of = {}
+    for row in "np":
+        for strip in placement.strips[row]:
+            steps = [getattr(columns[k], row) for k in strip]
+            for net in [steps[0].left] + [step.right for step in steps]:
+                rows_of.setdefault(net, set()).add(row)
+    crossing = {(row, net, gap) for net, rows in rows_of.items() if rows == {"n", "p"} and net not in RAILS.values()
+                for row in "np" for gap in range(-1, count)}
+    clear = r.li_width + r.li_space
+
+    def reach(column, row, net, gap):
+        return clear if (row, net, gap) in crossing and column in pads else frame.drain
+
+    # Least distance between neighbouring columns
+    least = [0] * count
+    for k in range(1, count):
+        a, b = k - 1, k
+        pitch = frame.uncontacted
+        if a in pads and b in pads:
+            pitch = max(pitch, frame.both_pads)
+        elif a in pads or b in pads:
+            pitch = max(pitch, frame.one_pad)
+        least[k] = pitch + slack
+
+    # Least distance between gates of one row
+    pairs = []
+    for row in "np":
+        strips = placement.strips[row]
+        for strip in strips:
+            for a, b in zip(strip, strip[1:]):
+                left, right = getattr(columns[a], row), getattr(columns[b], row)
+                net = left.right
+                gap = reach(a, row, net, a) + reach(b, row, net, a) if contacted(net, False) else frame.uncontacted
+                if left.finger.width != right.finger.width:
+                    gap = max(gap, frame.stepped)
+                pairs.append((a, b, gap))
+            for index, net, side in ((strip[0], getattr(columns[strip[0]], row).left, -1),
+                                     (strip[-1], getattr(columns[strip[-1]], row).right, 1)):
+                neighbour, gap = index + side, min(index, index + side)
+                if (row, net, gap) in crossing and 0 <= neighbour < count:
+                    a, b = sorted((index, neighbour))
+                    pairs.append((a, b, reach(index, row, net, gap) + reach(neighbour, row, net, gap)))
+        for one, two in zip(strips, strips[1:]):
+            left_net = getattr(columns[one[-1]], row).right
+            right_net = getattr(columns[two[0]], row).left
+            pairs.append((one[-1], two[0], frame.broken - 2 * frame.drain
+                          + reach(one[-1], row, left_net, one[-1]) + reach(two[0], row, right_net, two[0] - 1)))
+
+    ends = {}
+    for row in "np":
+        strips = placement.strips[row]
+        if strips:
+            head, tail = strips[0][0], strips[-1][-1]
+            ends[(row, "first")] = (head, reach(head, row, getattr(columns[head], row).left, head - 1))
+            ends[(row, "last")] = (tail, reach(tail, row, getattr(columns[tail], row).right, tail))
+    outer = r.diff_edge + frame.end
+    edge_poly = r.poly_edge + frame.pad_half
+
+    xs = [0] * count
+    for k in range(count):
+        x = edge_poly if k == 0 else xs[k - 1] + least[k]
+        for (row, which), (index, offset) in ends.items():
+            if which == "first" and index == k:
+                x = max(x, outer + offset)
+        for a, b, gap in pairs:
+            if b == k:
+                x = max(x, xs[a] + gap + slack * (b - a))
+        xs[k] = _grid(x, r.grid)
+    right = max([xs[-1] + edge_poly] + [xs[index] + outer + offset for (row, which), (index, offset) in ends.items()
+                                        if which == "last"])
+    sites = -(-right // r.site_width)
+    width = sites * r.site_width
+
+    # Shift into the slack so that gate contacts land on the routing grid
+    slack = width - right
+    best, shift = -1, 0
+    for offset in range(0, slack + 1, r.grid):
+        hits = sum(1 for k in pads if (xs[k] + offset - r.track_x_offset) % r.track_x_pitch == 0)
+        if hits > best:
+            best, shift = hits, offset
+    xs = [x + shift for x in xs]
+
+    # Drains
+    drains = []
+    for row in "np":
+        for strip in placement.strips[row]:
+            steps = [getattr(columns[k], row) for k in strip]
+            spans = [frame.span(step) for step in steps]
+            drains.append(_drain(row, steps[0].left, xs[strip[0]] - reach(strip[0], row, steps[0].left, strip[0] - 1),
+                                 spans[0], frame, True,
+                                 contacted(steps[0].left, True), (steps[0],)))
+            for n in range(len(steps) - 1):
+                low = max(spans[n][0], spans[n + 1][0])
+                high = min(spans[n][1], spans[n + 1][1])
+                net = steps[n].right
+                a, b = strip[n], strip[n + 1]
+                if (row, net, a) in crossing:
+                    near_a, near_b = reach(a, row, net, a), reach(b, row, net, a)
+                    x = xs[a] + near_a if near_a >= near_b else xs[b] - near_b
+                else:
+                    x = _grid((xs[a] + xs[b]) // 2, r.grid)
+                drains.append(_drain(row, net, x, (low, high), frame, False,
+                                     contacted(steps[n].right, False), (steps[n], steps[n + 1])))
+            drains.append(_drain(row, steps[-1].right, xs[strip[-1]] + reach(strip[-1], row, steps[-1].right, strip[-1]),
+                                 spans[-1], frame, True,
+                                 contacted(steps[-1].right, True), (steps[-1],)))
+    plan = Plan(placement, xs, width, sites, drains, ports)
+    for row in "np":
+        for strip in placement.strips[row]:
+            steps = [getattr(columns[k], row) for k in strip]
+            plan.ends[(row, strip[0])] = (xs[strip[0]] - reach(strip[0], row, steps[0].left, strip[0] - 1),
+                                          xs[strip[-1]] + reach(strip[-1], row, steps[-1].right, strip[-1]))
+    return plan
+
+
+def _drain(row, net, x, span, frame, end, contacted, steps):
+    r = frame.rules
+    margin = r.diff_around_licon_end if end else r.diff_around_licon
+    low = span[0] + margin + r.licon_size // 2
+    high = span[1] - margin - r.licon_size // 2
+    band = r.npc_around_licon + r.npc_diff_licon_space + r.licon_size // 2
+    if row == "n":
+        high = min(high, r.gate_licon_y - band)
     else:
-        cell.chain("p", keeping)
+        low = max(low, r.gate_licon_y + r.licon_size + band)
+    return Drain(row, net, x, low, high, contacted, steps)
 
-    # Gates, joined above the pMOS row
-    pulls = [device.width for device in (pull_x, pull_xn, keep_fn, keep_cn) if device is not None]
-    join = cell.diff_span("p", max(pulls))[1] + r.poly_past_diff
-    top = join + r.poly_width
-    if top > r.row_height - r.poly_edge:
-        raise ValueError(f"{cell.name}: the poly join at {top} nm crosses the row edge")
+
+def _grid(value, grid):
+    return value - value % grid
+
+
+#------------------------------------------------------------------------------
+# Routing
+#------------------------------------------------------------------------------
+
+@dataclass
+class Pieces:
+    """Fixed gate poly of each column, and the diffusion that routed poly must avoid."""
+    gates: dict          # key: (net, Rect)
+    stubs: dict          # key: (net, Rect, key of the gate it extends)
+    diffusion: list      # Rects
+
+
+def pieces(plan, frame):
+    r = frame.rules
+    half = frame.half_gate
+    columns = plan.placement.columns
+    gates, stubs, diffusion = {}, {}, []
+    band = r.gate_licon_y + r.licon_size // 2
     low = r.ndiff_bottom - r.poly_past_diff
-    pad_low = r.gate_licon_y - r.poly_around_licon_end
-    pmos_low = r.pdiff_bottom - r.poly_past_diff
-    half = r.gate_length // 2
-    cell.poly(c1, low, top)
-    cell.poly(c1b, pmos_low, top)
-    cell.poly(c2, pad_low, top)
-    cell.rect("poly", c1 - half, join, c2 + half, top)
-    for x in keeps[1:]:
-        cell.poly(x, pmos_low, top)
-    if dual:
-        cell.poly(c4b, low, top)
-        cell.poly(c4, pmos_low, top)
-        cell.poly(c3, pad_low, top)
-        cell.rect("poly", c3 - half, join, c4b + half, top)
-    elif len(keeps) > 1:
-        cell.poly(c3, pad_low, top)
-        cell.rect("poly", c3 - half, join, keeps[-1] + half, top)
-    else:
-        cell.poly(c3, pad_low, cell.diff_span("p", keep_fn.width)[1] + r.poly_past_diff)
-    cell.gate_pad(c2)
-    pad_cn = cell.gate_pad(c3)
-    cell.rect("li", pad_cn.left, Straps.cn_low(r), pad_cn.right, pad_cn.top)
-
-    # Outputs
-    wires = [(nmos[2], pmos[2], inv_x.drain)]
-    if dual:
-        wires.append((nmos_right[0], xn_li, inv_xn.drain))
-    for n_li, p_li, net in wires:
-        wire = cell.rect("li", n_li.left, n_li.bottom, n_li.right, p_li.top)
-        cell.pin(net, wire)
-
-    right = (c4b if dual else keeps[-1]) + p.drain + p.end
-    return {"fn": [c2, *fn_drains], "cn": [cn_x, c3], "right": right}
-
-
-#------------------------------------------------------------------------------
-# Straps
-#------------------------------------------------------------------------------
-
-class Straps:
-    """Two met1 straps carry fn and cn between the input networks and the core."""
-
-    @staticmethod
-    def fn_y(r):
-        return r.gate_licon_y + r.licon_size // 2
-
-    @staticmethod
-    def cn_y(r):
-        return r.met1_rail // 2 + r.met1_space + r.met1_around_mcon + r.mcon_size // 2
-
-    @staticmethod
-    def cn_low(r):
-        return Straps.cn_y(r) - r.mcon_size // 2
-
-
-#------------------------------------------------------------------------------
-# Input networks
-#------------------------------------------------------------------------------
-
-def network(cell, devices, plan, start, joins=None):
-    """Draw the nMOS input networks from a plan, the first gate centred at start.
-
-    plan is a list of device names and drains between them: ("VGND",), ("fn", "riser"),
-    ("cn",) or (None,) for an uncontacted drain, with ("break",) between diffusion strips.
-    An input with several fingers needs an entry in joins: ("poly", level) joins the
-    fingers over the empty pMOS row at that level from the top, and only the first
-    finger has a contact; ("li",) gives every finger a contact and joins them in li1.
-    Returns the x of each strap landing and the right end.
-    """
-    r, p = cell.rules, Pitches(cell.rules)
-    joins = joins or {}
-    chains, landings, gates = [[]], {"fn": [], "cn": []}, []
-    previous = None
-    for n, step in enumerate(plan):
-        if step == ("break",):
-            chains.append([])
+    top = frame.ptop + r.poly_past_diff
+    for k, column in enumerate(columns):
+        x = plan.xs[k]
+        if column.kind == "full":
+            gates[("gate", k)] = (column.n.finger.gate, Rect(x - half, low, x + half, top))
             continue
-        if isinstance(step, str):
-            device = devices[step]
-            chains[-1].append(Gate(next_gate, device.width, device.gate))
-            gates.append((device.gate, next_gate))
-            previous = next_gate
-            continue
-        net, kind = step[0], step[1] if len(step) > 1 else ""
-        offset = p.li if kind == "riser" else p.drain
-        last = n == len(plan) - 1 or plan[n + 1] == ("break",)
-        if not chains[-1]:
-            drain_x = start - offset if previous is None else chains[-2][-1].x + p.break_
-            next_gate = drain_x + offset
-        elif last:
-            drain_x = previous + offset
+        if column.n:
+            net = column.n.finger.gate
+            end = frame.span(column.n)[1] + r.poly_past_diff
+            gates[("gate", k, "n")] = (net, Rect(x - half, low, x + half, end))
+            stubs[("stub", k, "n")] = (net, Rect(x - half, end, x + half, band - half), ("gate", k, "n"))
+        if column.p:
+            net = column.p.finger.gate
+            end = frame.span(column.p)[0] - r.poly_past_diff
+            gates[("gate", k, "p")] = (net, Rect(x - half, end, x + half, top))
+            if not column.n:
+                stubs[("stub", k, "p")] = (net, Rect(x - half, band + half, x + half, end), ("gate", k, "p"))
+    for row in "np":
+        for strip in plan.placement.strips[row]:
+            for shape in _diffusion(plan, frame, row, strip):
+                diffusion.append(shape)
+    return Pieces(gates, stubs, diffusion)
+
+
+def _diffusion(plan, frame, row, strip):
+    r = frame.rules
+    half = frame.half_gate
+    columns, xs = plan.placement.columns, plan.xs
+    steps = [getattr(columns[k], row) for k in strip]
+    for n, step in enumerate(steps):
+        bottom, top = frame.span(step)
+        x = xs[strip[n]]
+        if n == 0:
+            left = plan.ends[(row, strip[0])][0] - frame.end
+        elif steps[n - 1].finger.width >= step.finger.width:
+            left = xs[strip[n - 1]] + half
         else:
-            gap = 2 * p.li if kind == "riser" else p.pads
-            if devices[plan[n + 1]].width != chains[-1][-1].width:
-                gap = max(gap, p.stepped)
-            next_gate = previous + gap
-            drain_x = p.middle(previous, next_gate)
-        reach = {"VGND": 0, "riser": Straps.fn_y(r) + r.mcon_size // 2}.get(kind or net)
-        chains[-1].append(Drain(drain_x, net or "", contact=net is not None, reach=reach))
-        if net in landings:
-            landings[net].append(drain_x)
-    for items in chains:
-        cell.chain("n", items)
+            left = x - half - r.diff_past_gate
+        if n == len(steps) - 1:
+            right = plan.ends[(row, strip[0])][1] + frame.end
+        elif steps[n + 1].finger.width >= step.finger.width:
+            right = xs[strip[n + 1]] - half
+        else:
+            right = x + half + r.diff_past_gate
+        yield Rect(left, bottom, right, top)
 
-    # Input gates: a contact in the band and an li pin up the empty pMOS row
-    pad_top = r.gate_licon_y + r.licon_size + r.poly_around_licon_end
-    pin_top = r.row_height - r.li_rail // 2 - r.li_space
-    access = Straps.fn_y(r) + r.mcon_size // 2 + r.met1_around_mcon + r.met1_space
-    short_top = access + r.met1_around_mcon + r.mcon_size + r.mcon_size // 2
-    li_join = short_top + r.li_space
-    low = r.ndiff_bottom - r.poly_past_diff
-    fingers = {}
-    for net, x in gates:
-        fingers.setdefault(net, []).append(x)
-    for net, xs in fingers.items():
-        if len(xs) > 1 and net not in joins:
-            raise ValueError(f"{cell.name}: input {net} has {len(xs)} fingers and no join")
-    spans = [(min(xs), max(xs)) for net, xs in fingers.items() if joins.get(net, ("",))[0] == "li"]
-    for net, xs in fingers.items():
-        kind = joins.get(net, ("",))[0]
-        padded = xs if kind == "li" else xs[:1]
-        pieces = []
-        for x in padded:
-            cell.poly(x, low, pad_top)
-            pad = cell.gate_pad(x)
-            under = any(left < x < right for left, right in spans)
-            top = li_join + r.li_width if kind == "li" else short_top if under else pin_top
-            pieces.append(cell.rect("li", pad.left, pad.bottom, pad.right, top))
-        if kind == "li":
-            pieces.append(cell.rect("li", min(xs) - r.li_width // 2, li_join, max(xs) + r.li_width // 2, li_join + r.li_width))
-        elif kind == "poly":
-            level = joins[net][1]
-            top = r.row_height - r.poly_edge - level * (r.poly_width + r.poly_space)
-            if top - r.poly_width < pad_top + r.poly_space:
-                raise ValueError(f"{cell.name}: poly join level {level} of {net} reaches the gate contacts")
-            cell.poly(xs[0], pad_top, top)
-            for x in xs[1:]:
-                cell.poly(x, low, top)
-            cell.rect("poly", min(xs) - r.gate_length // 2, top - r.poly_width, max(xs) + r.gate_length // 2, top)
-        for piece in pieces:
-            cell.pin(net, piece)
-    right = chains[-1][-1].x + p.end
-    return landings, right
+
+def routing_problem(plan, frame):
+    r = frame.rules
+    half, space = r.li_width // 2, r.li_space
+    width = plan.width
+    columns = plan.placement.columns
+    pin_xs = list(range(r.track_x_offset, width, r.track_x_pitch))
+    pin_ys = list(range(r.track_y_offset, r.row_height, r.track_y_pitch))
+    plan.pin_ys = pin_ys
+    found = pieces(plan, frame)
+    shapes, links, groups = [], [], {}
+
+    # Poly grid: the band, the bar above the pMOS row, and the field between
+    poly_half = r.poly_width // 2
+    band = r.gate_licon_y + r.licon_size // 2
+    bar = frame.ptop + r.poly_diff_space + poly_half
+    poly_xs = set(plan.xs)
+    for drain in plan.drains:
+        poly_xs.add(drain.x)
+    for row in "np":
+        strips = plan.placement.strips[row]
+        for one, two in zip(strips, strips[1:]):
+            poly_xs.add(_grid((plan.xs[one[-1]] + plan.xs[two[0]]) // 2, r.grid))
+    poly_xs = sorted(x for x in poly_xs if r.poly_edge + frame.pad_half <= x <= width - r.poly_edge - frame.pad_half)
+    poly_ys = sorted({band, bar} | set(range(band, bar, r.poly_width // 2))
+                     | set(range(band, r.ndiff_bottom, -(r.poly_width // 2))))
+    poly_nodes = {}
+    for x in poly_xs:
+        for y in poly_ys:
+            rect = Rect(x - poly_half, y - poly_half, x + poly_half, y + poly_half)
+            if any(rect.gap(shape) < r.poly_diff_space or _overlaps(rect, shape) for shape in found.diffusion):
+                continue
+            poly_nodes[(x, y)] = Shape(("poly", x, y), {"poly": rect}, cost=2.0)
+            shapes.append(poly_nodes[(x, y)])
+    _grid_edges(poly_nodes, poly_xs, poly_ys, shapes, links, "poly", 2.0 / r.poly_width)
+
+    # li grid
+    step = half
+    ys = list(range(step, r.row_height - step + 1, step))
+    xs = set(plan.xs) | set(pin_xs) | set(poly_xs)
+    for drain in plan.drains:
+        if drain.contacted:
+            xs.add(drain.x)
+    xs = sorted(x for x in xs if half + space // 2 <= x <= width - half - space // 2)
+    li_nodes = {}
+    for x in xs:
+        for y in ys:
+            li_nodes[(x, y)] = Shape(("li", x, y), {"li": Rect(x - half, y - half, x + half, y + half)})
+            shapes.append(li_nodes[(x, y)])
+    _grid_edges(li_nodes, xs, ys, shapes, links, "li", 1.0 / half)
+
+    # Gate contacts join the two grids in the band
+    pad_poly = (r.gate_licon_y - r.poly_around_licon_end, r.gate_licon_y + r.licon_size + r.poly_around_licon_end)
+    pad_li = (r.gate_licon_y - r.li_around_licon_end, r.gate_licon_y + r.licon_size + r.li_around_licon_end)
+    for x in poly_xs:
+        if (x, band) not in poly_nodes:
+            continue
+        key = ("via", x)
+        li_rect = Rect(x - half, pad_li[0], x + half, pad_li[1])
+        shapes.append(Shape(key, {"poly": Rect(x - frame.pad_half, pad_poly[0], x + frame.pad_half, pad_poly[1]),
+                                  "li": li_rect}, cost=6.0))
+        links.append((key, poly_nodes[(x, band)].key))
+        for (lx, ly), node in li_nodes.items():
+            if lx == x and li_rect.touches(node.rects["li"]):
+                links.append((key, node.key))
+
+    # Gate poly and the stubs that reach the grid
+    for key, (net, rect) in found.gates.items():
+        shapes.append(Shape(key, {"poly": rect}, fixed=net, cost=0.0))
+        groups.setdefault(net, []).append([key])
+        for node in poly_nodes.values():
+            if rect.touches(node.rects["poly"]):
+                links.append((key, node.key))
+    for key, (net, rect, gate) in found.stubs.items():
+        if rect.y2 <= rect.y1:
+            continue
+        shapes.append(Shape(key, {"poly": rect}, owner=net, cost=1.0))
+        links.append((key, gate))
+        for node in poly_nodes.values():
+            if rect.touches(node.rects["poly"]):
+                links.append((key, node.key))
+
+    # Rails
+    rails = {"VGND": Rect(0, -r.li_rail // 2, width, r.li_rail // 2),
+             "VPWR": Rect(0, r.row_height - r.li_rail // 2, width, r.row_height + r.li_rail // 2)}
+    for net, rect in rails.items():
+        key = ("rail", net)
+        shapes.append(Shape(key, {"li": rect}, fixed=net, cost=0.0))
+        for node in li_nodes.values():
+            if rect.touches(node.rects["li"]):
+                links.append((key, node.key))
+
+    # met1 costs far more than li1 and poly, so it carries only what they cannot close
+    # The wire is as narrow as m1.1 allows, so that it spares the via landings of the
+    # pins on the met1 tracks above and below.
+    met1_half = r.mcon_size // 2 + r.met1_around_mcon
+    met1_reach = r.mcon_size // 2 + r.met1_around_mcon_end
+    wire = r.met1_width // 2
+    met1_nodes = {}
+    for y in pin_ys:
+        rect_y = (y - met1_half, y + met1_half)
+        if rect_y[0] < r.met1_rail // 2 + r.met1_space or rect_y[1] > r.row_height - r.met1_rail // 2 - r.met1_space:
+            continue
+        for x in xs:
+            met1_nodes[(x, y)] = Shape(("met1", x, y), {"met1": Rect(x - wire, y - wire, x + wire, y + wire)}, cost=40.0)
+            shapes.append(met1_nodes[(x, y)])
+            if (x, y) in li_nodes:
+                key = ("mcon", x, y)
+                shapes.append(Shape(key, {"met1": Rect(x - met1_reach, rect_y[0], x + met1_reach, rect_y[1]),
+                                          "mcon": Rect(x - r.mcon_size // 2, y - r.mcon_size // 2,
+                                                       x + r.mcon_size // 2, y + r.mcon_size // 2)}, cost=60.0))
+                links.append((key, li_nodes[(x, y)].key))
+                links.append((key, met1_nodes[(x, y)].key))
+    for (x, y), node in list(met1_nodes.items()):
+        i = xs.index(x)
+        if i + 1 < len(xs) and (xs[i + 1], y) in met1_nodes:
+            other = met1_nodes[(xs[i + 1], y)]
+            key = ("edge", "met1", x, y, xs[i + 1], y)
+            shapes.append(Shape(key, {"met1": node.rects["met1"].union(other.rects["met1"])},
+                                cost=(xs[i + 1] - x) * 20.0 / half))
+            links.append((node.key, key))
+            links.append((key, other.key))
+    for net, y in (("VGND", 0), ("VPWR", r.row_height)):
+        shapes.append(Shape(("rail", net, "met1"), {"met1": Rect(0, y - r.met1_rail // 2, width, y + r.met1_rail // 2)},
+                            fixed=net, cost=0.0))
+
+    # Diffusion contacts
+    reach = r.licon_size // 2 + r.li_around_licon_end
+    for number, drain in enumerate(plan.drains):
+        if not drain.contacted:
+            continue
+        keys = []
+        for y in ys:
+            if drain.low <= y <= drain.high and (drain.x, y) in li_nodes:
+                # li.5 asks for its end enclosure on one pair of opposite sides, either pair
+                for way, rect in (("v", Rect(drain.x - half, y - reach, drain.x + half, y + reach)),
+                                  ("h", Rect(drain.x - reach, y - half, drain.x + reach, y + half))):
+                    key = ("contact", number, y, way)
+                    shapes.append(Shape(key, {"li": rect}, owner=drain.net, cost=2.0, leaf=True))
+                    links.append((key, li_nodes[(drain.x, y)].key))
+                    keys.append(key)
+        if not keys:
+            raise LayoutError(f"no room for a contact on the {drain.net} drain at x = {drain.x}")
+        groups.setdefault(drain.net, []).append(keys)
+    for net in RAILS.values():
+        if net in groups:
+            groups[net].append([("rail", net)])
+
+    # Via landings of the pins, each holding room for the met1 of the router's via above
+    via_halves = ((r.mcon_size // 2 + r.met1_around_mcon_end, r.mcon_size // 2 + r.met1_around_mcon),
+                  (r.mcon_size // 2 + r.met1_around_mcon, r.mcon_size // 2 + r.met1_around_mcon_end))
+    for net in plan.ports:
+        if net in RAILS.values() or net in ("VPB", "VNB"):
+            continue
+        keys = []
+        for x in pin_xs:
+            for y in pin_ys:
+                node = li_nodes.get((x, y))
+                if node is None:
+                    continue
+                for turn, (half_x, half_y) in enumerate(via_halves):
+                    key = ("access", net, x, y, turn)
+                    shapes.append(Shape(key, {"li": node.rects["li"],
+                                              "met1": Rect(x - half_x, y - half_y, x + half_x, y + half_y)},
+                                        owner=net, cost=1.0, leaf=True))
+                    links.append((key, node.key))
+                    keys.append(key)
+        groups.setdefault(net, []).append(keys)
+    space_of = {"li": r.li_space, "poly": r.poly_space, "met1": r.met1_space, "mcon": r.mcon_space}
+
+    # Shapes stay clear of the cell sides by half their spacing
+    edge = {layer: (value + 1) // 2 for layer, value in space_of.items()}
+    edge["poly"] = r.poly_edge
+    kept = []
+    for shape in shapes:
+        inside = all(rect.x1 >= edge[layer] and rect.x2 <= width - edge[layer] for layer, rect in shape.rects.items())
+        if inside or shape.fixed:
+            kept.append(shape)
+    names = {shape.key for shape in kept}
+    links = [(a, b) for a, b in links if a in names and b in names]
+    groups = {net: [[key for key in group if key in names] for group in net_groups] for net, net_groups in groups.items()}
+    width_of = {"li": r.li_width, "poly": r.poly_width, "met1": r.met1_width}
+    keep_out = {"poly": [(rect, r.poly_diff_space) for rect in found.diffusion]}
+    return Problem(kept, links, space_of, width_of, groups, keep_out), found
+
+
+def _grid_edges(nodes, xs, ys, shapes, links, layer, cost_per_nm):
+    """Edges between neighbouring nodes of one grid; nodes maps (x, y) to a Shape."""
+    for (x, y), node in list(nodes.items()):
+        i, j = xs.index(x), ys.index(y)
+        for other in ((xs[i + 1], y) if i + 1 < len(xs) else None, (x, ys[j + 1]) if j + 1 < len(ys) else None):
+            if other is None or other not in nodes:
+                continue
+            edge = ("edge", layer, x, y, other[0], other[1])
+            length = (other[0] - x) + (other[1] - y)
+            rect = node.rects[layer].union(nodes[other].rects[layer])
+            shapes.append(Shape(edge, {layer: rect}, cost=length * cost_per_nm))
+            links.append((node.key, edge))
+            links.append((edge, nodes[other].key))
+
+
+def _overlaps(a, b):
+    return min(a.x2, b.x2) > max(a.x1, b.x1) and min(a.y2, b.y2) > max(a.y1, b.y1)
+
+
+def route(plan, frame):
+    problem, found = routing_problem(plan, frame)
+    router = Router(problem)
+    used, fills = router.route()
+    by_key = {shape.key: shape for shape in problem.shapes}
+    li, poly, met1, vias, mcons, chosen, landings = {}, {}, {}, [], [], {}, {}
+    for net, keys in used.items():
+        for key in keys:
+            shape = by_key[key]
+            if shape.fixed:
+                continue
+            if key[0] == "via":
+                vias.append(key[1])
+            if key[0] == "access":
+                landings[net] = (key[2], key[3])
+                continue
+            if "li" in shape.rects:
+                li.setdefault(net, []).append(shape.rects["li"])
+            if "poly" in shape.rects:
+                poly.setdefault(net, []).append(shape.rects["poly"])
+            if "met1" in shape.rects:
+                met1.setdefault(net, []).append(shape.rects["met1"])
+            if "mcon" in shape.rects:
+                mcons.append(shape.rects["mcon"])
+            if key[0] == "contact":
+                chosen.setdefault(key[1], []).append((key[2], key[3]))
+    for key, (net, rect) in found.gates.items():
+        poly.setdefault(net, []).append(rect)
+    r = frame.rules
+    for net, joins in fills.items():
+        for layer, rects in joins:
+            {"li": li, "poly": poly, "met1": met1}[layer].setdefault(net, []).extend(rects)
+    diffusion = [(rect, r.poly_diff_space) for rect in found.diffusion]
+    _close(li, r.li_space, [])
+    _close(poly, r.poly_space, diffusion)
+    _close(met1, r.met1_space, [])
+    _verify(li, r.li_width, r.li_space, "li", r.li_area * 1e6)
+    _verify(poly, r.poly_width, r.poly_space, "poly", 0)
+    _verify(met1, r.met1_width, r.met1_space, "met1", r.met1_area * 1e6)
+    return Routed(li, poly, met1, vias, mcons, chosen, landings)
+
+
+@dataclass
+class Routed:
+    li: dict
+    poly: dict
+    met1: dict
+    vias: list
+    mcons: list
+    chosen: dict
+    landings: dict     # net: (x, y) of the via landing kept clear for the pin
+
+    @property
+    def met1_area(self):
+        return sum(_region(rects).area() for rects in self.met1.values()) / 1e6
+
+
+def _region(rects):
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    return region.merged()
+
+
+def _close(shapes, space, keep_out, rounds=4):
+    """Fill the gaps and notches of each net narrower than space, where the fill keeps
+    clear of the other nets and of keep_out; what cannot be filled is left for _verify."""
+    for _ in range(rounds):
+        regions = {net: _region(rects) for net, rects in shapes.items()}
+        added = False
+        for net, region in regions.items():
+            others = db.Region()
+            for other, other_region in regions.items():
+                if other != net:
+                    others += other_region
+            for pair in region.space_check(space).each():
+                box = pair.bbox()
+                if box.width() <= 0 or box.height() <= 0:
+                    continue
+                fill = db.Region(box)
+                clear = fill.separation_check(others, space).is_empty() and (fill & others).is_empty()
+                clear = clear and all(Rect(box.left, box.bottom, box.right, box.top).gap(rect) >= distance
+                                      for rect, distance in keep_out)
+                if clear:
+                    shapes[net].append(Rect(box.left, box.bottom, box.right, box.top))
+                    added = True
+        if not added:
+            return
+
+
+def _verify(shapes, width, space, layer, area):
+    regions = {net: _region(rects) for net, rects in shapes.items()}
+    for net, region in regions.items():
+        others = db.Region()
+        for other, other_region in regions.items():
+            if other != net:
+                others += other_region
+        if not (region & others).is_empty() or not region.separation_check(others, space).is_empty():
+            where = list(region.separation_check(others, space).each()) + list((region & others).each())
+            raise RouteError(f"{layer} of {net} comes too close to another net after bridging near {where[0]}")
+        narrow = region.width_check(width)
+        if not narrow.is_empty():
+            raise RouteError(f"{layer} of {net} is narrower than its width rule near {next(narrow.each())}")
+        notches = region.space_check(space)
+        if not notches.is_empty():
+            raise RouteError(f"{layer} of {net} has a gap or notch under its spacing rule near {next(notches.each())}")
+        for polygon in region.each():
+            if polygon.area() < area:
+                raise RouteError(f"a {layer} shape of {net} is smaller than its area rule")
+
+
+#------------------------------------------------------------------------------
+# Drawing
+#------------------------------------------------------------------------------
+
+def draw(name, plan, frame, routed, ports):
+    r = frame.rules
+    cell = Cell(name, plan.sites, r)
+    cell.template(frame.strip)
+
+    for row in "np":
+        for strip in plan.placement.strips[row]:
+            for rect in _diffusion(plan, frame, row, strip):
+                cell.rect("diff", rect.x1, rect.y1, rect.x2, rect.y2)
+    for net, rects in routed.poly.items():
+        for rect in rects:
+            cell.rect("poly", rect.x1, rect.y1, rect.x2, rect.y2)
+    for x in routed.vias:
+        cell.rect("licon", x - r.licon_size // 2, r.gate_licon_y, x + r.licon_size // 2, r.gate_licon_y + r.licon_size)
+    cell.npc_band()
+
+    # Diffusion contacts under the routed li
+    regions = {net: _region(rects) for net, rects in routed.li.items()}
+    reach = r.licon_size // 2 + r.li_around_licon_end
+    pitch = r.licon_size + r.licon_space
+    for number, drain in enumerate(plan.drains):
+        if not drain.contacted:
+            continue
+        routed_ys = routed.chosen.get(number)
+        if not routed_ys:
+            raise LayoutError(f"the {drain.net} drain at x = {drain.x} was left without a contact")
+        region = regions[drain.net]
+        start, way = routed_ys[0]
+        placed = [start]
+        for y in list(range(start + pitch, drain.high + 1, pitch)) + list(range(start - pitch, drain.low - 1, -pitch)):
+            box = db.Region(db.Box(drain.x - r.li_width // 2, y - reach, drain.x + r.li_width // 2, y + reach))
+            sideways = db.Region(db.Box(drain.x - reach, y - r.li_width // 2, drain.x + reach, y + r.li_width // 2))
+            if (box - region).is_empty() or (sideways - region).is_empty():
+                placed.append(y)
+        for y in placed:
+            cell.rect("licon", drain.x - r.licon_size // 2, y - r.licon_size // 2, drain.x + r.licon_size // 2,
+                      y + r.licon_size // 2)
+
+    # li, met1 and pins
+    for net, rects in routed.li.items():
+        for rect in rects:
+            cell.rect("li", rect.x1, rect.y1, rect.x2, rect.y2)
+    for net, rects in routed.met1.items():
+        for rect in rects:
+            cell.rect("met1", rect.x1, rect.y1, rect.x2, rect.y2)
+    for rect in routed.mcons:
+        cell.rect("mcon", rect.x1, rect.y1, rect.x2, rect.y2)
+    for net in ports:
+        if net in RAILS.values() or net in ("VPB", "VNB"):
+            continue
+        region = regions.get(net)
+        if region is None:
+            raise LayoutError(f"port {net} has no li")
+        point = routed.landings.get(net)
+        if point is None:
+            raise LayoutError(f"port {net} holds no via landing on the routing grid")
+        half = r.li_width // 2
+        cell.pin(net, db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half))
+    cell.ports = ports
+    return cell
 
 
 #------------------------------------------------------------------------------
 # Cell
 #------------------------------------------------------------------------------
 
-def build(name, cdl, plan, out, joins=None):
-    """Draw one cell from its CDL and input plan, and write its GDS."""
+def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False):
+    """Place, route and draw one cell from its CDL, and write its GDS.
+
+    A preferred order may hold "slack", nm added to every column pitch to give the
+    router room. Where the router cannot finish, the slack grows by fixed steps, so a
+    changed schematic or rule table still gives a cell to check.
+    """
     rules = load_rules()
-    p = Pitches(rules)
+    frame = Frame(rules)
     ports, devices = read_cdl(cdl)
-
-    # First pass finds the width, the second draws
-    probe = Cell(name, 1, rules)
-    first = plan_start(rules, plan)
-    _, net_right = network(probe, devices, plan, first, joins)
-    c1 = net_right + rules.diff_space + p.end + p.drain
-    extent = core(probe, devices, c1)["right"] + rules.pdiff_hvtp_space
-    sites = sites_for(extent, rules.site_width)
-
-    cell = Cell(name, sites, rules)
-    cell.template()
-    cell.npc_band()
-    landings, _ = network(cell, devices, plan, first, joins)
-    inner = core(cell, devices, c1)
-    cell.strap(Straps.fn_y(rules), landings["fn"] + inner["fn"])
-    cell.strap(Straps.cn_y(rules), landings["cn"] + inner["cn"])
-    cell.ports = ports
-    path = cell.write(out)
-    return cell, path
-
-
-def plan_start(rules, plan):
-    p = Pitches(rules)
-    first = plan[0]
-    offset = p.li if len(first) > 1 and first[1] == "riser" else p.drain
-    return rules.diff_edge + p.end + offset
+    fingers = fingers_of(devices)
+    slack = 0
+    if preferred is not None:
+        preferred = dict(preferred)
+        slack = preferred.pop("slack", 0)
+    failures = []
+    for extra in range(0, SLACK_STEPS * SLACK_STEP + 1, SLACK_STEP):
+        plans = []
+        for placement in candidates(fingers, frame.split_max, preferred):
+            try:
+                plans.append(solve(placement, frame, ports, slack + extra))
+            except LayoutError:
+                continue
+        if not plans:
+            raise LayoutError(f"{name}: no placement fits the row")
+        plans.sort(key=lambda plan: (plan.sites, plan.spread))
+        for plan in plans[:attempts]:
+            try:
+                routed = route(plan, frame)
+            except (RouteError, LayoutError) as error:
+                failures.append(f"slack {slack + extra} nm: {error}")
+                continue
+            cell = draw(name, plan, frame, routed, ports)
+            if verbose:
+                print(plan.placement.describe())
+            if extra:
+                print(f"{name}: routed with {slack + extra} nm of slack, {extra} nm more than asked")
+            path = cell.write(out)
+            return cell, path, plan
+        if preferred is None:
+            break
+    raise LayoutError(f"{name}: no placement routed; last failure at {failures[-1]}")

@@ -22,12 +22,12 @@ REQUIRED = {
              "poly_around_licon", "poly_around_licon_end", "licon_gate_space", "poly_licon_ndiff",
              "poly_licon_pdiff", "npc_around_licon", "npc_diff_licon_space", "li_width", "li_space",
              "li_around_licon_end", "li_area", "mcon_size", "mcon_space", "met1_width", "met1_space",
-             "met1_around_mcon", "met1_around_mcon_end", "met1_area", "nwell_around_pdiff",
-             "ndiff_nwell_space", "implant_around_diff", "pdiff_hvtp_space", "hvtp_width"],
+             "met1_around_mcon", "met1_around_mcon_end", "met1_area",
+             "nwell_around_pdiff", "ndiff_nwell_space", "implant_around_diff", "pgate_hvtp_space", "hvtp_width"],
     "template": ["site_width", "row_height", "met1_rail", "li_rail", "rail_mcon_pitch", "nwell_bottom",
                  "nwell_top", "nwell_overhang", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top",
-                 "ndiff_bottom", "pdiff_bottom", "gate_licon_y", "diff_edge", "poly_edge", "gate_length",
-                 "grid"],
+                 "ndiff_bottom", "gate_licon_y", "diff_edge", "poly_edge", "gate_length",
+                 "track_x_offset", "track_x_pitch", "track_y_offset", "track_y_pitch", "grid"],
 }
 AREAS = {"li_area", "met1_area"}
 
@@ -156,7 +156,7 @@ class Cell:
 
     # Template
 
-    def template(self):
+    def template(self, strip):
         r, w, h = self.rules, self.width, self.height
         for y, net in ((0, "VGND"), (h, "VPWR")):
             self.rect("met1", 0, y - r.met1_rail // 2, w, y + r.met1_rail // 2)
@@ -170,7 +170,7 @@ class Cell:
         self.rect("psdm", 0, r.psdm_bottom, w, r.psdm_top)
         # Kit cells carry hvtp to the row edge, so a strip along ours keeps hvtp.1 and hvtp.2
         # where rows of mixed cells meet.
-        self.rect("hvtp", 0, h - r.hvtp_width, w, h)
+        self.rect("hvtp", 0, strip[0], w, strip[1])
         self.rect("standardc", 0, 0, w, h)
         self.rect("boundary", 0, 0, w, h)
         self.rect("nwell_pin", r.rail_mcon_pitch // 2 - r.mcon_size // 2, h - r.mcon_size // 2,
@@ -181,97 +181,6 @@ class Cell:
         self.label("pwell_label", "VNB", r.rail_mcon_pitch // 2, 0)
 
     # Devices
-
-    def diff_span(self, row, width):
-        """(bottom, top) of a device's diffusion: nMOS from the lower edge up, pMOS from the upper row's lower edge up."""
-        r = self.rules
-        bottom = r.ndiff_bottom if row == "n" else r.pdiff_bottom
-        top = bottom + width
-        if row == "p" and top > r.row_height - r.hvtp_width - r.pdiff_hvtp_space:
-            raise ValueError(f"{self.name}: a {width} nm pMOS finger comes within hvtp.4 of the hvtp strip")
-        return bottom, top
-
-    def chain(self, row, items):
-        """A diffusion strip of gates and source/drain regions, left to right.
-
-        items alternate Drain(x, net, contact) and Gate(x, width, net), x being a centre in nm.
-        Returns {index of each contacted Drain: its li box}.
-        """
-        r = self.rules
-        half = r.gate_length // 2
-        if len(items) < 3 or len(items) % 2 == 0:
-            raise ValueError(f"{self.name}: a chain alternates drains and gates, drains at both ends")
-        for n, item in enumerate(items):
-            if isinstance(item, Gate) != (n % 2 == 1):
-                raise ValueError(f"{self.name}: a chain alternates drains and gates, drains at both ends")
-        last = len(items) - 1
-        for n in range(1, last, 2):
-            gate = items[n]
-            bottom, top = self.diff_span(row, gate.width)
-            left = self._reach(items, n, -1, half)
-            right = self._reach(items, n, +1, half)
-            self.rect("diff", left, bottom, right, top)
-        lis = {}
-        for n in range(0, last + 1, 2):
-            item = items[n]
-            widths = [items[m].width for m in (n - 1, n + 1) if 0 < m < last + 1]
-            bottom, top = self.diff_span(row, min(widths))
-            if item.contact:
-                lis[n] = self.contacts(row, item.x, bottom, top, item.reach, end=n in (0, last))
-            elif n in (0, last):
-                raise ValueError(f"{self.name}: the end of a chain needs a contact")
-        return lis
-
-    def _reach(self, items, n, side, half):
-        """How far gate n's diffusion runs to one side: over a narrower neighbour only for poly.7."""
-        r = self.rules
-        gate, drain = items[n], items[n + side]
-        if n + side in (0, len(items) - 1):
-            end = drain.x + side * (r.licon_size // 2 + r.diff_around_licon)
-            reach = gate.x + side * (half + r.diff_past_gate)
-            return max(end, reach) if side > 0 else min(end, reach)
-        other = items[n + 2 * side]
-        facing = other.x - side * half
-        if other.width >= gate.width:
-            return facing
-        reach = gate.x + side * (half + r.diff_past_gate)
-        if (facing - reach) * side < r.poly_diff_space:
-            raise ValueError(f"{self.name}: the step between gates at {gate.x} and {other.x} needs a longer drain")
-        return reach
-
-    def contacts(self, row, x, bottom, top, reach=None, end=False):
-        """A column of diffusion contacts with li over them; reach stretches the li to a y.
-
-        A contact between gates is enclosed along the gates, so licon.5c holds across the row and
-        the ends need only licon.5a; a contact at a chain end needs licon.5c at its ends. li that
-        does not join a rail keeps li.3 from the rail's li, and every contact keeps li.3 from the
-        li over the gate contacts in the band.
-        """
-        r = self.rules
-        margin = r.diff_around_licon_end if end else r.diff_around_licon
-        low, high = bottom + margin, top - margin
-        rail = r.li_rail // 2 + r.li_space + r.li_around_licon_end
-        band = r.li_around_licon_end + r.li_space + r.li_around_licon_end
-        joins_rail = reach is not None and (reach <= 0 or reach >= r.row_height)
-        if row == "n":
-            low = low if joins_rail else max(low, rail)
-            high = min(high, r.gate_licon_y - band)
-        else:
-            high = high if joins_rail else min(high, r.row_height - rail)
-            low = max(low, r.gate_licon_y + r.licon_size + band)
-        pitch = r.licon_size + r.licon_space
-        count = (high - low + r.licon_space) // pitch
-        if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact at x = {x}")
-        span = count * pitch - r.licon_space
-        start = _snap((low + high - span) // 2, r.grid)
-        for k in range(count):
-            y = start + k * pitch
-            self.rect("licon", x - r.licon_size // 2, y, x + r.licon_size // 2, y + r.licon_size)
-        low, high = start - r.li_around_licon_end, start + span + r.li_around_licon_end
-        if reach is not None:
-            low, high = min(low, reach), max(high, reach)
-        return self.rect("li", x - r.li_width // 2, low, x + r.li_width // 2, high)
 
     def poly(self, x, y1, y2):
         half = self.rules.gate_length // 2
@@ -292,15 +201,6 @@ class Cell:
         y = r.gate_licon_y
         self.rect("npc", 0, y - r.npc_around_licon, self.width, y + r.licon_size + r.npc_around_licon)
 
-    def strap(self, y, points):
-        """A met1 strap at centre height y with an mcon at each x of points."""
-        r = self.rules
-        half = r.mcon_size // 2
-        for x in points:
-            self.rect("mcon", x - half, y - half, x + half, y + half)
-        left, right = min(points) - half - r.met1_around_mcon_end, max(points) + half + r.met1_around_mcon_end
-        return self.rect("met1", left, y - half - r.met1_around_mcon, right, y + half + r.met1_around_mcon)
-
     def pin(self, net, shape, layer="li"):
         self.rect(f"{layer}_pin", shape.left, shape.bottom, shape.right, shape.top)
         centre = shape.center()
@@ -313,27 +213,3 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
-
-
-@dataclass
-class Drain:
-    x: int
-    net: str
-    contact: bool = True
-    reach: int | None = None
-
-
-@dataclass
-class Gate:
-    x: int
-    width: int
-    net: str
-    span: tuple = (0, 0)
-
-
-def _snap(value, grid):
-    return value - value % grid
-
-
-def sites_for(extent, site):
-    return -(-extent // site)

@@ -4,6 +4,7 @@
 
 import importlib.util
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -13,8 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 sys.path.insert(0, str(ROOT / "layout"))
 from dcvsl import read_cdl
+from draw import load_rules
 
-FAMILIES = ["and2", "ao21"]
+RULES = load_rules()
+
+FAMILIES = sorted(path.parent.name for path in (ROOT / "cells").glob("*/layout.py"))
 
 #------------------------------------------------------------------------------
 # Template in nm
@@ -28,6 +32,8 @@ OVERHANG    = 190
 
 NWELL       = (64, 20)
 LI          = (67, 20)
+POLY        = (66, 20)
+MCON        = (67, 44)
 MET1        = (68, 20)
 NSDM        = (93, 44)
 PSDM        = (94, 20)
@@ -49,14 +55,15 @@ PORTS = {
 #------------------------------------------------------------------------------
 
 class Built:
-    def __init__(self, family, out):
-        script = ROOT / "cells" / family / "layout.py"
-        spec = importlib.util.spec_from_file_location(f"{family}_layout", script)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        module.main(out)
+    def __init__(self, family, out, draw=True):
+        if draw:
+            script = ROOT / "cells" / family / "layout.py"
+            spec = importlib.util.spec_from_file_location(f"{family}_layout", script)
+            module = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(module)
+            module.main(out)
 
-        cdl = next((ROOT / "cells" / family).glob("oprix_dcvsl__*.cdl"))
+        cdl = sorted((ROOT / "cells" / family).glob("oprix_dcvsl__*.cdl"))[0]
         subckt = next(line for line in cdl.read_text().splitlines() if line.upper().startswith(".SUBCKT"))
         self.name, *self.ports = subckt.split()[1:]
 
@@ -73,9 +80,24 @@ class Built:
         return [shape.text.trans.disp for shape in shapes if shape.is_text() and shape.text.string == text]
 
 
-@pytest.fixture(scope="module", params=FAMILIES)
-def cell(request, tmp_path_factory):
-    return Built(request.param, tmp_path_factory.mktemp(request.param))
+def _draw(job):
+    family, out = job
+    Built(family, out)
+    return family
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    # Each family routes for tens of seconds, so they are drawn two at a time
+    folders = {family: tmp_path_factory.mktemp(family) for family in FAMILIES}
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        list(pool.map(_draw, folders.items()))
+    return {family: Built(family, folder, draw=False) for family, folder in folders.items()}
+
+
+@pytest.fixture(params=FAMILIES)
+def cell(request, built):
+    return built[request.param]
 
 
 def covers(region, point):
@@ -127,6 +149,28 @@ def test_rails(cell):
         # li risers merge into the li rail, so the rail need only be covered
         li = db.Box(0, y - LI_RAIL // 2, w, y + LI_RAIL // 2)
         assert (db.Region(li) - cell.region(LI)).is_empty(), f"{cell.name}: li rail at {y}"
+
+
+def test_poly_spacing_rule_is_met(cell):
+    poly = cell.region(POLY)
+    assert poly.space_check(RULES.poly_space).is_empty(), f"{cell.name}: poly closer than poly.2"
+
+
+def test_no_met1_beyond_the_rails_but_the_listed_straps(cell):
+    # met1 closes what li1 and poly cannot; every piece stays between the rails
+    met1 = cell.region(MET1)
+    inner = met1 - db.Region(db.Box(0, -MET1_RAIL // 2, cell.width, MET1_RAIL // 2)) \
+                 - db.Region(db.Box(0, HEIGHT - MET1_RAIL // 2, cell.width, HEIGHT + MET1_RAIL // 2))
+    for polygon in inner.each():
+        box = polygon.bbox()
+        assert box.bottom > MET1_RAIL // 2 and box.top < HEIGHT - MET1_RAIL // 2, f"{cell.name}: met1 strap on a rail"
+
+
+def test_some_cell_draws_poly_at_exactly_its_spacing(built):
+    # The spacing fault lowers poly.2 in the rule table; it is caught only if some pair of
+    # poly shapes is drawn at exactly the rule.
+    exact = [cell.name for cell in built.values() if not cell.region(POLY).space_check(RULES.poly_space + 1).is_empty()]
+    assert exact
 
 
 #------------------------------------------------------------------------------

@@ -19,9 +19,9 @@ def test_each_macro_has_its_own_size():
     assert macro_size(TEXT, "cell_a", "case") == (2.3, 2.72)
 
 
-def test_committed_and2_is_fifteen_sites():
+def test_committed_and2_is_whole_sites_one_row_high():
     width, height = cell_size(ROOT / "lef" / "oprix_dcvsl__and2_1.lef", "oprix_dcvsl__and2_1")
-    assert (round(width / 0.46), height) == (15, 2.72)
+    assert round(width / 0.46) * 0.46 == pytest.approx(width) and height == 2.72
 
 
 @pytest.mark.parametrize("text, message", [

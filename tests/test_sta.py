@@ -23,10 +23,10 @@ ROW_HEIGHT = 2.72
 DCVSL_MASTERS = {
     "sky130_fd_sc_hd__dfxbp_1": (33, 8.74),
     "sky130_fd_sc_hd__dfxtp_1": (3,  7.36),
-    "oprix_dcvsl__xnor2_1":     (18, 9.20),
-    "oprix_dcvsl__and2_1":      (32, 6.90),
-    "oprix_dcvsl__ao21_1":      (19, 8.28),
-    "oprix_dcvsl__d2s_1":       (3,  5.06),
+    "oprix_dcvsl__xnor2_1":     (18, 7.36),
+    "oprix_dcvsl__and2_1":      (32, 5.52),
+    "oprix_dcvsl__ao21_1":      (19, 6.44),
+    "oprix_dcvsl__d2s_1":       (3,  3.22),
 }
 
 
@@ -180,7 +180,7 @@ def test_dcvsl_area_against_hand_count():
         assert area.masters[master] == count, master
         assert macros[master][1] == pytest.approx(width * ROW_HEIGHT)
         hand += count * width * ROW_HEIGHT
-    assert hand == pytest.approx(2364.768, abs=1e-6)
+    assert hand == pytest.approx(2044.4608, abs=1e-6)
 
     added = sum(area.masters[master] * macros[master][1] for master in area.masters
                 if master not in DCVSL_MASTERS and macros[master][0] == "cells")

@@ -10,13 +10,21 @@ from dcvsl import build
 
 HERE = Path(__file__).parent
 
-# fn riser, series A-B to ground, then the parallel complement pair around cn
-PLAN = [("fn", "riser"), "NA", (None,), "NB", ("VGND",), "NAN", ("cn",), "NBN", ("VGND",)]
+# Column orders, found by layout/search.py or drawn up by hand, which the placer
+# checks against the CDL. A trailing ~ puts a finger's source on the left, | separates
+# diffusion strips, and slack widens every column pitch (nm) to give the router room.
+ORDERS = {
+    "oprix_dcvsl__and2_1": {
+        "p": ["PC", None, "PX.1~", "PX.0", "PXN.0~", None, "PXN.1", "PF~"],
+        "n": ["NBN~", "NAN", "NX~", None, "|", "NXN", "NB~", None, "NA~"],
+        "slack": 50,
+    },
+}
 
 
 def main(out):
-    name = "oprix_dcvsl__and2_1"
-    build(name, HERE / f"{name}.cdl", PLAN, Path(out) / f"{name}.gds")
+    for name, order in ORDERS.items():
+        build(name, HERE / f"{name}.cdl", Path(out) / f"{name}.gds", order)
 
 
 if __name__ == "__main__":

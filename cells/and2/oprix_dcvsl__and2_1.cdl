@@ -18,8 +18,8 @@ XPF fn cn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPC cn fn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * output inverters
-XNX X fn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPX X fn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
-XNXN X_N cn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPXN X_N cn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
+XNX X fn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPX X fn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15 m=2
+XNXN X_N cn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPXN X_N cn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15 m=2
 .ENDS

@@ -10,15 +10,21 @@ from dcvsl import build
 
 HERE = Path(__file__).parent
 
-# series A2-A1 with B1 beside fn, then the complement as two series branches around cn
-PLAN = [("VGND",), "NA2", (None,), "NA1", ("fn", "riser"), "NB1", ("VGND",),
-        "NB1NA", (None,), "NA1N", ("cn",), "NA2N", (None,), "NB1NB", ("VGND",)]
-JOINS = {"B1_N": ("poly", 0)}
+# Column orders, found by layout/search.py or drawn up by hand, which the placer
+# checks against the CDL. A trailing ~ puts a finger's source on the left, | separates
+# diffusion strips, and slack widens every column pitch (nm) to give the router room.
+ORDERS = {
+    "oprix_dcvsl__ao21_1": {
+        "p": [None, "PF", None, "PXN.1~", "PXN.0", "PX.1~", "PX.0", None, "PC~", None],
+        "n": ["NB1~", "NA1", "NA2", "NXN~", None, None, "|", "NX", "NB1N~", "NA1N~", "NA2N"],
+        "slack": 50,
+    },
+}
 
 
 def main(out):
-    name = "oprix_dcvsl__ao21_1"
-    build(name, HERE / f"{name}.cdl", PLAN, Path(out) / f"{name}.gds", JOINS)
+    for name, order in ORDERS.items():
+        build(name, HERE / f"{name}.cdl", Path(out) / f"{name}.gds", order)
 
 
 if __name__ == "__main__":

@@ -10,13 +10,20 @@ from dcvsl import build
 
 HERE = Path(__file__).parent
 
-# fn riser, the pair to ground, cn
-PLAN = [("fn", "riser"), "NA", ("VGND",), "NAN", ("cn",)]
+# Column orders, found by layout/search.py or drawn up by hand, which the placer
+# checks against the CDL. A trailing ~ puts a finger's source on the left, | separates
+# diffusion strips, and slack widens every column pitch (nm) to give the router room.
+ORDERS = {
+    "oprix_dcvsl__d2s_1": {
+        "p": [None, "PF", "PX.0~", "PX.1", "PC~"],
+        "n": ["NA~", None, None, "|", "NX", "NAN~"],
+    },
+}
 
 
 def main(out):
-    name = "oprix_dcvsl__d2s_1"
-    build(name, HERE / f"{name}.cdl", PLAN, Path(out) / f"{name}.gds")
+    for name, order in ORDERS.items():
+        build(name, HERE / f"{name}.cdl", Path(out) / f"{name}.gds", order)
 
 
 if __name__ == "__main__":

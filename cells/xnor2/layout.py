@@ -10,17 +10,21 @@ from dcvsl import build
 
 HERE = Path(__file__).parent
 
-# Function branches between two fn risers, then complement branches between two cn contacts.
-# Each input has a finger in each network; the joins nest A over B_N over A_N, and B crosses
-# them in li1.
-PLAN = [("fn", "riser"), "NA", (None,), "NB", ("VGND",), "NBN", (None,), "NAN", ("fn", "riser"), ("break",),
-        ("cn",), "NB2", (None,), "NAN2", ("VGND",), "NBN2", (None,), "NA2", ("cn",)]
-JOINS = {"A": ("poly", 0), "B_N": ("poly", 1), "A_N": ("poly", 2), "B": ("li",)}
+# Column orders, found by layout/search.py or drawn up by hand, which the placer
+# checks against the CDL. A trailing ~ puts a finger's source on the left, | separates
+# diffusion strips, and slack widens every column pitch (nm) to give the router room.
+ORDERS = {
+    "oprix_dcvsl__xnor2_1": {
+        "p": ["PX.0~", "PX.1", "PC~", None, None, None, None, "|", "PF", "PXN.0~", "PXN.1"],
+        "n": [None, "NX", "NA~", "NB~", "NBN", "|", "NBN2~", "NB2", "NAN", "NXN~", None],
+        "slack": 50,
+    },
+}
 
 
 def main(out):
-    name = "oprix_dcvsl__xnor2_1"
-    build(name, HERE / f"{name}.cdl", PLAN, Path(out) / f"{name}.gds", JOINS)
+    for name, order in ORDERS.items():
+        build(name, HERE / f"{name}.cdl", Path(out) / f"{name}.gds", order)
 
 
 if __name__ == "__main__":
