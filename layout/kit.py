@@ -11,6 +11,7 @@ FILES = {
     "magicrc": "libs.tech/magic/sky130A.magicrc",
     "techlef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
     "models": "libs.tech/combined/sky130.lib.spice",
+    "gds": "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
 }
 
 
