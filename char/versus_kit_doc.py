@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from access import AccessError, access_points, obstruction_area, parse_macro, read_lef
 from kit import KitError, kit_file
 from lef import LefError, cell_size, macro_size
 
@@ -68,16 +69,49 @@ def our_area(cell, folder=OUR_LEFS):
     return width * height
 
 
-def kit_area(cells):
-    """Summed area of kit cells, from the library LEF that sits beside the kit's tech LEF."""
+def kit_lef():
+    """The library LEF that sits beside the kit's tech LEF."""
     path = kit_file("techlef").parents[1] / "lef" / KIT_LEF
     if not path.is_file():
         raise DocError(f"the kit has no {KIT_LEF}")
-    text = path.read_text()
+    return path
+
+
+def kit_area(cells):
+    """Summed area of kit cells."""
+    text = kit_lef().read_text()
     try:
         return sum(width * height for width, height in (macro_size(text, cell, KIT_LEF) for cell in cells))
     except LefError as error:
         raise DocError(str(error)) from None
+
+
+def pin_access(text, cell, source):
+    """Signal pins, fewest and total access points, and met1 OBS area of one cell."""
+    try:
+        macro = parse_macro(text, cell, source)
+        points = [len(found) for found in access_points(macro).values()]
+        area = obstruction_area(macro)
+    except AccessError as error:
+        raise DocError(str(error)) from None
+    if not points:
+        raise DocError(f"{source}: {cell} has no signal pin")
+    return len(points), min(points), sum(points), area
+
+
+def access_table(results, folder=OUR_LEFS):
+    """Pin access of every Oprix cell and of the kit cells of its pair, in that order."""
+    kit_text = kit_lef().read_text()
+    rows = {}
+    for cell, found in results["cells"].items():
+        path = Path(folder) / f"{cell}.lef"
+        try:
+            text = read_lef(path)
+        except AccessError as error:
+            raise DocError(str(error)) from None
+        rows[cell] = [(cell, pin_access(text, cell, str(path)))]
+        rows[cell] += [(name, pin_access(kit_text, name, KIT_LEF)) for name in found["kit_cells"]]
+    return rows
 
 
 #------------------------------------------------------------------------------
@@ -127,7 +161,7 @@ def paragraph(text):
     return [line.replace("\xa0", " ") for line in textwrap.wrap(text, WIDTH, break_on_hyphens=False)] + [""]
 
 
-def document(results, areas):
+def document(results, areas, access):
     cells = results["cells"]
     vdd, temp = unit(f"{results['vdd']:.2f}", "V"), unit(f"{results['temp']:g}", "C")
     window, slew = unit(f"{results['window_ns']:g}", "ns"), unit(f"{results['slew_ns'] * 1e3:.1f}", "ps")
@@ -146,8 +180,8 @@ def document(results, areas):
     lines += paragraph(
         "An Oprix cell takes both rails of every input and drives both rails of its output. The nearest "
         "equivalent in the kit is a pair of sky130_fd_sc_hd cells, one for each output rail, fed from the "
-        "true input rails. This section sets every Oprix cell against such a pair for area, delay and "
-        "energy. A ratio is always the Oprix figure divided by the figure of the kit pair.")
+        "true input rails. This section sets every Oprix cell against such a pair for area, delay, "
+        "energy and pin access. A ratio is always the Oprix figure divided by the figure of the kit pair.")
     lines += paragraph(
         f"Over the cells below, an Oprix cell takes {span(area_ratios)} times the area of its kit "
         f"pair. Its slowest output edge takes {span(delay_ratios)} times as long as the slowest edge of the "
@@ -212,7 +246,26 @@ def document(results, areas):
     rows = [[code(cell), str(len(found["events"])), f"{found['ours']['energy_fj']:.2f}",
              f"{found['kit']['energy_fj']:.2f}", f"{found['ours']['energy_fj'] / found['kit']['energy_fj']:.2f}"]
             for cell, found in cells.items()]
-    lines += table(["cell", "events", "Oprix (fJ)", "kit pair (fJ)", "ratio"], rows)
+    lines += table(["cell", "events", "Oprix (fJ)", "kit pair (fJ)", "ratio"], rows) + [""]
+
+    # Pin access
+    lines += heading("5  Pin access")
+    lines += paragraph(
+        f"A router reaches a signal pin on li1 through the kit's L1M1_PR via, placed on the routing grid "
+        f"of the site at x = 0.23 + 0.46k{unit('', 'um')} and y = 0.17 + 0.34k{unit('', 'um')}. A grid "
+        f"point inside the cell is an access point of a pin when the {unit('0.17', 'um')} li1 square of "
+        f"the via lies wholly on the li1 shapes of the pin, and the via's met1, in one of its two turns, "
+        f"keeps m1.2 from every other met1 shape of the cell. Every signal pin of an Oprix cell must have "
+        f"at least one access point. Metal 1 drawn as an obstruction blocks the met1 tracks that run over "
+        f"the cell. The Oprix cells still need short met1 straps to close the cross-coupling of their "
+        f"core, and the pending list holds a row for them.")
+    lines += paragraph(
+        "The table below gives, for each Oprix cell followed by the kit cells of its pair, the number of "
+        "signal pins, the fewest access points of any one pin, the total over all of them and the met1 "
+        f"obstruction area. The counts are made by {code('layout/access.py')} on the LEF views.")
+    rows = [[code(name), str(pins), str(least), str(total), f"{area:.2f}"]
+            for cell in cells for name, (pins, least, total, area) in access[cell]]
+    lines += table(["cell", "signal pins", "least points", "total points", "met1 OBS (um2)"], rows)
     return "\n".join(lines) + "\n"
 
 
@@ -229,7 +282,7 @@ def main(argv=None):
     try:
         results = load_results(args.results)
         areas = {cell: (our_area(cell, args.lef), kit_area(found["kit_cells"])) for cell, found in results["cells"].items()}
-        text = document(results, areas)
+        text = document(results, areas, access_table(results, args.lef))
     except (DocError, KitError) as error:
         sys.exit(f"versus_kit_doc: {error}")
     out = Path(args.out)

@@ -12,10 +12,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 from logic import load_library
 from versus_kit import LOAD_F, VDD, Instance, event_energy, flip, reduce, windows, worst_delays
-from versus_kit_doc import kit_area, main
+from versus_kit_doc import DocError, access_table, document, kit_area, main, pin_access
 
-AND2 = "oprix_dcvsl__and2_1"
-CV2  = LOAD_F * VDD ** 2
+AND2  = "oprix_dcvsl__and2_1"
+PAIR  = ["sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1"]
+CV2   = LOAD_F * VDD ** 2
+CASES = Path(__file__).with_name("cases")
 
 
 #------------------------------------------------------------------------------
@@ -91,3 +93,46 @@ def test_missing_results_fail(tmp_path):
 
 def test_and2_pair_area():
     assert kit_area(["sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1"]) == pytest.approx(10.01, abs=0.01)
+
+
+#------------------------------------------------------------------------------
+# Pin access
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_pin_access_least_either_order(order):
+    path = CASES / f"access_pins_{order}.lef"
+    assert pin_access(path.read_text(), "access_pair", str(path)) == (2, 1, 6, 0.0)
+
+
+def test_pin_access_of_unreadable_pin_fails():
+    path = CASES / "access_broken.lef"
+    with pytest.raises(DocError, match="PIN A of MACRO access_no_li1 has no li1 shape"):
+        pin_access(path.read_text(), "access_no_li1", str(path))
+
+
+def test_access_table_without_our_lef_fails(tmp_path):
+    with pytest.raises(DocError, match="no such LEF file"):
+        access_table({"cells": {AND2: {"kit_cells": PAIR}}}, tmp_path)
+
+
+def test_and2_pair_access_follows_the_cell():
+    rows = access_table({"cells": {AND2: {"kit_cells": PAIR}}}, ROOT / "lef")[AND2]
+    assert [name for name, _ in rows] == [AND2, *PAIR]
+    assert [found for _, found in rows[1:]] == [(3, 1, 10, 0.0), (3, 1, 6, 0.0)]
+
+
+def test_document_has_pin_access_table():
+    delays = {"true rise": 180.0, "true fall": 300.0}
+    results = {"process": "tt", "vdd": 1.8, "temp": 27.0, "slew_ns": 0.12, "load_ff": 7.0, "window_ns": 10.0,
+               "cells": {AND2: {"kit_cells": PAIR, "events": [{}, {}],
+                                "rails": {"true": {"ours": f"{AND2} X", "kit": f"{PAIR[0]} X"}},
+                                "ours": {"delay_ps": delays, "energy_fj": 40.0},
+                                "kit": {"delay_ps": delays, "energy_fj": 20.0}}}}
+    access = {AND2: [(AND2, (6, 0, 0, 1.9044)), (PAIR[0], (3, 1, 10, 0.0)), (PAIR[1], (3, 1, 6, 0.0))]}
+    lines = document(results, {AND2: (18.77, 10.01)}, access).splitlines()
+    start = lines.index("5  Pin access")
+    rows = [line.split() for line in lines[start:] if line.startswith("``")]
+    assert rows == [[f"``{AND2}``", "6", "0", "0", "1.90"],
+                    [f"``{PAIR[0]}``", "3", "1", "10", "0.00"],
+                    [f"``{PAIR[1]}``", "3", "1", "6", "0.00"]]
