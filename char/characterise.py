@@ -31,6 +31,8 @@ SETTLE_NS_PER_PF = 25.0
 SLOW_SUPPLY = 1.7       # below this, windows are doubled
 SETTLED = 0.05          # share of the swing an output may lie off its rail at the window's end
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16"
+LEAKAGE_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"
+TRANSIENT_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
 MEASURE = re.compile(r"^([RL]) (\d+) (.*)$")
 PAIR = re.compile(r"(\w+)=(\S*)")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -159,7 +161,9 @@ def deck(cell, logic, corner, netlist, models, axes=None):
     lines += [f"xdut {' '.join(node(port) for port in ports)} {cell}", ".control"]
     sources = [f"v{node(port)}" for port in ["VPWR", "VPB", *inputs]]
 
-    # Leakage in every legal state
+    # Leakage in every legal state. A leaking cell draws well under a nanoamp, below what
+    # the transient tolerances resolve, so the operating points run with tighter ones.
+    lines.append(f"option {LEAKAGE_OPTIONS}")
     for k, state in enumerate(logic.states()):
         for pin in inputs:
             lines.append(f"alter @v{node(pin)}[pwl] = {pwl(state[pin], corner.vdd)}")
@@ -167,6 +171,8 @@ def deck(cell, logic, corner, netlist, models, axes=None):
         lines += [f"let v_{node(pin)} = v({node(pin)})" for pin in outputs]
         lines += [f"echo L {k} " + " ".join([*(f"i_{name}=$&i_{name}" for name in sources),
                                              *(f"v_{node(pin)}=$&v_{node(pin)}" for pin in outputs)]), "destroy all"]
+
+    lines.append(f"option {TRANSIENT_OPTIONS}")
 
     # One transient a pair event and grid point, both rails loaded alike
     runs = []
