@@ -14,7 +14,7 @@ CELLS    := $(foreach family,$(FAMILIES),$(basename $(notdir $(wildcard cells/$(
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-RULES    := layout/rules.toml layout/draw.py layout/dcvsl.py
+RULES    := layout/rules.toml layout/draw.py layout/dcvsl.py layout/place.py layout/route.py
 CORNERS  := tt_027C_1v80 ss_125C_1v60
 SLOW     := ss_125C_1v60
 CHAR     := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
@@ -100,7 +100,7 @@ datasheets: $(SHEETS)
 $(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py char/lef.py
 	$(PYTHON) char/datasheet.py --lib build/lib --lef build/lef
 
-build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py char/lef.py
+build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py char/lef.py layout/access.py
 	$(PYTHON) char/versus_kit_doc.py --lef build/lef
 
 #------------------------------------------------------------------------------
@@ -153,6 +153,8 @@ views: lef lib verilog datasheets build/doc/cells_vs_kit.rst
 test: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	  echo "pytest took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@start=$$(date +%s); $(MAKE) --no-print-directory hvtp-check; status=$$?; \
+	  echo "hvtp-check took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory icarus; status=$$?; \
 	  echo "icarus took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
@@ -160,6 +162,11 @@ test: all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+.PHONY: hvtp-check
+
+hvtp-check: $(GDS) layout/hvtp_check.py
+	$(PYTHON) layout/hvtp_check.py
 
 signoff:
 	$(SIGNOFF) run signoff/oprix.toml
