@@ -19,7 +19,7 @@ of their LEF views, and the core area that the flow set.
 =======================  =====  ===============  ====  ====  ===============
 Block                    Cells  Cell area (um2)  Taps  Fill  Core area (um2)
 =======================  =====  ===============  ====  ====  ===============
-DCVSL (Oprix cells)      152    2836.47          72    456   5607.9
+DCVSL (Oprix cells)      152    2494.89          67    416   4817.1
 synthesised (kit cells)  149    1654.09          31    247   2829.0
 =======================  =====  ===============  ====  ====  ===============
 
@@ -34,8 +34,8 @@ delay runs from the launching register's clock pin to the endpoint's D pin.
 =====  ============  ==============================  =====  ==========  ==========
 Block  Corner        Path                            Cells  Delay (ns)  Slack (ns)
 =====  ============  ==============================  =====  ==========  ==========
-dcvsl  tt_027C_1v80  in_tc to out_gt                 8      2.310       +1.585
-dcvsl  ss_125C_1v60  in_tc to out_gt                 8      4.016       -0.275
+dcvsl  tt_027C_1v80  in_b15 to out_gt                8      2.303       +1.597
+dcvsl  ss_125C_1v60  in_b15 to out_gt                8      3.984       -0.233
 synth  tt_027C_1v80  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      1.716       +2.235
 synth  ss_125C_1v60  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      3.460       +0.420
 =====  ============  ==============================  =====  ==========  ==========
@@ -49,8 +49,8 @@ table compares the delay from that output to the endpoint's D pin with the same 
 =====  ============  ========  ============  ==============  ===========
 Block  Corner        STA (ns)  ngspice (ns)  Difference (%)  STA's edges
 =====  ============  ========  ============  ==============  ===========
-dcvsl  tt_027C_1v80  1.908     1.307         -31.5           yes
-dcvsl  ss_125C_1v60  3.206     1.938         -39.6           yes
+dcvsl  tt_027C_1v80  1.908     1.275         -33.2           yes
+dcvsl  ss_125C_1v60  3.183     1.980         -37.8           yes
 synth  tt_027C_1v80  1.373     1.318         -4.0            no
 synth  ss_125C_1v60  2.763     2.154         -22.1           no
 =====  ============  ========  ============  ==============  ===========
@@ -58,13 +58,5 @@ synth  ss_125C_1v60  2.763     2.154         -22.1           no
 3  Energy
 =========
 
-The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the
-extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit ebab587).
-Every output was checked against the reference model in the same run.
-
-=======================  ==========================
-Block                    Energy per comparison (pJ)
-=======================  ==========================
-DCVSL (Oprix cells)      6.938
-synthesised (kit cells)  4.592
-=======================  ==========================
+The energy per comparison comes from ``make study``, which is run outside CI and has not been run
+for this report (commit 146a865).

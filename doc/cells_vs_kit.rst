@@ -7,12 +7,12 @@ Oprix Cells Against Kit Cell Pairs
 
 An Oprix cell takes both rails of every input and drives both rails of its output. The nearest
 equivalent in the kit is a pair of sky130_fd_sc_hd cells, one for each output rail, fed from the
-true input rails. This section sets every Oprix cell against such a pair for area, delay and energy.
-A ratio is always the Oprix figure divided by the figure of the kit pair.
+true input rails. This section sets every Oprix cell against such a pair for area, delay, energy and
+pin access. A ratio is always the Oprix figure divided by the figure of the kit pair.
 
-Over the cells below, an Oprix cell takes 1.43 to 3.67 times the area of its kit pair. Its slowest
-output edge takes 1.44 to 1.65 times as long as the slowest edge of the pair, and it draws 2.07 to
-3.28 times the energy per event. The delay and energy figures come from the comparison bench at tt
+Over the cells below, an Oprix cell takes 1.14 to 2.33 times the area of its kit pair. Its slowest
+output edge takes 1.46 to 1.59 times as long as the slowest edge of the pair, and it draws 2.21 to
+3.45 times the energy per event. The delay and energy figures come from the comparison bench at tt
 1.80 V 27 C, ``benches/versus_kit.py``.
 
 1  Pairs and bench
@@ -49,10 +49,10 @@ sky130_fd_sc_hd LEF of the kit, with the two cells of a kit pair added together.
 ========================  ===========  ==============  =====
 cell                      Oprix (um2)  kit pair (um2)  ratio
 ========================  ===========  ==============  =====
-``oprix_dcvsl__and2_1``         18.77           10.01   1.88
-``oprix_dcvsl__ao21_1``         22.52           12.51   1.80
-``oprix_dcvsl__xnor2_1``        25.02           17.52   1.43
-``oprix_dcvsl__d2s_1``          13.76            3.75   3.67
+``oprix_dcvsl__and2_1``         15.01           10.01   1.50
+``oprix_dcvsl__ao21_1``         17.52           12.51   1.40
+``oprix_dcvsl__xnor2_1``        20.02           17.52   1.14
+``oprix_dcvsl__d2s_1``           8.76            3.75   2.33
 ========================  ===========  ==============  =====
 
 3  Delay
@@ -66,20 +66,20 @@ the kit cell which drives the same rail.
 ========================  ========  ==========  =============  =====
 cell                      edge      Oprix (ps)  kit pair (ps)  ratio
 ========================  ========  ==========  =============  =====
-``oprix_dcvsl__and2_1``   X rise         187.8          172.9   1.09
-``oprix_dcvsl__and2_1``   X fall         308.4          212.3   1.45
-``oprix_dcvsl__and2_1``   X_N rise       182.9          137.9   1.33
-``oprix_dcvsl__and2_1``   X_N fall       291.5           97.1   3.00
-``oprix_dcvsl__ao21_1``   X rise         194.3          172.1   1.13
-``oprix_dcvsl__ao21_1``   X fall         329.5          236.0   1.40
-``oprix_dcvsl__ao21_1``   X_N rise       194.0          237.4   0.82
-``oprix_dcvsl__ao21_1``   X_N fall       349.1          108.2   3.23
-``oprix_dcvsl__xnor2_1``  Y rise         200.4          239.0   0.84
-``oprix_dcvsl__xnor2_1``  Y fall         354.0          179.0   1.98
-``oprix_dcvsl__xnor2_1``  Y_N rise       198.1          245.2   0.81
-``oprix_dcvsl__xnor2_1``  Y_N fall       352.4          211.9   1.66
-``oprix_dcvsl__d2s_1``    X rise         177.8          151.0   1.18
-``oprix_dcvsl__d2s_1``    X fall         251.8          152.4   1.65
+``oprix_dcvsl__and2_1``   X rise         169.2          172.9   0.98
+``oprix_dcvsl__and2_1``   X fall         316.6          212.3   1.49
+``oprix_dcvsl__and2_1``   X_N rise       168.6          137.9   1.22
+``oprix_dcvsl__and2_1``   X_N fall       299.8           97.1   3.09
+``oprix_dcvsl__ao21_1``   X rise         177.3          172.1   1.03
+``oprix_dcvsl__ao21_1``   X fall         338.5          236.0   1.43
+``oprix_dcvsl__ao21_1``   X_N rise       174.5          237.4   0.74
+``oprix_dcvsl__ao21_1``   X_N fall       347.6          108.2   3.21
+``oprix_dcvsl__xnor2_1``  Y rise         176.2          239.0   0.74
+``oprix_dcvsl__xnor2_1``  Y fall         376.3          179.0   2.10
+``oprix_dcvsl__xnor2_1``  Y_N rise       176.9          245.2   0.72
+``oprix_dcvsl__xnor2_1``  Y_N fall       372.8          211.9   1.76
+``oprix_dcvsl__d2s_1``    X rise         161.9          151.0   1.07
+``oprix_dcvsl__d2s_1``    X fall         242.5          152.4   1.59
 ========================  ========  ==========  =============  =====
 
 4  Energy
@@ -94,8 +94,39 @@ left in. The table below gives its mean over the events, from the comparison ben
 ========================  ======  ==========  =============  =====
 cell                      events  Oprix (fJ)  kit pair (fJ)  ratio
 ========================  ======  ==========  =============  =====
-``oprix_dcvsl__and2_1``        4       37.93          14.54   2.61
-``oprix_dcvsl__ao21_1``       10       41.33          17.72   2.33
-``oprix_dcvsl__xnor2_1``       8       43.94          21.21   2.07
-``oprix_dcvsl__d2s_1``         2       28.07           8.57   3.28
+``oprix_dcvsl__and2_1``        4       44.21          14.54   3.04
+``oprix_dcvsl__ao21_1``       10       47.39          17.72   2.67
+``oprix_dcvsl__xnor2_1``       8       46.85          21.21   2.21
+``oprix_dcvsl__d2s_1``         2       29.58           8.57   3.45
 ========================  ======  ==========  =============  =====
+
+5  Pin access
+=============
+
+A router reaches a signal pin on li1 through the kit's L1M1_PR via, placed on the routing grid of
+the site at x = 0.23 + 0.46k um and y = 0.17 + 0.34k um. A grid point inside the cell is an access
+point of a pin when the 0.17 um li1 square of the via lies wholly on the li1 shapes of the pin, and
+the via's met1, in one of its two turns, keeps m1.2 from every other met1 shape of the cell. Every
+signal pin of an Oprix cell must have at least one access point. Metal 1 drawn as an obstruction
+blocks the met1 tracks that run over the cell. The Oprix cells still need short met1 straps to close
+the cross-coupling of their core, and the pending list holds a row for them.
+
+The table below gives, for each Oprix cell followed by the kit cells of its pair, the number of
+signal pins, the fewest access points of any one pin, the total over all of them and the met1
+obstruction area. The counts are made by ``layout/access.py`` on the LEF views.
+
+============================  ===========  ============  ============  ==============
+cell                          signal pins  least points  total points  met1 OBS (um2)
+============================  ===========  ============  ============  ==============
+``oprix_dcvsl__and2_1``                 6             1             7            1.00
+``sky130_fd_sc_hd__and2_1``             3             1            10            0.00
+``sky130_fd_sc_hd__nand2_1``            3             1             6            0.00
+``oprix_dcvsl__ao21_1``                 8             1            12            0.96
+``sky130_fd_sc_hd__a21o_1``             4             1            11            0.00
+``sky130_fd_sc_hd__a21oi_1``            4             1             8            0.00
+``oprix_dcvsl__xnor2_1``                6             1            10            1.35
+``sky130_fd_sc_hd__xnor2_1``            3             1             7            0.00
+``sky130_fd_sc_hd__xor2_1``             3             1             7            0.00
+``oprix_dcvsl__d2s_1``                  3             1             4            0.64
+``sky130_fd_sc_hd__buf_1``              2             1             4            0.00
+============================  ===========  ============  ============  ==============

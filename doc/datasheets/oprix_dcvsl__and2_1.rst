@@ -32,10 +32,10 @@ characterisation at tt_027C_1v80 (``make lib``).
 ====  =========  ============================
 Pin   Direction  Function or capacitance (fF)
 ====  =========  ============================
-A     input      1.395
-A_N   input      1.047
-B     input      1.356
-B_N   input      1.007
+A     input      1.238
+A_N   input      0.942
+B     input      1.161
+B_N   input      0.998
 X     output     ``(A&B)&!(A_N|B_N)``
 X_N   output     ``(A_N|B_N)&!(A&B)``
 VGND  ground     primary ground
@@ -53,7 +53,7 @@ The size below is that of the layout view (``make lef``). The width is counted i
 ==========  ===========  ==========  =====
 Width (um)  Height (um)  Area (um2)  Sites
 ==========  ===========  ==========  =====
-6.900       2.720        18.7680     15
+5.520       2.720        15.0144     12
 ==========  ===========  ==========  =====
 
 4  Output swing
@@ -82,10 +82,10 @@ gives the true rail of each pair, and the complement rail sits at the opposite l
 =  =  =================  =================
 A  B  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 =  =  =================  =================
-0  0  0.0526             1.32
-0  1  0.0527             1.32
-1  0  0.0555             1.33
-1  1  0.0544             1.31
+0  0  0.314              6.39
+0  1  0.314              6.39
+1  0  0.316              6.41
+1  1  0.315              6.39
 =  =  =================  =================
 
 6  Delay
@@ -99,10 +99,10 @@ tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
 ======  ====  =================  =================
-X       rise  0.1878             0.2856
-X       fall  0.3085             0.4823
-X_N     rise  0.1829             0.2797
-X_N     fall  0.2915             0.4592
+X       rise  0.1692             0.2579
+X       fall  0.3166             0.4904
+X_N     rise  0.1686             0.2537
+X_N     fall  0.2998             0.4706
 ======  ====  =================  =================
 
 7  Temperature
@@ -115,8 +115,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +8.06          +5.43
-X       fall  +3.63          +1.35
-X_N     rise  +2.00          +1.75
-X_N     fall  +8.20          +4.89
+X       rise  +9.90          +7.51
+X       fall  +4.44          +1.54
+X_N     rise  +3.94          +3.26
+X_N     fall  +9.35          +5.73
 ======  ====  =============  =============

@@ -32,12 +32,12 @@ characterisation at tt_027C_1v80 (``make lib``).
 ====  =========  ====================================
 Pin   Direction  Function or capacitance (fF)
 ====  =========  ====================================
-A1    input      1.379
-A1_N  input      1.368
-A2    input      1.268
-A2_N  input      1.347
-B1    input      1.226
-B1_N  input      2.999
+A1    input      1.300
+A1_N  input      1.253
+A2    input      1.142
+A2_N  input      1.229
+B1    input      0.929
+B1_N  input      1.118
 X     output     ``((A1&A2)|B1)&!((A1_N|A2_N)&B1_N)``
 X_N   output     ``((A1_N|A2_N)&B1_N)&!((A1&A2)|B1)``
 VGND  ground     primary ground
@@ -55,7 +55,7 @@ The size below is that of the layout view (``make lef``). The width is counted i
 ==========  ===========  ==========  =====
 Width (um)  Height (um)  Area (um2)  Sites
 ==========  ===========  ==========  =====
-8.280       2.720        22.5216     18
+6.440       2.720        17.5168     14
 ==========  ===========  ==========  =====
 
 4  Output swing
@@ -84,14 +84,14 @@ gives the true rail of each pair, and the complement rail sits at the opposite l
 ==  ==  ==  =================  =================
 A1  A2  B1  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 ==  ==  ==  =================  =================
-0   0   0   0.0545             1.32
-0   0   1   0.0602             1.34
-0   1   0   0.0545             1.32
-0   1   1   0.0574             1.33
-1   0   0   0.0573             1.33
-1   0   1   0.0574             1.33
-1   1   0   0.0546             1.33
-1   1   1   0.0545             1.32
+0   0   0   0.315              6.39
+0   0   1   0.32               6.42
+0   1   0   0.316              6.4
+0   1   1   0.32               6.42
+1   0   0   0.318              6.4
+1   0   1   0.32               6.42
+1   1   0   0.316              6.41
+1   1   1   0.315              6.4
 ==  ==  ==  =================  =================
 
 6  Delay
@@ -105,10 +105,10 @@ tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
 ======  ====  =================  =================
-X       rise  0.1955             0.3025
-X       fall  0.3295             0.5197
-X_N     rise  0.1940             0.2999
-X_N     fall  0.3491             0.5491
+X       rise  0.1785             0.2705
+X       fall  0.3385             0.5313
+X_N     rise  0.1745             0.2673
+X_N     fall  0.3476             0.5458
 ======  ====  =================  =================
 
 7  Temperature
@@ -121,8 +121,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +5.06          +2.92
-X       fall  +7.92          +4.01
-X_N     rise  +8.60          +6.30
-X_N     fall  +2.86          +0.21
+X       rise  +6.80          +3.57
+X       fall  +8.82          +4.69
+X_N     rise  +10.32         +8.05
+X_N     fall  +4.24          +1.86
 ======  ====  =============  =============

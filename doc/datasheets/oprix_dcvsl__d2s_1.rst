@@ -31,8 +31,8 @@ characterisation at tt_027C_1v80 (``make lib``).
 ====  =========  ============================
 Pin   Direction  Function or capacitance (fF)
 ====  =========  ============================
-A     input      1.218
-A_N   input      1.134
+A     input      0.912
+A_N   input      0.959
 X     output     ``A&!A_N``
 VGND  ground     primary ground
 VNB   bias       p-well bias
@@ -49,7 +49,7 @@ The size below is that of the layout view (``make lef``). The width is counted i
 ==========  ===========  ==========  =====
 Width (um)  Height (um)  Area (um2)  Sites
 ==========  ===========  ==========  =====
-5.060       2.720        13.7632     11
+3.220       2.720        8.7584      7
 ==========  ===========  ==========  =====
 
 4  Output swing
@@ -76,8 +76,8 @@ gives the true rail of each pair, and the complement rail sits at the opposite l
 =  =================  =================
 A  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 =  =================  =================
-0  0.0508             1.3
-1  0.02               0.452
+0  0.312              6.36
+1  0.0201             0.466
 =  =================  =================
 
 6  Delay
@@ -91,8 +91,8 @@ tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
 ======  ====  =================  =================
-X       rise  0.1778             0.2695
-X       fall  0.2519             0.3883
+X       rise  0.1619             0.2447
+X       fall  0.2425             0.3627
 ======  ====  =================  =================
 
 7  Temperature
@@ -105,6 +105,6 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +0.40          -0.12
-X       fall  +3.02          +0.40
+X       rise  +2.13          +1.73
+X       fall  +3.02          -1.12
 ======  ====  =============  =============

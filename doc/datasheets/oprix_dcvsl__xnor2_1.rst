@@ -32,10 +32,10 @@ characterisation at tt_027C_1v80 (``make lib``).
 ====  =========  ============================
 Pin   Direction  Function or capacitance (fF)
 ====  =========  ============================
-A     input      2.844
-A_N   input      2.677
-B     input      2.707
-B_N   input      3.107
+A     input      1.250
+A_N   input      1.293
+B     input      2.378
+B_N   input      1.958
 Y     output     ``!(A^B)&!(A_N^B_N)``
 Y_N   output     ``(A_N^B_N)&(A^B)``
 VGND  ground     primary ground
@@ -53,7 +53,7 @@ The size below is that of the layout view (``make lef``). The width is counted i
 ==========  ===========  ==========  =====
 Width (um)  Height (um)  Area (um2)  Sites
 ==========  ===========  ==========  =====
-9.200       2.720        25.0240     20
+7.360       2.720        20.0192     16
 ==========  ===========  ==========  =====
 
 4  Output swing
@@ -82,10 +82,10 @@ gives the true rail of each pair, and the complement rail sits at the opposite l
 =  =  =================  =================
 A  B  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 =  =  =================  =================
-0  0  0.0546             1.34
-0  1  0.0574             1.35
-1  0  0.0574             1.35
-1  1  0.0602             1.35
+0  0  0.32               6.43
+0  1  0.32               6.43
+1  0  0.32               6.43
+1  1  0.32               6.43
 =  =  =================  =================
 
 6  Delay
@@ -99,10 +99,10 @@ tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
 ======  ====  =================  =================
-Y       rise  0.2005             0.3171
-Y       fall  0.3539             0.5671
-Y_N     rise  0.1981             0.3072
-Y_N     fall  0.3484             0.5477
+Y       rise  0.1776             0.2798
+Y       fall  0.3763             0.6009
+Y_N     rise  0.1778             0.2798
+Y_N     fall  0.3752             0.5992
 ======  ====  =================  =================
 
 7  Temperature
@@ -115,8 +115,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-Y       rise  +9.02          +7.17
-Y       fall  +7.61          +3.31
-Y_N     rise  +9.14          +6.54
-Y_N     fall  +7.55          +3.01
+Y       rise  +11.15         +8.46
+Y       fall  +8.88          +4.34
+Y_N     rise  +11.20         +8.53
+Y_N     fall  +8.93          +4.45
 ======  ====  =============  =============
