@@ -8,19 +8,21 @@ Architecture*, was reviewed against the requirements before design work
 began, and that review is recorded in *Design review of the architecture*.
 Its findings R1 to R10 and M1 to M4 come first. The findings of the project
 itself follow, from drawing the cells and building the blocks (P1 to P7) and from a second
-review of the plan (S1 and S2). Section numbers in the tables refer to the
+review of the plan (S1 and S2). The review of the changed plan after the first
+cells (D1 to D7) comes last. Section numbers in the tables refer to the
 architecture.
 
 At present the library holds the four central cells, ``ao21_1``,
-``and2_1``, ``xnor2_1`` and ``d2s_1``. Their layout is drawn from the rule
-table, their LEF is written by Magic, and they are characterised into
-Liberty and Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run
-signoff/oprix.toml`` runs every check on them and on the routed
-comparator, and the flip bench meets its rows at the four sign-off corners.
-The synthesised block is routed too, and both blocks' critical paths are
-timed in STA and simulated in ngspice. The PVT grid and the kit-cell
-characterisation are not built. A row whose covering test or run does not exist yet says "not built
-yet" and names what will cover it.
+``and2_1``, ``xnor2_1`` and ``d2s_1``. Their layout is placed and routed by
+the column placer and router of ``layout/`` from the rule table and the CDL,
+their LEF is written by Magic, and they are characterised into Liberty and
+Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run signoff/oprix.toml``
+runs every check on them and on the routed comparator, and the flip bench
+meets its rows at the four sign-off corners. The synthesised block is routed
+too, and both blocks' critical paths are timed in STA and simulated in
+ngspice. The PVT grid, the kit-cell characterisation and the flip-flop are
+not built. A row whose covering test or run does not exist yet says "not
+built yet" and names its row in the pending list.
 
 
 1  Review of the plan
@@ -47,8 +49,7 @@ of section 2.1, not of any layout. The findings are listed below.
      - One transient per pair event writes all four timing groups, the
        maximum step is 2 ps, and the block energy study moves to
        ``make study`` (architecture sections 2.3, 5, 7.4 and 9.5). Built in
-       ``char/characterise.py`` for the first two cells. The study is not
-       built yet.
+       ``char/characterise.py`` and ``block/study.py``.
      - ``.ci/run`` prints each step's time against the budget table, and
        ``make`` prints the characterisation time of each cell and corner.
        On the first two cells a cell and corner took 34 to 172 s on one
@@ -99,8 +100,8 @@ of section 2.1, not of any layout. The findings are listed below.
        the layout script and CDL without recharacterising would have passed.
      - serious
      - Every view is built under ``build/``, ``make views`` copies the LEF,
-       Liberty and Verilog into the committed folders, and a rebuilt entry
-       pairs each with its twin. Datasheets are not built yet.
+       Liberty, Verilog, datasheets and kit comparison into the committed
+       folders, and a rebuilt entry pairs each with its twin.
      - The rebuilt check of ``signoff run signoff/oprix.toml``, and the
        fault ``and2_widened_views_stale``, which widens an nfet of and2_1
        in its schematic without renewing the views and must fail
@@ -169,9 +170,9 @@ of section 2.1, not of any layout. The findings are listed below.
        written, and the drive-2 inverters, would break extraction.
      - minor
      - Wide devices are drawn as fingers and written with m in the CDL. The
-       0.84 um output pfets are two fingers (m=2), and the core draws the fn
-       pull-up with any number of fingers. The drive-2 cells are not built
-       yet.
+       1.35 um output pfets are two fingers (m=2), and the placer gives every
+       finger of any device a column of its own. The drive-2 cells are not
+       built yet.
      - The lvs check of ``signoff run signoff/oprix.toml`` for the
        two-finger pfets, and the fault ``and2_keep_pfet_wide``, whose
        four-finger pull-up is drawn and extracted before the flip bench
@@ -230,13 +231,12 @@ Drawing the cells and building the two blocks gave the findings below.
        (spacing 0.38 um), as the abutment check of sign-off showed.
      - serious
      - Each cell draws an hvtp strip 0.38 um tall along its upper row edge
-       over its full width. The pMOS fingers stay 0.36 um (hvtp.4) below the
-       strip, which leaves room for fingers up to 0.495 um. Pull-up fingers
-       are therefore 0.42 um, and each 0.84 um output pfet is two fingers
-       (m=2 in the CDL). The strip covers no
-       diffusion, and the devices remain ``pfet_01v8``. This replaces the
-       statement of architecture section 3.1 that the cells carry no hvtp.
-     - The abutment check of ``signoff run signoff/oprix.toml``.
+       over its full width. The strip covers no diffusion, and the devices
+       remain ``pfet_01v8``. The keep-out below it is D2. A strip drawn
+       0.19 um either side of the row edge, as the n-well is, was tried and
+       fails hvtp.1 in the drc check beside a kit cell whose hvtp stops at
+       the row edge, so the strip stays inside the cell.
+     - The abutment and drc checks of ``signoff run signoff/oprix.toml``.
    * - P2
      - The li1 of diffusion contacts near the rails, and near the gate
        contacts in the poly contact band, came closer than li.3 (0.17 um) in
@@ -246,18 +246,18 @@ Drawing the cells and building the two blocks gave the findings below.
        from the li1 of the band.
      - The drc check of ``signoff run signoff/oprix.toml``.
    * - P3
-     - The cells are large, slow on falling outputs and costly in energy.
-       Against the kit pairs (and2_1 with nand2_1, a21o_1 with a21oi_1,
-       xnor2_1 with xor2_1, buf_1) the areas are 1.43 to 3.67 times, the
-       slowest edges 1.44 to 1.65 times and the energy per event 2.1 to 3.3
-       times, in the comparison bench at tt 1.80 V 27 C. The input
-       networks sit beside the core and leave the pMOS row above them
-       empty, and the complement rail falls only after the cross-coupled
-       pull-up has flipped the core.
+     - The first cells were large, slow on falling outputs and costly in
+       energy against the kit pairs (and2_1 with nand2_1, a21o_1 with
+       a21oi_1, xnor2_1 with xor2_1, buf_1). Their input networks sat beside
+       the core and left the pMOS row above them empty, and the complement
+       rail falls only after the cross-coupled pull-up has flipped the core.
      - minor, open
-     - No fix yet.
-     - The generated comparison with the kit, and the area figures of the
-       lvs check of ``signoff run signoff/oprix.toml``.
+     - The cells are now drawn by a column placer (D2, D5), which shares
+       each column between an nMOS and a pMOS gate. The remaining ratios are
+       those of ``doc/cells_vs_kit.rst``, and every area above its goal has
+       a row in the pending list.
+     - ``doc/cells_vs_kit.rst``, generated by ``benches/versus_kit.py`` and
+       ``char/versus_kit_doc.py``, and the goals check of ``signoff run``.
    * - P4
      - The DCVSL block misses its 4.0 ns clock at ss_125C_1v60 in STA (slack
        -0.28 ns on the GT path, with the kit cells timed from ss_100C_1v60).
@@ -331,3 +331,95 @@ until they are built.
      - A generated comparison names the kit pair of each cell and measures
        both in one ngspice run (``benches/versus_kit.py``).
      - The comparison document, and ``tests/test_versus_kit.py``.
+
+
+4  Review of the changed plan
+=============================
+
+After the first cells, the plan was changed and reviewed again against the
+requirements and the changed plan. Its findings are recorded in section 3 of
+*Design review of the architecture*, and the project's account of them is
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A clocked device between the sources of the sense-amplifier
+       flip-flop's input pair does nothing, since they share the tail. With
+       no static path an evaluated node can lose its state while the clock
+       stays high, at ff 125 C after about 170 ns, which neither the
+       logic check's short vectors nor the hot sign-off corners show.
+     - serious
+     - An always-on device between the drains of the input pair, and a
+       retention bench (1 us with the clock high, D changed after the edge)
+       run with the supply at 1.95 V at the 125 C corners (architecture
+       section 2.4).
+     - Not built yet. The flip-flop and its retention bench and fault stand
+       in the pending list as ``brief:cell:oprix_dcvsl__saff_1``.
+   * - D2
+     - A 0.38 um hvtp strip with a 0.36 um keep-out leaves pfet fingers of
+       0.495 um at most, so a drive-1 output pfet needs three fingers, and
+       nothing in sign-off bounds the keep-out, because its DRC deck checks
+       only hvtp.1 and hvtp.2.
+     - serious
+     - The keep-out is the kit's hvtp.4, 0.18 um, as the entry
+       ``pgate_hvtp_space`` of the rule table, and the pMOS fingers hang
+       from it, so they reach 0.675 um. The project checks the keep-out
+       itself on every cell alone, on every pair of cells side by side and
+       across shared rails, and beside kit cells.
+     - ``layout/hvtp_check.py`` (``make hvtp-check``, run by ``make test``),
+       ``tests/test_hvtp.py``, and the fault ``hvtp_keepout_below_rule``,
+       which lowers the entry to 0.16 um and must fail the check.
+   * - D3
+     - Characterising the kit cells of both blocks in CI (about 90 cell and
+       corner runs, 12 to 50 min on two cores) would break the 60 min budget.
+     - serious
+     - ``make kit-lib`` outside CI, committed Liberty with the hash of its
+       characteriser in the header, and ``signoff/kit_cells.toml`` to sign
+       the files off in CI (architecture section 5.2).
+     - Not built yet, listed as ``brief:models:kit_cells``.
+   * - D4
+     - With the Python code installed as a package, a fault planted in
+       sign-off's copy of the project would run the original code, so a
+       rule-table fault would rebuild clean cells.
+     - serious
+     - One package folder at the project root, run as ``python3 -m``, with
+       nothing installed (architecture section 10). Until it lands, every
+       tool runs from the project's own files, so a planted fault runs.
+     - Not built yet, listed as ``brief:code:package``. The faults check of
+       ``signoff run`` builds each fault in its copy today.
+   * - D5
+     - A pin rule on the met1 x grid (0.17 + 0.34 k um) cannot hold, because
+       a cell placed one site over moves it by 0.12 um.
+     - minor
+     - Every signal pin holds at least one landing of the kit's L1M1 via at
+       x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, which the router
+       of ``layout/`` takes as a terminal of every pin.
+     - ``layout/access.py`` with ``tests/test_access.py``, whose test of the
+       committed LEF requires a landing on every signal pin, and the pin
+       access table of ``doc/cells_vs_kit.rst``.
+   * - D6
+     - The flip-flop's output latch with both inputs high settles at
+       Q = Q_N = 0.86 V, so its power-up state is undefined.
+     - minor
+     - A ``start`` value for one latch node (architecture section 2.4).
+     - Not built yet, with the flip-flop (``brief:cell:oprix_dcvsl__saff_1``).
+   * - D7
+     - A sense-amplifier flip-flop may not be drawable without met1.
+     - minor
+     - met1 with an obstruction is allowed in saff_1 only. The
+       combinational cells need met1 too: the cross-coupling of fn and cn
+       and the outputs cannot all be joined in li1 and poly at this density,
+       so the router closes what they cannot with short met1 straps, which
+       the LEF lists as obstructions.
+     - The lef check of ``signoff run``, and the met1 obstruction column of
+       the pin access table in ``doc/cells_vs_kit.rst``. The met1 left in
+       the combinational cells is listed as ``brief:layout:met1``.
+

@@ -4,16 +4,16 @@ Oprix is a library of differential cascode voltage switch logic (DCVSL) standard
 
 ## 1 Cells
 
-Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMOS pull-ups) with a static inverter on each output rail. The cells below are drawn and pass DRC, abutment, LVS, extraction, LEF and originality in `signoff run signoff/oprix.toml`.
+Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMOS pull-ups) with a static inverter on each output rail. The output inverters match the kit's drive-1 cells: a 0.65 um nfet and a pfet of two 0.675 um fingers. The cells below are drawn and pass DRC, abutment, LVS, extraction, LEF and originality in `signoff run signoff/oprix.toml`.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
-| `oprix_dcvsl__and2_1` | X = A & B, X_N = !X | 15 | 18.77 |
-| `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 18 | 22.52 |
-| `oprix_dcvsl__xnor2_1` | Y = !(A ^ B), Y_N = !Y | 20 | 25.02 |
-| `oprix_dcvsl__d2s_1` | X = A (single-rail output) | 11 | 13.76 |
+| `oprix_dcvsl__and2_1` | X = A & B, X_N = !X | 12 | 15.01 |
+| `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 14 | 17.52 |
+| `oprix_dcvsl__xnor2_1` | Y = !(A ^ B), Y_N = !Y | 16 | 20.02 |
+| `oprix_dcvsl__d2s_1` | X = A (single-rail output) | 7 | 8.76 |
 
-The areas are those of the lvs check of `signoff run signoff/oprix.toml`. For comparison, the kit's `and2_1` with `nand2_1` takes 10.01 um2 and `a21o_1` with `a21oi_1` takes 12.51 um2. The cells are characterised at tt_027C_1v80 and ss_125C_1v60, their Liberty and Verilog models pass the logic, liberty and arcs checks, and the flip bench meets the contention rows at the four sign-off corners. Each cell has a datasheet in `doc/datasheets/`, and `doc/cells_vs_kit.rst` sets each cell beside its kit pair; the Oprix cells are larger, slower on falling outputs and use more energy per event than the kit pairs. Every item that is not built or not met stands in `signoff/pending`.
+The areas are those of the lvs check of `signoff run signoff/oprix.toml`. The xnor2 networks form a differential tree, whose feet on A and A_N serve both rails. The cells are characterised at tt_027C_1v80 and ss_125C_1v60, their Liberty and Verilog models pass the logic, liberty and arcs checks, and the flip bench meets the contention rows at the four sign-off corners. Each cell has a datasheet in `doc/datasheets/`, and `doc/cells_vs_kit.rst` sets each cell beside the kit cells that give the same rails, for area, delay, energy and pin access. The Oprix cells are larger than the kit pairs, slower on falling outputs and use more energy per event. Every item that is not built or not met stands in `signoff/pending`.
 
 ## 2 Set-up
 
@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 ```
 make        # every view under build/: GDS, LEF, netlists, Liberty, Verilog, datasheets
-make test   # pytest, then signoff run signoff/oprix.toml
+make test   # pytest, the hvtp keep-out check, the Icarus runs, then signoff run signoff/oprix.toml
 ```
 
 `make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty, Verilog, datasheets and kit comparison into `lef/`, `lib/`, `verilog/` and `doc/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
@@ -42,9 +42,15 @@ The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `s
 
 ## 4 Layout
 
-`layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes. `layout/draw.py` holds the drawing primitives (klayout.db, no PCells), and `layout/dcvsl.py` draws the core and the input networks. Each family in `cells/` has its CDL netlists and a short `layout.py` that orders its input devices. Device sizes are read from the CDL, so the schematic and the layout share them.
+`layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes, and every entry is read by the drawing code. `layout/draw.py` holds the rule loader and the row template, `layout/place.py` the column placer, `layout/route.py` the router, and `layout/dcvsl.py` puts a cell together from its CDL. Device sizes are read from the CDL, so the schematic and the layout share them.
 
-Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet, and its pMOS fingers stay 0.36 um below the strip.
+The placer puts every nfet finger in the lower row and every pfet finger in the upper row, in diffusion strips whose neighbours share a net (Euler paths of each row's diffusion graph), and pairs the gates of the two rows into columns. Where both gates of a column carry one net, one poly runs the full height. Otherwise the poly is split in the gate contact band, and the pMOS finger must be narrow enough to sit above the nMOS gate contact. Column pitches follow from the rule table, so a change of a spacing entry moves the geometry.
+
+The router joins the nets on li1 and poly, with gate contacts in the band as the vias between them. A poly bar above the pMOS row joins pMOS gates of one net. The cross-coupling of fn and cn cannot always be closed in li1 and poly at this density, so the router may use met1 at a high cost, and Magic writes those straps as obstructions in the LEF. Every signal pin holds a via landing of the kit's L1M1 via at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, kept clear of the cell's own met1. Shapes of one net that come closer than their spacing rule are joined, and the result is checked for width, spacing and area before it is written.
+
+Each family in `cells/` has its CDL netlists and a `layout.py` that holds the column order of each cell, which the placer checks against the CDL before it draws. `python3 layout/search.py CDL` searches the orders of a cell, narrowest first, routes the most promising in parallel and prints the best order in the form that `layout.py` takes.
+
+Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet. Its pMOS fingers hang from a line 0.18 um (hvtp.4) below the strip. The sign-off DRC deck does not check that keep-out, so `layout/hvtp_check.py` (`make hvtp-check`, part of `make test`) checks it on every cell, on every pair of cells side by side or across a shared rail, and beside kit cells. `layout/access.py FILE.lef` counts the via landings of every signal pin and the met1 obstruction area of a LEF.
 
 ## 5 Characterisation
 
