@@ -59,4 +59,4 @@ synth  ss_125C_1v60  2.763     2.154         -22.1           no
 =========
 
 The energy per comparison comes from ``make study``, which is run outside CI and has not been run
-for this report (commit 146a865).
+for this report (commit ae33181).

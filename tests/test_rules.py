@@ -2,6 +2,7 @@
 # test_rules.py : rule table loader
 #==============================================================================
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -123,3 +124,18 @@ def test_gds_layer_past_limit_fails(tmp_path):
 
 def test_gds_layer_at_limit_passes(tmp_path):
     assert load_rules(table(tmp_path, "nwell ", nwell(255))).layer["nwell"] == (255, 20)
+
+
+#------------------------------------------------------------------------------
+# Every entry drives the drawing
+#------------------------------------------------------------------------------
+
+def test_every_entry_is_read_by_the_drawing_code():
+    code = "".join((ROOT / "layout" / name).read_text() for name in ("draw.py", "dcvsl.py"))
+    listed = code[code.index("REQUIRED = {"):code.index("AREAS = ")]
+    code = code.replace(listed, "")
+    source = tomllib.loads(RULES.read_text())
+    unread = [name for section in ("rule", "template") for name in source[section]
+              if not re.search(rf"\.{name}\b", code)]
+    unread += [name for name in source["layer"] if f'"{name}"' not in code and f'"{name.split("_")[0]}' not in code]
+    assert not unread, f"entries that no drawing code reads: {unread}"
