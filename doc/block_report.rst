@@ -58,5 +58,13 @@ synth  ss_125C_1v60  2.763     2.154         -22.1           no
 3  Energy
 =========
 
-The energy per comparison comes from ``make study``, which is run outside CI and has not been run
-for this report (commit ae33181).
+The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the
+extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit 3053f09).
+Every output was checked against the reference model in the same run.
+
+=======================  ==========================
+Block                    Energy per comparison (pJ)
+=======================  ==========================
+DCVSL (Oprix cells)      7.001
+synthesised (kit cells)  4.592
+=======================  ==========================
