@@ -198,12 +198,11 @@ def solve(placement, frame, ports, slack=0):
             steps = [getattr(columns[k], row) for k in strip]
             for net in [steps[0].left] + [step.right for step in steps]:
                 rows_of.setdefault(net, set()).add(row)
-    crossing = {(row, net, gap) for net, rows in rows_of.items() if rows == {"n", "p"} and net not in RAILS.values()
-                for row in "np" for gap in range(-1, count)}
+    crossing = {net for net, rows in rows_of.items() if rows == {"n", "p"} and net not in RAILS.values()}
     clear = r.li_width + r.li_space
 
-    def reach(column, row, net, gap):
-        return clear if (row, net, gap) in crossing and column in pads else frame.drain
+    def reach(column, net):
+        return clear if net in crossing and column in pads else frame.drain
 
     # Least distance between neighbouring columns
     least = [0] * count
@@ -224,29 +223,29 @@ def solve(placement, frame, ports, slack=0):
             for a, b in zip(strip, strip[1:]):
                 left, right = getattr(columns[a], row), getattr(columns[b], row)
                 net = left.right
-                gap = reach(a, row, net, a) + reach(b, row, net, a) if contacted(net, False) else frame.uncontacted
+                gap = reach(a, net) + reach(b, net) if contacted(net, False) else frame.uncontacted
                 if left.finger.width != right.finger.width:
                     gap = max(gap, frame.stepped)
                 pairs.append((a, b, gap))
             for index, net, side in ((strip[0], getattr(columns[strip[0]], row).left, -1),
                                      (strip[-1], getattr(columns[strip[-1]], row).right, 1)):
-                neighbour, gap = index + side, min(index, index + side)
-                if (row, net, gap) in crossing and 0 <= neighbour < count:
+                neighbour = index + side
+                if net in crossing and 0 <= neighbour < count:
                     a, b = sorted((index, neighbour))
-                    pairs.append((a, b, reach(index, row, net, gap) + reach(neighbour, row, net, gap)))
+                    pairs.append((a, b, reach(index, net) + reach(neighbour, net)))
         for one, two in zip(strips, strips[1:]):
             left_net = getattr(columns[one[-1]], row).right
             right_net = getattr(columns[two[0]], row).left
             pairs.append((one[-1], two[0], frame.broken - 2 * frame.drain
-                          + reach(one[-1], row, left_net, one[-1]) + reach(two[0], row, right_net, two[0] - 1)))
+                          + reach(one[-1], left_net) + reach(two[0], right_net)))
 
     ends = {}
     for row in "np":
         strips = placement.strips[row]
         if strips:
             head, tail = strips[0][0], strips[-1][-1]
-            ends[(row, "first")] = (head, reach(head, row, getattr(columns[head], row).left, head - 1))
-            ends[(row, "last")] = (tail, reach(tail, row, getattr(columns[tail], row).right, tail))
+            ends[(row, "first")] = (head, reach(head, getattr(columns[head], row).left))
+            ends[(row, "last")] = (tail, reach(tail, getattr(columns[tail], row).right))
     outer = r.diff_edge + frame.end
     edge_poly = r.poly_edge + frame.pad_half
 
@@ -280,7 +279,7 @@ def solve(placement, frame, ports, slack=0):
         for strip in placement.strips[row]:
             steps = [getattr(columns[k], row) for k in strip]
             spans = [frame.span(step) for step in steps]
-            drains.append(_drain(row, steps[0].left, xs[strip[0]] - reach(strip[0], row, steps[0].left, strip[0] - 1),
+            drains.append(_drain(row, steps[0].left, xs[strip[0]] - reach(strip[0], steps[0].left),
                                  spans[0], frame, True,
                                  contacted(steps[0].left, True), (steps[0],)))
             for n in range(len(steps) - 1):
@@ -288,22 +287,22 @@ def solve(placement, frame, ports, slack=0):
                 high = min(spans[n][1], spans[n + 1][1])
                 net = steps[n].right
                 a, b = strip[n], strip[n + 1]
-                if (row, net, a) in crossing:
-                    near_a, near_b = reach(a, row, net, a), reach(b, row, net, a)
+                if net in crossing:
+                    near_a, near_b = reach(a, net), reach(b, net)
                     x = xs[a] + near_a if near_a >= near_b else xs[b] - near_b
                 else:
                     x = _grid((xs[a] + xs[b]) // 2, r.grid)
                 drains.append(_drain(row, net, x, (low, high), frame, False,
                                      contacted(steps[n].right, False), (steps[n], steps[n + 1])))
-            drains.append(_drain(row, steps[-1].right, xs[strip[-1]] + reach(strip[-1], row, steps[-1].right, strip[-1]),
+            drains.append(_drain(row, steps[-1].right, xs[strip[-1]] + reach(strip[-1], steps[-1].right),
                                  spans[-1], frame, True,
                                  contacted(steps[-1].right, True), (steps[-1],)))
     plan = Plan(placement, xs, width, sites, drains, ports)
     for row in "np":
         for strip in placement.strips[row]:
             steps = [getattr(columns[k], row) for k in strip]
-            plan.ends[(row, strip[0])] = (xs[strip[0]] - reach(strip[0], row, steps[0].left, strip[0] - 1),
-                                          xs[strip[-1]] + reach(strip[-1], row, steps[-1].right, strip[-1]))
+            plan.ends[(row, strip[0])] = (xs[strip[0]] - reach(strip[0], steps[0].left),
+                                          xs[strip[-1]] + reach(strip[-1], steps[-1].right))
     return plan
 
 
@@ -785,6 +784,10 @@ def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False):
     rules = load_rules()
     frame = Frame(rules)
     ports, devices = read_cdl(cdl)
+    for device in devices.values():
+        if device.length != rules.gate_length:
+            raise LayoutError(f"{name}: X{device.name} has l = {device.length} nm, and every gate is drawn "
+                              f"{rules.gate_length} nm long")
     fingers = fingers_of(devices)
     slack = 0
     if preferred is not None:

@@ -182,9 +182,6 @@ class Placement:
     strips: dict                               # row: list of lists of column indices
     pads: set = field(default_factory=set)     # columns given room for a gate contact
 
-    def steps(self, row):
-        return [(index, getattr(column, row)) for index, column in enumerate(self.columns) if getattr(column, row)]
-
     def describe(self):
         lines = []
         for row in ("p", "n"):

@@ -67,7 +67,7 @@ class Problem:
 
 
 class Router:
-    """Negotiated-congestion routing over shapes on li1 and poly.
+    """Negotiated-congestion routing over shapes on li1, poly and met1.
 
     Two shapes of different nets clash when they share a layer and come closer than its
     spacing. Each round reroutes every net around the others at a price that grows with
