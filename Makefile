@@ -95,6 +95,14 @@ build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC)
 build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py $(CHARSRC)
 	$(PYTHON) benches/versus_kit.py
 
+# Glitch of held outputs against the lag between rails, outside make all
+.PHONY: hazard
+
+hazard: build/bench/hazard.json
+
+build/bench/hazard.json: $(NETLISTS) benches/hazard.py $(CHARSRC)
+	$(PYTHON) benches/hazard.py --jobs $(JOBS)
+
 datasheets: $(SHEETS)
 
 $(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py char/lef.py
