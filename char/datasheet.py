@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 from liberty.parser import parse_liberty
 
 HERE = Path(__file__).resolve().parent
@@ -23,10 +24,17 @@ from temperature import EDGES, POINT, SUPPLIES, TEMPS, condition_name
 CORNERS  = ("tt_027C_1v80", "ss_125C_1v60")
 TYPICAL  = CORNERS[0]
 SITE_UM  = 0.46
-DECIMALS = 4            # of the delays in ns, and so of the read-back tolerance
+FIGURES  = 3            # significant figures of a table value
+AXIS     = 4            # significant figures of a table axis point
 COLD, ROOM, HOT = TEMPS
 WIDTH    = 100          # of a paragraph line, which never breaks before a unit
-UNITS    = {"C", "V", "um", "um2", "ns", "pF", "fF", "nA", "%"}
+UNITS    = {"C", "V", "um", "um2", "ns", "ps", "pF", "fF", "fJ", "nA", "%"}
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+# write_liberty.arc puts half of each pair event on every output group of a
+# related pin, also on the single group of a single-rail cell
+SHARES   = 2
 HEADING  = re.compile(r"^(\d+)\s+(.*\S)\s*$")
 SUPPLY_PINS = {"primary_power": ("power", "primary supply"), "primary_ground": ("ground", "primary ground"),
                "nwell": ("bias", "n-well bias"), "pwell": ("bias", "p-well bias")}
@@ -63,9 +71,33 @@ def load_liberty(folder, corner):
     if not path.is_file():
         raise DatasheetError(f"{shown(path)}: no Liberty file at {corner}; run make lib")
     try:
-        return parse_liberty(path.read_text()), path
+        library = parse_liberty(path.read_text())
     except Exception as error:
         raise DatasheetError(f"{shown(path)}: cannot parse: {error}") from None
+    if getattr(library, "group_name", None) != "library":
+        raise DatasheetError(f"{shown(path)}: the top group is not a library")
+    return library, path
+
+
+def unit(library, name, quantity, path):
+    """The library's unit of quantity (s, V or A) in SI, from an attribute such as time_unit : "1ns"."""
+    text = str(value(library[name])) if library[name] is not None else ""
+    match = re.fullmatch(r"(1|10|100)(m|u|n|p|f|)" + quantity, text.strip())
+    if not match:
+        raise DatasheetError(f"{shown(path)}: {name} is {text or 'missing'}, not a unit of {quantity}")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def energy_unit(library, path):
+    """The Liberty energy unit in joules, the product of the voltage, current and time units.
+
+    The delays and axes are read in ns and pF, which the grid check relies on."""
+    if not math.isclose(unit(library, "time_unit", "s", path), 1e-9):
+        raise DatasheetError(f"{shown(path)}: time_unit is {value(library['time_unit'])}, not 1ns")
+    load = [str(value(item)).lower() for item in (library["capacitive_load_unit"] or [])]
+    if load not in (["1", "pf"], ["1.0", "pf"]):
+        raise DatasheetError(f"{shown(path)}: capacitive_load_unit is {load}, not (1, pf)")
+    return unit(library, "voltage_unit", "V", path) * unit(library, "current_unit", "A", path) * 1e-9
 
 
 def one_group(parent, kind, name, path):
@@ -82,6 +114,13 @@ def numbers(text, path, where):
         raise DatasheetError(f"{shown(path)}: {where}: cannot read {value(text)!r}") from None
 
 
+def number_of(group, name, path, where):
+    item = group[name]
+    if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+        raise DatasheetError(f"{shown(path)}: {where}: {name} is {item!r}, not a number")
+    return float(item)
+
+
 def table_point(table, path, where):
     """The table's value at the datasheet point, after checking that its axes are the characterisation grid."""
     axes = grid()
@@ -94,19 +133,65 @@ def table_point(table, path, where):
     rows = table["values"] or []
     if len(rows) != len(axes["slews_ns"]):
         raise DatasheetError(f"{shown(path)}: {where}: {len(rows)} rows of values")
-    return numbers(rows[POINT], path, where)[POINT]
+    row = numbers(rows[POINT], path, where)
+    if len(row) != len(axes["loads_pf"]) or not all(math.isfinite(item) for item in row):
+        raise DatasheetError(f"{shown(path)}: {where}: values row {POINT + 1} is {value(rows[POINT])!r}")
+    return row[POINT]
+
+
+def table_range(table, path, where):
+    """(largest slew, largest load) of the table's axes."""
+    return tuple(max(numbers(table[index][0], path, where)) for index in ("index_1", "index_2"))
+
+
+def one_table(group, kind, path, where):
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        raise DatasheetError(f"{shown(path)}: {where}: {len(tables)} {kind} tables")
+    return tables[0]
+
+
+def event_energies(group, path, cell, logic):
+    """{pair: {edge of the true output: energy of one event in Liberty units}} at the datasheet point.
+
+    An event of a pair moves every output rail, and its energy is shared by the internal_power groups of
+    those rails that name one input rail. Both rails of the pair must hold the same event."""
+    found = {}
+    for pair in logic.inputs:
+        by_rail = {}
+        for rail in (pair, pair + "_N"):
+            by_rail[rail] = {}
+            for edge in EDGES:
+                total = 0.0
+                for output in logic.outputs:
+                    moves = edge if output == logic.output else OPPOSITE[edge]
+                    pin = one_group(group, "pin", output, path)
+                    where = f"{cell} {output} internal_power related to {rail}"
+                    groups = [item for item in pin.get_groups("internal_power")
+                              if str(value(item["related_pin"])) == rail]
+                    if len(groups) != 1:
+                        raise DatasheetError(f"{shown(path)}: {where}: {len(groups)} groups where one is needed")
+                    total += table_point(one_table(groups[0], f"{moves}_power", path, where), path,
+                                         f"{where} {moves}_power")
+                by_rail[rail][edge] = total * SHARES / len(logic.outputs)
+        if by_rail[pair] != by_rail[pair + "_N"]:
+            raise DatasheetError(f"{shown(path)}: {cell}: the internal_power groups related to {pair} and "
+                                 f"{pair}_N give different events ({by_rail[pair]} and {by_rail[pair + '_N']})")
+        found[pair] = by_rail[pair]
+    return found
 
 
 def liberty_cell(library, path, cell, logic):
     group = one_group(library, "cell", cell, path)
-    pins, delays, functions = [], {}, {}
+    pins, delays, functions, limits = [], {}, {}, {}
     for pin in [rail for true in logic.inputs for rail in (true, true + "_N")]:
         item = one_group(group, "pin", pin, path)
         if value(item["direction"]) != "input" or item["capacitance"] is None:
             raise DatasheetError(f"{shown(path)}: {cell} pin {pin} is not an input with a capacitance")
-        pins.append({"name": pin, "direction": "input", "capacitance_pf": float(item["capacitance"])})
+        pins.append({"name": pin, "direction": "input",
+                     "capacitance_pf": number_of(item, "capacitance", path, f"{cell} pin {pin}")})
 
-    # Slowest arc to each output edge
+    # Slowest arc to each output edge, and the output limits
     for output in logic.outputs:
         item = one_group(group, "pin", output, path)
         if value(item["direction"]) != "output" or item["function"] is None:
@@ -116,16 +201,27 @@ def liberty_cell(library, path, cell, logic):
         arcs = item.get_groups("timing")
         if not arcs:
             raise DatasheetError(f"{shown(path)}: {cell} pin {output} has no timing groups")
-        delays[output] = {}
+        delays[output], ranges = {}, []
         for edge in EDGES:
             found = []
             for arc in arcs:
                 where = f"{cell} {output} {edge} from {value(arc['related_pin'])}"
-                tables = arc.get_groups(f"cell_{edge}")
-                if len(tables) != 1:
-                    raise DatasheetError(f"{shown(path)}: {where}: {len(tables)} cell_{edge} tables")
-                found.append(table_point(tables[0], path, where))
+                table = one_table(arc, f"cell_{edge}", path, where)
+                found.append(table_point(table, path, where))
+                ranges.append(table_range(table, path, where))
             delays[output][edge] = max(found)
+        limits[output] = {"max_transition_ns": number_of(item, "max_transition", path, f"{cell} pin {output}"),
+                          "max_capacitance_pf": number_of(item, "max_capacitance", path, f"{cell} pin {output}"),
+                          "slews_ns": min(slew for slew, _ in ranges), "loads_pf": min(load for _, load in ranges)}
+        for name, axis, label in (("max_transition", "slews_ns", "ns"), ("max_capacitance", "loads_pf", "pF")):
+            if limits[output][f"{name}_{axis[-2:]}"] > limits[output][axis]:
+                raise DatasheetError(f"{shown(path)}: {cell} pin {output}: {name} "
+                                     f"{limits[output][f'{name}_{axis[-2:]}']} {label} lies beyond the tables, "
+                                     f"which end at {limits[output][axis]} {label}")
+
+    scale = energy_unit(library, path)
+    energies = {pair: {edge: joules * scale for edge, joules in edges.items()}
+                for pair, edges in event_energies(group, path, cell, logic).items()}
 
     supplies = []
     for item in group.get_groups("pg_pin"):
@@ -134,8 +230,9 @@ def liberty_cell(library, path, cell, logic):
             raise DatasheetError(f"{shown(path)}: {cell} pg_pin {value(item.args[0])} has the type {kind}")
         supplies.append({"name": str(value(item.args[0])), "direction": SUPPLY_PINS[kind][0],
                          "function": SUPPLY_PINS[kind][1]})
-    return {"area": float(group["area"]), "vdd": float(library["nom_voltage"]), "pins": pins + supplies,
-            "functions": functions, "delays": delays}
+    return {"area": number_of(group, "area", path, cell), "vdd": number_of(library, "nom_voltage", path, "library"),
+            "pins": pins + supplies, "functions": functions, "delays": delays, "limits": limits,
+            "energies_j": energies}
 
 
 #------------------------------------------------------------------------------
@@ -252,6 +349,7 @@ def gather(cell, logic, libraries, bench, lef_folder, char_folder, bench_path):
         facts["corners"][corner]["levels"] = levels(logic, data, json_path)
         facts["corners"][corner]["static_na"] = static_currents(logic, data, json_path)
     facts["delays"] = {corner: facts["corners"][corner]["delays"] for corner in CORNERS}
+    facts["energies"] = {corner: facts["corners"][corner]["energies_j"] for corner in CORNERS}
 
     width, height, sites = load_size(lef_folder, cell)
     area = facts["corners"][TYPICAL]["area"]
@@ -284,7 +382,12 @@ def heading(number, title):
 
 
 def paragraph(text):
-    words, lines, line = text.split(), [], ""
+    words, lines, line = [], [], ""
+    for word in text.split():
+        if words and words[-1].count("``") % 2 == 1:
+            words[-1] += " " + word
+        else:
+            words.append(word)
     for word in words:
         if line and len(line) + 1 + len(word) > WIDTH and word.rstrip(".,") not in UNITS:
             lines.append(line)
@@ -294,9 +397,17 @@ def paragraph(text):
     return lines + [line, ""]
 
 
-def significant(number, digits=3):
-    text = f"{number:.{digits}g}"
-    return f"{float(text):f}".rstrip("0").rstrip(".") if "e" in text else text
+def significant(number, digits=FIGURES):
+    """number to digits significant figures in positional notation, keeping trailing zeros (7.00, 1500)."""
+    if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+        raise DatasheetError(f"{number!r} is not a finite number")
+    text = numpy.format_float_positional(float(number), precision=digits, unique=False, fractional=False, trim="k")
+    return text.rstrip(".")
+
+
+def event_name(logic, edge):
+    """The output edges of one pair event, named by the true output's edge."""
+    return ", ".join(f"{output} {edge if output == logic.output else OPPOSITE[edge]}" for output in logic.outputs)
 
 
 def complement(function):
@@ -328,14 +439,16 @@ def render(facts):
     cell, logic, corners = facts["cell"], facts["logic"], facts["corners"]
     typical = corners[TYPICAL]
     slew, load = (grid()[axis][POINT] for axis in ("slews_ns", "loads_pf"))
+    point = f"{significant(slew * 1000, AXIS)} ps and a load of {significant(load * 1000, AXIS)} fF"
     both = " and at ".join(corner for corner in CORNERS)
     title = "=" * len(cell)
     lines = [f".. {cell}.rst : written by char/datasheet.py from the Liberty, LEF, characterisation and",
              "   temperature bench results", "", title, cell, title, ""]
     lines += introduction(cell, logic)
+    number = iter(range(1, 100))
 
     # Function
-    lines += heading(1, "Function")
+    lines += heading(next(number), "Function")
     lines += paragraph(f"The two rails of every input pair must be opposite, and a state with both rails at one "
                        f"level is illegal. The table gives each output rail in the true inputs, and in both rails "
                        f"of every pair as the Liberty view from {MAKE_LIB.format(corner=TYPICAL)} writes it.")
@@ -346,27 +459,60 @@ def render(facts):
     lines += simple_table(["Output", "Function", "Liberty function"], rows)
 
     # Pins
-    lines += heading(2, "Pins")
-    lines += paragraph(f"The pins are listed below. Input capacitance is the mean of the rise and fall values "
-                       f"from {MAKE_LIB.format(corner=TYPICAL)}.")
+    lines += heading(next(number), "Pins")
+    lines += paragraph("The pins are listed below.")
     rows = []
     for pin in typical["pins"]:
-        described = f"{pin['capacitance_pf'] * 1000:.3f}" if "capacitance_pf" in pin else pin["function"]
-        if pin["direction"] == "output":
-            described = f"``{described}``"
+        if pin["direction"] == "input":
+            rail = "complement" if pin["name"].endswith("_N") else "true"
+            described = f"{rail} rail of input {pin['name'].removesuffix('_N')}"
+        elif pin["direction"] == "output":
+            described = f"``{pin['function']}``"
+        else:
+            described = pin["function"]
         rows.append([pin["name"], pin["direction"], described])
-    lines += simple_table(["Pin", "Direction", "Function or capacitance (fF)"], rows)
+    lines += simple_table(["Pin", "Direction", "Function"], rows)
+
+    # Capacitance and limits
+    lines += heading(next(number), "Capacitance and limits")
+    lines += paragraph(f"The input capacitance below is the capacitance attribute of each input pin, the mean of "
+                       f"its rise and fall values, in the Liberty views from {MAKE_LIB.format(corner=both)}.")
+    rows = []
+    for k, pin in enumerate(typical["pins"]):
+        if pin["direction"] != "input":
+            continue
+        row = [pin["name"]]
+        for corner in CORNERS:
+            other = corners[corner]["pins"][k]
+            if other["name"] != pin["name"]:
+                raise DatasheetError(f"{cell}: the pins are in a different order at {corner}")
+            row.append(significant(other["capacitance_pf"] * 1000))
+        rows.append(row)
+    lines += simple_table(["Pin", *(f"{corner} (fF)" for corner in CORNERS)], rows)
+    ends = {(limit["slews_ns"], limit["loads_pf"]) for corner in CORNERS for limit in corners[corner]["limits"].values()}
+    edge_text = " or ".join(f"{significant(slews * 1000)} ps and {significant(loads * 1000)} fF"
+                            for slews, loads in sorted(ends))
+    equal = all(limit["max_transition_ns"] == limit["slews_ns"] and limit["max_capacitance_pf"] == limit["loads_pf"]
+                for corner in CORNERS for limit in corners[corner]["limits"].values())
+    relation = "equal" if equal else "lie within"
+    lines += paragraph(f"The limits of each output are the max_transition and max_capacitance attributes of its "
+                       f"Liberty pin. They {relation} the largest input transition and load of the Liberty tables "
+                       f"({edge_text}), so every net within them is timed without extrapolation.")
+    rows = [[output, corner, significant(corners[corner]["limits"][output]["max_transition_ns"] * 1000),
+             significant(corners[corner]["limits"][output]["max_capacitance_pf"] * 1000)]
+            for output in logic.outputs for corner in CORNERS]
+    lines += simple_table(["Output", "Corner", "Max transition (ps)", "Max capacitance (fF)"], rows)
 
     # Area
     width, height, sites = facts["size"]
-    lines += heading(3, "Area")
+    lines += heading(next(number), "Area")
     lines += paragraph(f"The size below is that of the {MAKE_LEF}. The width is counted in unithd sites of "
                        f"{SITE_UM} um.")
     lines += simple_table(["Width (um)", "Height (um)", "Area (um2)", "Sites"],
                           [[f"{width:.3f}", f"{height:.3f}", f"{width * height:.4f}", str(sites)]])
 
     # Output levels
-    lines += heading(4, "Output swing")
+    lines += heading(next(number), "Output swing")
     lines += paragraph(f"The table gives the lowest level that reads 1 and the highest level that reads 0 on "
                        f"each output over every legal input state, from the DC operating points of "
                        f"{MAKE_CHAR.format(corner=both)}. Shares are of the supply of each corner.")
@@ -381,7 +527,7 @@ def render(facts):
                            "Highest 0 (%)"], rows)
 
     # Static current
-    lines += heading(5, "Static current")
+    lines += heading(next(number), "Static current")
     lines += paragraph(f"The static current of each legal input state is its leakage power divided by the "
                        f"supply, from the DC operating points of {MAKE_CHAR.format(corner=both)}. A state gives "
                        f"the true rail of each pair, and the complement rail sits at the opposite level.")
@@ -397,22 +543,51 @@ def render(facts):
     lines += simple_table([*logic.inputs, *(f"{corner} (nA)" for corner in CORNERS)], rows)
 
     # Delay
-    lines += heading(6, "Delay")
+    delay_section = next(number)
+    lines += heading(delay_section, "Delay")
     lines += paragraph(f"Delays run from the 50% point of the input to the 50% point of the output at an input "
-                       f"transition of {slew} ns and a load of {load} pF on each output rail, point {POINT + 1} "
-                       f"of both Liberty table axes. Each is the largest over the arcs to that output, from the "
-                       f"Liberty tables of {MAKE_LIB.format(corner=both)}.")
-    rows = [[output, edge, *(f"{facts['delays'][corner][output][edge]:.{DECIMALS}f}" for corner in CORNERS)]
+                       f"transition of {point} on each output rail, point {POINT + 1} of both Liberty table axes. "
+                       f"Each is the largest over the arcs to that output, from the Liberty tables of "
+                       f"{MAKE_LIB.format(corner=both)}.")
+    rows = [[output, edge, *(significant(facts["delays"][corner][output][edge] * 1000) for corner in CORNERS)]
             for output in logic.outputs for edge in EDGES]
-    lines += simple_table(["Output", "Edge", *(f"{corner} (ns)" for corner in CORNERS)], rows)
+    lines += simple_table(["Output", "Edge", *(f"{corner} (ps)" for corner in CORNERS)], rows)
+
+    # Energy
+    lines += heading(next(number), "Energy")
+    lines += paragraph(f"The internal energy of one event of an input pair is the energy drawn from VPWR and VPB "
+                       f"while both rails of the pair switch, less the leakage of the states before and after it "
+                       f"and less the C V^2 of the output rail that rises into its load. The energy stored in the "
+                       f"load is therefore excluded. The figures are taken at the point of section "
+                       f"{delay_section} from the internal_power tables of {MAKE_LIB.format(corner=both)}.")
+    if logic.single:
+        lines += paragraph(f"The Liberty puts half of each event in the internal_power group of {logic.output} "
+                           f"that names the input rail, so each figure is twice the rise_power or fall_power value "
+                           f"of the group related to the true rail.")
+    else:
+        lines += paragraph(f"The Liberty shares each event equally between the internal_power groups of "
+                           f"{logic.output} and {logic.output_n} that name the same input rail, so each figure is "
+                           f"the rise_power of the rising rail plus the fall_power of the falling rail, both "
+                           f"related to the true rail of the pair. The groups related to the complement rail hold "
+                           f"the same event.")
+    shared = [pair for pair in logic.inputs if len(logic.side_states(pair)) > 1]
+    if shared:
+        names = " and ".join(shared)
+        lines += paragraph(f"More than one state of the other inputs lets {names} move the output. At each point "
+                           f"the table of each output rail holds the event that is slowest to that rail, so a "
+                           f"figure can combine the halves of two such events.")
+    rows = [[f"{pair}/{pair}_N", event_name(logic, edge),
+             *(significant(facts["energies"][corner][pair][edge] * 1e15) for corner in CORNERS)]
+            for pair in logic.inputs for edge in EDGES]
+    lines += simple_table(["Input", "Output edges", *(f"{corner} (fJ)" for corner in CORNERS)], rows)
 
     # Temperature
     labels = list(facts["spreads"])
     supplies = " and ".join(f"the {process} models at {vdd:.2f} V" for process, vdd in SUPPLIES)
-    lines += heading(7, "Temperature")
-    lines += paragraph(f"The {TEMP_BENCH} repeats the delays of section 6 at {COLD:g}, {ROOM:g} and {HOT:g} C, "
-                       f"with {supplies}. The spread is (d({HOT:g} C) - d({COLD:g} C)) / d({ROOM:g} C), so a "
-                       f"positive figure is a delay that grows with temperature.")
+    lines += heading(next(number), "Temperature")
+    lines += paragraph(f"The {TEMP_BENCH} repeats the delays of section {delay_section} at {COLD:g}, {ROOM:g} and "
+                       f"{HOT:g} C, with {supplies}. The spread is (d({HOT:g} C) - d({COLD:g} C)) / d({ROOM:g} C), "
+                       f"so a positive figure is a delay that grows with temperature.")
     rows = [[output, edge, *(f"{facts['spreads'][label][output][edge]:+.2f}" for label in labels)]
             for output in logic.outputs for edge in EDGES]
     lines += simple_table(["Output", "Edge", *(f"{label} (%)" for label in labels)], rows)
@@ -452,30 +627,44 @@ def section_table(text, title):
     return header, rows
 
 
-def check_delays(text, delays):
-    """Raise DatasheetError unless the delay table of text gives exactly the Liberty delays {corner: {output: {edge: ns}}}."""
-    header, rows = section_table(text, "Delay")
-    corners = list(delays)
-    if header != ["Output", "Edge", *(f"{corner} (ns)" for corner in corners)]:
-        raise DatasheetError(f"the delay table has the header {header}")
-    expected = {(output, edge) for corner in corners for output in delays[corner] for edge in delays[corner][output]}
+def check_figures(text, title, names, unit, figures):
+    """Raise DatasheetError unless the table of section title gives figures {corner: {(key, key): value in unit}},
+    each rounded to FIGURES significant figures."""
+    header, rows = section_table(text, title)
+    corners = list(figures)
+    label = title.lower()
+    if header != [*names, *(f"{corner} ({unit})" for corner in corners)]:
+        raise DatasheetError(f"the {label} table has the header {header}")
+    expected = {key for corner in corners for key in figures[corner]}
     seen = set()
     for row in rows:
-        if len(row) != len(header) or (row[0], row[1]) not in expected or (row[0], row[1]) in seen:
-            raise DatasheetError(f"the delay table has the row {row}")
-        seen.add((row[0], row[1]))
+        key = tuple(row[:2])
+        if len(row) != len(header) or key not in expected or key in seen:
+            raise DatasheetError(f"the {label} table has the row {row}")
+        seen.add(key)
         for corner, cell_text in zip(corners, row[2:]):
-            try:
-                read = float(cell_text)
-            except ValueError:
-                raise DatasheetError(f"the delay of {row[0]} {row[1]} at {corner} reads {cell_text!r}") from None
-            target = delays[corner][row[0]][row[1]]
-            if abs(read - target) > 0.5 * 10 ** -DECIMALS + 1e-12:
-                raise DatasheetError(f"the delay of {row[0]} {row[1]} at {corner} reads {cell_text} ns, "
-                                     f"but the Liberty gives {target} ns")
+            target = significant(figures[corner][key])
+            if cell_text != target:
+                raise DatasheetError(f"the {label} of {' '.join(key)} at {corner} reads {cell_text!r} {unit}, "
+                                     f"but the Liberty gives {target} {unit}")
     if seen != expected:
         missing = sorted(expected - seen)
-        raise DatasheetError(f"the delay table lacks {' '.join(missing[0])}")
+        raise DatasheetError(f"the {label} table lacks {' '.join(missing[0])}")
+
+
+def check_delays(text, delays):
+    """Raise DatasheetError unless the delay table of text gives the Liberty delays {corner: {output: {edge: ns}}}."""
+    figures = {corner: {(output, edge): ns * 1000 for output, edges in by_output.items() for edge, ns in edges.items()}
+               for corner, by_output in delays.items()}
+    check_figures(text, "Delay", ["Output", "Edge"], "ps", figures)
+
+
+def check_energies(text, logic, energies):
+    """Raise DatasheetError unless the energy table of text gives the Liberty events {corner: {pair: {edge: J}}}."""
+    figures = {corner: {(f"{pair}/{pair}_N", event_name(logic, edge)): joules * 1e15
+                        for pair, edges in by_pair.items() for edge, joules in edges.items()}
+               for corner, by_pair in energies.items()}
+    check_figures(text, "Energy", ["Input", "Output edges"], "fJ", figures)
 
 
 #------------------------------------------------------------------------------
@@ -488,6 +677,7 @@ def write(facts, folder):
     path.write_text(render(facts))
     try:
         check_delays(path.read_text(), facts["delays"])
+        check_energies(path.read_text(), facts["logic"], facts["energies"])
     except DatasheetError as error:
         path.unlink()
         raise DatasheetError(f"{shown(path)}: {error}; the file is removed") from None
@@ -515,7 +705,7 @@ def main(argv=None):
     for cell, logic in library.items():
         try:
             facts = gather(cell, logic, libraries, bench, args.lef, args.char, args.bench)
-            print(f"wrote {shown(write(facts, args.out))} and read its delays back")
+            print(f"wrote {shown(write(facts, args.out))} and read its delays and energies back")
         except DatasheetError as error:
             failures.append(f"{cell}: {error}")
     if failures:

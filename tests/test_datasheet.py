@@ -3,6 +3,7 @@
 #==============================================================================
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -16,18 +17,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 import datasheet
-from datasheet import DatasheetError, check_delays, render, spreads
+from characterise import grid
+from datasheet import (DatasheetError, check_delays, check_energies, event_energies, render, section_table,
+                       significant, spreads)
 from kit import kit_file
 from logic import load_library
 
 CELL     = "oprix_dcvsl__and2_1"
+CELLS    = ("oprix_dcvsl__and2_1", "oprix_dcvsl__ao21_1", "oprix_dcvsl__xnor2_1", "oprix_dcvsl__d2s_1")
 LIBERTY  = ROOT / "lib" / "oprix_dcvsl__tt_027C_1v80.lib"
 BENCH    = ROOT / "build" / "bench" / "temperature.json"
 NETLIST  = ROOT / "build" / "extracted" / f"{CELL}.spice"
 DECK     = ROOT / "tests" / "cases" / "and2_static.sp"
+EVENT    = ROOT / "tests" / "cases" / "and2_b_fall.sp"
+POWER    = ROOT / "tests" / "cases" / "and2_power.lib"
 POINT    = 3
 STATE    = {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
 FALLING  = {-40.0: 0.30, 27.0: 0.28, 125.0: 0.25}
+VDD      = 1.8
+DECOY    = 9.9          # pJ, every table entry off the datasheet point
+
+# The two B events of and2_1 differ by about 10% at the datasheet point, so a
+# 5% tolerance is needed to tell a swapped edge apart
+TOLERANCE = 0.05
 
 
 #------------------------------------------------------------------------------
@@ -50,31 +62,80 @@ def liberty_delays(path, cell, output):
     return found
 
 
-def synthetic_bench(delays):
-    """Bench results of CELL whose every output edge takes delays {temp: ns} at both supplies."""
-    logic = load_library()[CELL]
-    return {CELL: {datasheet.condition_name(process, vdd, temp): {output: {edge: ns for edge in datasheet.EDGES}
+def synthetic_bench(delays, cell=CELL):
+    """Bench results of cell whose every output edge takes delays {temp: ns} at both supplies."""
+    logic = load_library()[cell]
+    return {cell: {datasheet.condition_name(process, vdd, temp): {output: {edge: ns for edge in datasheet.EDGES}
                                                                    for output in logic.outputs}
                    for process, vdd in datasheet.SUPPLIES for temp, ns in delays.items()}}
 
 
-def facts(bench):
-    logic = load_library()[CELL]
+def facts(bench, cell=CELL):
+    logic = load_library()[cell]
     libraries = {corner: datasheet.load_liberty(ROOT / "lib", corner) for corner in datasheet.CORNERS}
-    return datasheet.gather(CELL, logic, libraries, bench, ROOT / "lef", ROOT / "build" / "char", Path("bench.json"))
+    return datasheet.gather(cell, logic, libraries, bench, ROOT / "lef", ROOT / "build" / "char", Path("bench.json"))
+
+
+def section_start(lines, title):
+    return next(k for k, line in enumerate(lines) if re.fullmatch(rf"\d+  {title}", line))
+
+
+def swap_rows(text, title, first, second, column=2):
+    """text with one column of two rows of the table under title exchanged; rows are named by their first cells."""
+    lines = text.splitlines()
+    start = section_start(lines, title)
+    width = len(first)
+    one = next(k for k in range(start, len(lines)) if lines[k].split()[:width] == first)
+    two = next(k for k in range(start, len(lines)) if lines[k].split()[:width] == second)
+    one_value, two_value = lines[one].split()[column], lines[two].split()[column]
+    assert one_value != two_value
+    lines[one] = lines[one].replace(one_value, two_value, 1)
+    lines[two] = lines[two].replace(two_value, one_value, 1)
+    return "\n".join(lines) + "\n"
 
 
 def swap_rise_fall(text, output="X"):
     """text with the first delay column of output's rise and fall rows exchanged."""
-    lines = text.splitlines()
-    start = lines.index("6  Delay")
-    rise = next(k for k in range(start, len(lines)) if lines[k].split()[:2] == [output, "rise"])
-    fall = next(k for k in range(start, len(lines)) if lines[k].split()[:2] == [output, "fall"])
-    rise_value, fall_value = lines[rise].split()[2], lines[fall].split()[2]
-    assert rise_value != fall_value
-    lines[rise] = lines[rise].replace(rise_value, fall_value, 1)
-    lines[fall] = lines[fall].replace(fall_value, rise_value, 1)
-    return "\n".join(lines) + "\n"
+    return swap_rows(text, "Delay", [output, "rise"], [output, "fall"])
+
+
+def power_library(tables):
+    """The and2_1 power case with {(output, rail, kind): pJ} at the datasheet point, and 0.02 pJ for the rest."""
+    text = POWER.read_text()
+    for output in ("X", "X_N"):
+        for rail in ("A", "A_N", "B", "B_N"):
+            for kind in ("rise", "fall"):
+                rows = [[DECOY] * 7 for _ in range(7)]
+                rows[POINT][POINT] = tables.get((output, rail, kind), 0.02)
+                values = ", ".join('"' + ", ".join(str(item) for item in row) + '"' for row in rows)
+                text = text.replace(f"@{output}.{rail}.{kind}@", values)
+    assert "@" not in text
+    return text
+
+
+def power_energies(text, tmp_path):
+    path = tmp_path / "power.lib"
+    cell = datasheet.one_group(parse_liberty(text), "cell", CELL, path)
+    return event_energies(cell, path, CELL, load_library()[CELL])
+
+
+def ngspice_event(tmp_path, slew_ns, load_pf):
+    """Internal energy in fJ of one and2_1 B fall with A high at tt, from the supplies less standing current and
+    less the C V^2 of the rising X_N."""
+    slew, load = slew_ns * 1e-9, load_pf * 1e-12
+    text = (EVENT.read_text().replace("@MODELS@", str(kit_file("models"))).replace("@NETLIST@", str(NETLIST))
+            .replace("@RAMP_END@", f"{0.2e-9 + slew / 0.6:.6g}").replace("@LOAD@", f"{load:.6g}"))
+    (tmp_path / "deck.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    lines = [line for line in done.stdout.splitlines() if line.startswith("E ")]
+    assert len(lines) == 1, f"no energy line in\n{done.stdout[-2000:]}"
+    values = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", lines[0])}
+    assert values["v_x"] < 0.05 * VDD and values["v_xn"] > 0.95 * VDD, "the B fall did not switch the cell"
+    drawn = -VDD * (values["q_vpwr"] + values["q_vpb"]) + VDD * values["i_still"] * 2e-9
+    return (drawn - load * VDD ** 2) * 1e15
 
 
 #------------------------------------------------------------------------------
@@ -140,7 +201,7 @@ def test_writer_removes_a_wrong_datasheet(tmp_path, monkeypatch):
 def test_missing_delay_table_fails():
     found = facts(synthetic_bench(FALLING))
     with pytest.raises(DatasheetError, match=r"no section titled 'Delay'"):
-        check_delays(render(found).replace("6  Delay", "6  Timing"), found["delays"])
+        check_delays(render(found).replace("7  Delay", "7  Timing"), found["delays"])
 
 
 #------------------------------------------------------------------------------
@@ -194,3 +255,159 @@ def test_missing_bench_fails(tmp_path):
     with pytest.raises(SystemExit) as stopped:
         datasheet.main(["--bench", str(tmp_path / "none.json"), "--out", str(tmp_path / "out")])
     assert "no temperature bench results; run python3 benches/temperature.py" in str(stopped.value.code)
+
+
+def test_garbled_liberty_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        text = (ROOT / "lib" / f"oprix_dcvsl__{corner}.lib").read_text()
+        (tmp_path / f"oprix_dcvsl__{corner}.lib").write_text(text[:len(text) // 2])
+    message = run_main(tmp_path, "--lib", str(tmp_path))
+    assert "oprix_dcvsl__tt_027C_1v80.lib: cannot parse" in message
+    assert not (tmp_path / "out").exists()
+
+
+#------------------------------------------------------------------------------
+# Energy against one ngspice event
+#------------------------------------------------------------------------------
+
+def test_energy_matches_one_ngspice_event(tmp_path):
+    """and2_1 B fall with A high (X fall, X_N rise) at tt_027C_1v80, at the datasheet point (122.5 ps, 7.071 fF)."""
+    header, rows = section_table(render(facts(synthetic_bench(FALLING))), "Energy")
+    assert header[2] == "tt_027C_1v80 (fJ)", header
+    shown = {(row[0], row[1]): float(row[2]) for row in rows}
+    stated = shown[("B/B_N", "X fall, X_N rise")]
+    other = shown[("B/B_N", "X rise, X_N fall")]
+
+    axes = grid()
+    measured = ngspice_event(tmp_path, axes["slews_ns"][POINT], axes["loads_pf"][POINT])
+    assert abs(stated / measured - 1) < TOLERANCE, f"the datasheet gives {stated} fJ, ngspice {measured:.4g} fJ"
+    assert abs(other / measured - 1) > TOLERANCE, \
+        f"the other B edge ({other} fJ) is also within {TOLERANCE:.0%} of ngspice, so a swap would pass"
+
+
+#------------------------------------------------------------------------------
+# Energy against the characterisation
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_energy_is_one_characterised_event(cell):
+    """Each figure is the energy of one event in build/char where a single event gives that edge, and lies
+    between the events that can give it elsewhere."""
+    found = facts(synthetic_bench(FALLING, cell), cell)
+    logic = found["logic"]
+    for corner in datasheet.CORNERS:
+        data, _ = datasheet.load_characterisation(ROOT / "build" / "char", corner, cell)
+        for pair in logic.inputs:
+            for edge in datasheet.EDGES:
+                events = [event["energy_pj"][POINT][POINT] * 1e-12 for event in data["events"]
+                          if event["pin"] == pair and event["outputs"][logic.output] == edge]
+                stated = found["energies"][corner][pair][edge]
+                assert events, f"{cell} {pair} has no event giving {logic.output} {edge}"
+                if len(events) == 1:
+                    assert stated == pytest.approx(events[0], rel=1e-5), f"{cell} {corner} {pair} {edge}"
+                else:
+                    assert min(events) * (1 - 1e-5) <= stated <= max(events) * (1 + 1e-5), \
+                        f"{cell} {corner} {pair} {edge}: {stated} J outside {min(events)} to {max(events)} J"
+
+
+#------------------------------------------------------------------------------
+# Energy groups
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.011), (0.011, 0.004)])
+def test_event_energy_sums_the_rising_and_falling_groups(tmp_path, first, second):
+    tables = {}
+    for rail in ("A", "A_N"):
+        tables |= {("X", rail, "rise"): first, ("X_N", rail, "fall"): second,
+                   ("X", rail, "fall"): second * 3, ("X_N", rail, "rise"): first * 5}
+    energies = power_energies(power_library(tables), tmp_path)
+    assert energies["A"]["rise"] == pytest.approx(first + second)
+    assert energies["A"]["fall"] == pytest.approx(second * 3 + first * 5)
+    assert energies["B"] == {"rise": pytest.approx(0.04), "fall": pytest.approx(0.04)}
+
+
+def test_missing_internal_power_group_fails(tmp_path):
+    text = power_library({})
+    pin = text.index('pin ("X_N")')
+    group = re.compile(r' *internal_power \(\) \{\s*related_pin : "A";.*?\n            \}\n', re.S)
+    match = group.search(text, pin)
+    assert match
+    with pytest.raises(DatasheetError, match=r"X_N internal_power related to A: 0 groups"):
+        power_energies(text[:match.start()] + text[match.end():], tmp_path)
+
+
+def test_complement_rail_holding_another_event_fails(tmp_path):
+    text = power_library({("X", "A_N", "rise"): 0.03})
+    with pytest.raises(DatasheetError, match=r"related to A and A_N give different events"):
+        power_energies(text, tmp_path)
+
+
+def test_garbled_power_value_fails(tmp_path):
+    text = power_library({("X_N", "B", "fall"): "0.0x2"})
+    with pytest.raises(DatasheetError, match=r"X_N internal_power related to B fall_power: cannot read"):
+        power_energies(text, tmp_path)
+
+
+@pytest.mark.parametrize("units, joules", [({}, 1e-12), ({"current_unit": "1uA"}, 1e-15),
+                                           ({"voltage_unit": "1mV"}, 1e-15)])
+def test_energy_unit_follows_the_library_units(tmp_path, units, joules):
+    text = power_library({})
+    for name, unit in units.items():
+        text = re.sub(rf'{name}( *): "[^"]*"', rf'{name}\1: "{unit}"', text)
+    path = tmp_path / "power.lib"
+    assert datasheet.energy_unit(parse_liberty(text), path) == pytest.approx(joules)
+
+
+@pytest.mark.parametrize("name, unit", [("time_unit", "1ps"), ("current_unit", "1mW"), ("voltage_unit", "")])
+def test_wrong_or_garbled_unit_fails(tmp_path, name, unit):
+    text = re.sub(rf'{name}( *): "[^"]*"', rf'{name}\1: "{unit}"', power_library({}))
+    with pytest.raises(DatasheetError, match=name):
+        datasheet.energy_unit(parse_liberty(text), tmp_path / "power.lib")
+
+
+def test_swapped_energy_rows_fail():
+    found = facts(synthetic_bench(FALLING))
+    text = render(found)
+    check_energies(text, found["logic"], found["energies"])
+    swapped = swap_rows(text, "Energy", ["B/B_N", "X", "rise,"], ["B/B_N", "X", "fall,"], column=5)
+    with pytest.raises(DatasheetError, match=r"the energy of B/B_N X (rise|fall), X_N (fall|rise) at tt_027C_1v80"):
+        check_energies(swapped, found["logic"], found["energies"])
+
+
+def test_missing_energy_section_fails():
+    found = facts(synthetic_bench(FALLING))
+    with pytest.raises(DatasheetError, match=r"no section titled 'Energy'"):
+        check_energies(render(found).replace("8  Energy", "8  Power"), found["logic"], found["energies"])
+
+
+#------------------------------------------------------------------------------
+# Rounding
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("number, digits, text", [(9.9951, 3, "10.0"), (9.9949, 3, "9.99"), (122.4501, 4, "122.5"),
+                                                  (122.4499, 4, "122.4"), (1499.9, 3, "1500"), (7.0, 3, "7.00"),
+                                                  (0.0000123456, 3, "0.0000123")])
+def test_significant_figures(number, digits, text):
+    assert significant(number, digits) == text
+
+
+@pytest.mark.parametrize("joules, text", [(9.9951e-15, "10.0"), (9.9949e-15, "9.99")])
+def test_energy_just_past_a_rounding_boundary(joules, text):
+    found = facts(synthetic_bench(FALLING))
+    found["energies"]["tt_027C_1v80"]["A"]["rise"] = joules
+    sheet = render(found)
+    _, rows = section_table(sheet, "Energy")
+    assert [row[2] for row in rows if row[:2] == ["A/A_N", "X rise, X_N fall"]] == [text]
+    check_energies(sheet, found["logic"], found["energies"])
+
+
+def test_datasheet_point_is_rounded():
+    sheet = " ".join(render(facts(synthetic_bench(FALLING))).split())
+    assert "an input transition of 122.5 ps and a load of 7.071 fF" in sheet
+    assert "0.1224745" not in sheet and "0.007071068" not in sheet
+
+
+@pytest.mark.parametrize("number", [math.nan, math.inf, None, "1.0"])
+def test_significant_refuses_what_is_not_a_number(number):
+    with pytest.raises(DatasheetError, match="not a finite number"):
+        significant(number)
