@@ -304,7 +304,7 @@ def test_energy_is_one_characterised_event(cell):
                 stated = found["energies"][corner][pair][edge]
                 assert events, f"{cell} {pair} has no event giving {logic.output} {edge}"
                 if len(events) == 1:
-                    assert stated == pytest.approx(events[0], rel=1e-5), f"{cell} {corner} {pair} {edge}"
+                    assert stated == pytest.approx(events[0], rel=1e-5, abs=0), f"{cell} {corner} {pair} {edge}"
                 else:
                     assert min(events) * (1 - 1e-5) <= stated <= max(events) * (1 + 1e-5), \
                         f"{cell} {corner} {pair} {edge}: {stated} J outside {min(events)} to {max(events)} J"
@@ -355,7 +355,7 @@ def test_energy_unit_follows_the_library_units(tmp_path, units, joules):
     for name, unit in units.items():
         text = re.sub(rf'{name}( *): "[^"]*"', rf'{name}\1: "{unit}"', text)
     path = tmp_path / "power.lib"
-    assert datasheet.energy_unit(parse_liberty(text), path) == pytest.approx(joules)
+    assert datasheet.energy_unit(parse_liberty(text), path) == pytest.approx(joules, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, unit", [("time_unit", "1ps"), ("current_unit", "1mW"), ("voltage_unit", "")])
