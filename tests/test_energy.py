@@ -2,17 +2,21 @@
 # test_energy.py : Liberty event energy against a second simulation
 #==============================================================================
 
+import json
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "char"))
 from kit import kit_file
+from logic import load_library
 
 CELL = "oprix_dcvsl__and2_1"
 LIBRARY = ROOT / "lib" / "oprix_dcvsl__tt_027C_1v80.lib"
@@ -20,6 +24,9 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 DECK = ROOT / "tests" / "cases" / "and2_energy.sp"
 VDD = 1.8
 SLEW_AT, LOAD_AT = 2, 3
+CORNER = "tt_027C_1v80"
+SINGLE = pytest.mark.xfail(strict=True, reason="write_liberty.py halves the event energy on the single output "
+                                               "group of a single-rail cell, so one pin's groups hold half an event")
 
 
 #------------------------------------------------------------------------------
@@ -70,3 +77,34 @@ def test_pin_energy_matches_one_event(tmp_path):
     drawn = -VDD * (values["q_vpwr"] + values["q_vpb"]) + VDD * values["i_still"] * 4e-9
     event = (drawn - load * VDD ** 2) * 1e12
     assert abs(stated / event - 1) < 0.1, f"Liberty gives {stated:.5g} pJ for one A rise; ngspice {event:.5g} pJ"
+
+
+def test_one_pins_groups_hold_one_characterised_event():
+    cells = load_library()
+    library = parse_liberty(LIBRARY.read_text())
+    for name in ("oprix_dcvsl__and2_1", "oprix_dcvsl__ao21_1", "oprix_dcvsl__xnor2_1"):
+        check_pin_groups(library, cells[name])
+
+
+@SINGLE
+def test_one_pins_groups_hold_one_characterised_event_of_d2s():
+    check_pin_groups(parse_liberty(LIBRARY.read_text()), load_library()["oprix_dcvsl__d2s_1"])
+
+
+def check_pin_groups(library, logic):
+    """The groups related to one input rail sum to an event of build/char, or lie between the events that give
+    that output edge where several do."""
+    data = json.loads((ROOT / "build" / "char" / CORNER / f"{logic.name}.json").read_text())
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == logic.name)
+    for pair in logic.inputs:
+        for edge in ("rise", "fall"):
+            stated = 0.0
+            for output in logic.outputs:
+                moves = edge if output == logic.output else {"rise": "fall", "fall": "rise"}[edge]
+                stated += power(cell, output, pair, f"{moves}_power")[2][SLEW_AT][LOAD_AT]
+            events = [event["energy_pj"][SLEW_AT][LOAD_AT] for event in data["events"]
+                      if event["pin"] == pair and event["outputs"][logic.output] == edge]
+            assert events, f"{logic.name}: no event of {pair} gives {logic.output} {edge}"
+            assert min(events) * (1 - 1e-5) <= stated <= max(events) * (1 + 1e-5), \
+                f"{logic.name} {pair} {logic.output} {edge}: the groups sum to {stated:.5g} pJ, " \
+                f"the events take {min(events):.5g} to {max(events):.5g} pJ"
