@@ -8,6 +8,7 @@ import json
 import os
 import random
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -38,6 +39,7 @@ MAX_STEP_PS = 50
 SETTINGS    = "klu method=gear reltol=1e-3 chgtol=1e-16"
 EDGES       = ("rise", "fall")
 CONSTANTS   = {"1'b0": False, "1'b1": True}
+CELL_PATHS  = ("cells", "layout", "char")
 
 
 class PathError(RuntimeError):
@@ -55,6 +57,7 @@ class Cell:
     sequential: bool = False
     complements: dict = field(default_factory=dict)   # true input: complement input, Oprix cells only
     inverted: set = field(default_factory=set)        # register outputs that carry the complement
+    pairs: dict = field(default_factory=dict)         # output pin: (true pin, complement pin), dual-rail outputs only
 
     def evaluate(self, instance, values):
         """{output pin: bool} of a combinational cell from {input pin: bool}."""
@@ -79,10 +82,11 @@ def oprix_cells():
     cells = {}
     for name, logic in load_library().items():
         tree = logic.tree
-        outputs = {logic.output: tree}
+        outputs, pairs = {logic.output: tree}, {}
         if not logic.single:
             outputs[logic.output_n] = ("!", tree)
-        cells[name] = Cell(name, outputs, complements={pin: pin + "_N" for pin in logic.inputs})
+            pairs = {pin: (logic.output, logic.output_n) for pin in outputs}
+        cells[name] = Cell(name, outputs, complements={pin: pin + "_N" for pin in logic.inputs}, pairs=pairs)
     return cells
 
 
@@ -342,23 +346,34 @@ def deck(block, corner, spice, models, nodes, netlist, simulator, before, after,
             edge_at = START_NS if first != second else None
             lines.append(f"vreg_{nodes[pins[pin]]} {nodes[pins[pin]]} 0 {pwl(first, corner.vdd, edge_at, ramp)}")
 
+    lines += [".control", f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}", *measures(probes, half, end),
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measures(probes, half, end):
+    """meas and echo lines giving each probe's crossing and its level at the end, in ngspice's control language."""
+
     # The last crossing of each net, so that a glitch ahead of the settled edge is passed over
-    lines += [".control", f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}"]
-    names = []
+    lines, names = [], []
     for k, (net, edge) in enumerate(probes):
         lines += [f"meas tran t_{k} when v({net})={half:g} {edge}=last",
                   f"meas tran v_{k} find v({net}) at={(end - 0.01) * 1e-9:.9g}"]
         names += [f"t_{k}", f"v_{k}"]
-    lines += ["echo R " + " ".join(f"{name}=$&{name}" for name in names), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines + ["echo R " + " ".join(f"{name}=$&{name}" for name in names)]
 
 
 def measure(log, corner, probes):
     """The time of each probe's crossing after the first one's, in ns."""
-    match = re.search(r"^R (.*)$", log, re.M)
-    if not match:
-        raise PathError("ngspice gave no measurement line")
-    values = dict(pair.split("=", 1) for pair in match.group(1).split())
+    found = re.findall(r"^R (.*)$", log, re.M)
+    if len(found) != 1:
+        raise PathError(f"ngspice gave {len(found)} measurement lines, not one")
+    values = {}
+    for word in found[0].split():
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"[tv]_\d+", name) or name in values:
+            raise PathError(f"cannot read {word!r} in the ngspice line 'R {found[0]}'")
+        values[name] = value
     times = []
     for k, (net, edge) in enumerate(probes):
         try:
@@ -369,6 +384,69 @@ def measure(log, corner, probes):
             raise PathError(f"{net} ends at {level:.3f} V, not at its {edge} level")
         times.append(crossing * 1e9)
     return [moment - times[0] for moment in times]
+
+
+#------------------------------------------------------------------------------
+# Rail skew
+#------------------------------------------------------------------------------
+
+SOURCE = "launch register, both rails ideal sources"
+SINGLE = "single-rail output"
+
+
+def rail_skew(rise_ns, fall_ns):
+    """The falling rail's 50% crossing less the rising rail's, in ps."""
+    return round(1e3 * (fall_ns - rise_ns), 1)
+
+
+def rail_plan(netlist, simulator, outputs, first, second, start):
+    """One row a path output, and the partner rails to probe from probe number start on.
+
+    A row of a dual-rail output names both its pins and nets and which of them rises. Registers are
+    ideal sources in the deck and single-rail cells have one rail, so neither has a skew.
+    """
+    rows, partners = [], []
+    for index, each in enumerate(outputs):
+        name, pins = netlist.instances[each.instance]
+        cell = simulator.cells[name]
+        row = {"stage": index, "pin": f"{each.instance}/{each.pin}", "cell": name, "edge": each.edge, "probe": index}
+        if each.instance in simulator.registers:
+            rows.append(row | {"pins": [each.pin], "note": SOURCE})
+            continue
+        if each.pin not in cell.pairs:
+            rows.append(row | {"pins": [each.pin], "note": SINGLE})
+            continue
+        true, complement = cell.pairs[each.pin]
+        partner = complement if each.pin == true else true
+        net = pins.get(partner)
+        if not net:
+            raise PathError(f"{each.instance}/{partner} is not connected, so the skew of its pair cannot be measured")
+        edge = "rise" if second[net] else "fall"
+        if first[net] == second[net] or edge == each.edge:
+            raise PathError(f"{each.instance}/{partner} does not switch against {each.instance}/{each.pin}")
+        rows.append(row | {"pins": [true, complement], "nets": [pins[true], pins[complement]],
+                           "partner_probe": start + len(partners)})
+        partners.append((net, edge))
+    return rows, partners
+
+
+def skew_rows(rows, times):
+    """The rows of rail_plan with each rail's delay from the launch in ns and the skew in ps."""
+    found = []
+    for row in rows:
+        entry = {key: row[key] for key in ("stage", "pin", "cell", "pins")}
+        own = round(times[row["probe"]], 4)
+        if "partner_probe" not in row:
+            found.append(entry | {f"{row['edge']}_ns": own, "skew_ps": None, "note": row["note"]})
+            continue
+        other = round(times[row["partner_probe"]], 4)
+        pin = row["pin"].rsplit("/", 1)[1]
+        partner = next(each for each in row["pins"] if each != pin)
+        rise, fall = (own, other) if row["edge"] == "rise" else (other, own)
+        rising = pin if row["edge"] == "rise" else partner
+        found.append(entry | {"nets": row["nets"], "rising": rising, "rise_ns": rise, "fall_ns": fall,
+                              "skew_ps": rail_skew(rise, fall)})
+    return found
 
 
 #------------------------------------------------------------------------------
@@ -413,6 +491,8 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
     outputs.append(endpoint)
     nodes = read_labels(labels)
     probes = [(nodes[netlist.instances[each.instance][1][each.pin]], each.edge) for each in outputs]
+    rows, partners = rail_plan(netlist, simulator, outputs[:-1], simulator.run(before), simulator.run(after), len(probes))
+    probes += [(nodes[net], edge) for net, edge in partners]
     text = deck(block, corner, spice.resolve(), models, nodes, netlist, simulator, before, after, launch, probes, sta_delay)
     started = time.monotonic()
     try:
@@ -420,7 +500,8 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
     except CharError as error:
         raise PathError(str(error)) from None
     seconds = time.monotonic() - started
-    arrivals = measure(log, corner, probes)
+    times = measure(log, corner, probes)
+    arrivals = times[:len(outputs)]
     spice_delay = arrivals[-1]
     return {
         "launch":         f"{launch.instance}/{launch.pin}",
@@ -435,11 +516,43 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
         "difference_pct": round(100 * (spice_delay - sta_delay) / sta_delay, 2),
         "arrivals":       [{"pin": f"{each.instance}/{each.pin}", "sta_ns": round(each.arrival_ns - launch.arrival_ns, 4),
                             "spice_ns": round(moment, 4)} for each, moment in zip(outputs, arrivals)],
+        "rail_skew":      skew_rows(rows, times),
         "ones_before":    [name for name in simulator.registers if before[name]],
         "edges_as_sta":   as_sta,
         "seed":           seed,
         "ngspice_s":      round(seconds, 1),
     }
+
+
+#------------------------------------------------------------------------------
+# Skew record
+#------------------------------------------------------------------------------
+
+def provenance(argv, root=ROOT):
+    """The commit a record is made on; a worktree with uncommitted changes cannot name it."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+        if done.returncode:
+            raise PathError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    if changed:
+        raise PathError("the worktree has uncommitted changes, so the record could not name its commit:\n" + changed)
+    return {"generator":    "block/pathsim.py",
+            "command":      " ".join(["python3 block/pathsim.py", *argv]),
+            "commit":       git("rev-parse", "--short", "HEAD"),
+            "cells_commit": git("log", "-1", "--format=%h", "--", *CELL_PATHS),
+            "run_utc":      time.strftime("%Y-%m-%d %H:%M", time.gmtime())}
+
+
+def record(found, header):
+    blocks = {}
+    for block, corners in found.items():
+        for name, entry in corners.items():
+            kept = {key: entry[key] for key in ("launch", "endpoint", "edges_as_sta", "spice_delay_ns", "rail_skew")}
+            blocks.setdefault(block, {})[name] = kept
+    return header | {"blocks": blocks}
 
 
 def main(argv=None):
@@ -451,9 +564,13 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=RESULT)
+    parser.add_argument("--record", type=Path, help="also write the rail skew table here, with the commit it ran on")
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
-    found, failed = {}, False
+    found, failed, header = {}, False, None
     try:
+        if args.record:
+            header = provenance(argv)
         if not args.sta.is_file():
             raise PathError(f"{args.sta}: no STA results")
         sta = json.loads(args.sta.read_text())
@@ -484,6 +601,9 @@ def main(argv=None):
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps(found, indent=2) + "\n")
+    if header:
+        args.record.write_text(json.dumps(record(found, header), indent=2) + "\n")
+        print(f"recorded the rail skew of commit {header['commit']} in {args.record}")
     return 0
 
 

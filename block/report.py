@@ -16,6 +16,7 @@ from sta import BLOCKS, KIT_LEFS, OUR_LEFS, StaError, block_area, kit_folder
 
 BUILD = ROOT / "build" / "block"
 OUT = ROOT / "build" / "doc" / "block_report.rst"
+BEFORE = HERE / "rail_skew_before.json"
 NAMES = {"dcvsl": "DCVSL (Oprix cells)", "synth": "synthesised (kit cells)"}
 CORE = re.compile(r"Core area:\s+([\d.]+) um\^2")
 
@@ -66,6 +67,36 @@ def commit():
     return done.stdout.strip()
 
 
+def checked_rows(rows, where):
+    for row in rows:
+        if not isinstance(row, dict) or not {"stage", "pin", "cell", "pins", "skew_ps"} <= set(row):
+            raise ReportError(f"{where}: cannot read the rail skew row {row}")
+        wanted = ("note",) if row["skew_ps"] is None else ("rise_ns", "fall_ns")
+        if any(key not in row for key in wanted):
+            raise ReportError(f"{where}: the rail skew row of {row['pin']} lacks {' or '.join(wanted)}")
+    return rows
+
+
+def skew_tables(paths, before):
+    """{block: {corner: rail skew rows}} of the present run and of the record."""
+    for field in ("generator", "command", "commit", "cells_commit", "run_utc", "blocks"):
+        if field not in before:
+            raise ReportError(f"the rail skew record has no {field} field")
+    present = {}
+    for block, corners in paths.items():
+        for corner, found in corners.items():
+            if "rail_skew" not in found:
+                raise ReportError(f"the ngspice path result of {block} at {corner} has no rail skew; run make pathsim")
+            present.setdefault(block, {})[corner] = checked_rows(found["rail_skew"], f"{block} at {corner}")
+    recorded = {}
+    for block, corners in before["blocks"].items():
+        for corner, found in corners.items():
+            if "rail_skew" not in found:
+                raise ReportError(f"the rail skew record has no rows for {block} at {corner}")
+            recorded.setdefault(block, {})[corner] = checked_rows(found["rail_skew"], f"record of {block} at {corner}")
+    return present, recorded
+
+
 #------------------------------------------------------------------------------
 # Text
 #------------------------------------------------------------------------------
@@ -77,7 +108,51 @@ def table(header, rows):
     return [rule, line(header), rule, *map(line, rows), rule]
 
 
-def document(sta, paths, area, study, revision):
+def short(cell):
+    return cell.replace("oprix_dcvsl__", "").replace("sky130_fd_sc_hd__", "kit ")
+
+
+def skew_text(row):
+    if row["skew_ps"] is None:
+        return "ideal sources" if row["note"].startswith("launch") else "single rail"
+    return f"{row['skew_ps']:+.1f}"
+
+
+def skew_cells(row):
+    instance = row["pin"].rsplit("/", 1)[0]
+    delays = [f"{row[key]:.3f}" if key in row else "none" for key in ("rise_ns", "fall_ns")]
+    return [row["stage"], short(row["cell"]), f"{instance} {', '.join(row['pins'])}", *delays, skew_text(row)]
+
+
+def skew_section(present, recorded, before, revision):
+    header = ["Corner", "Stage", "Cell", "Output pair", "Rising rail (ns)", "Falling rail (ns)", "Skew (ps)"]
+    lines = []
+    for block in ("dcvsl", "synth"):
+        corners = present.get(block, {})
+        if not any(row["skew_ps"] is not None for rows in corners.values() for row in rows):
+            lines += [f"The {NAMES[block]} path has no dual-rail stage, so it has no rail skew table.", ""]
+            continue
+        lines += [f"The table gives the rails of every stage of the {NAMES[block]} path in the present run (commit",
+                  f"{revision}), and the skew that the record of commit {before['commit']} gives for the same output at the",
+                  "same corner.", ""]
+        rows = []
+        for corner, found in corners.items():
+            earlier = {row["pin"]: row for row in recorded.get(block, {}).get(corner, [])}
+            for row in found:
+                rows.append([corner, *skew_cells(row),
+                             skew_text(earlier[row["pin"]]) if row["pin"] in earlier else "not on the path"])
+        lines += table([*header, "Skew before (ps)"], rows) + [""]
+        lines += [f"The record ``block/rail_skew_before.json``, made before the cores were resized, holds the table below.",
+                  f"It was written at {before['run_utc']} UTC on commit {before['commit']}, whose cells were last changed in",
+                  f"commit {before['cells_commit']}, by the command::", "", f"   {before['command']}", ""]
+        rows = [[corner, *skew_cells(row)] for corner, found in recorded.get(block, {}).items() for row in found]
+        if not rows:
+            raise ReportError(f"the rail skew record holds no {block} path")
+        lines += table(header, rows) + [""]
+    return lines
+
+
+def document(sta, paths, area, study, revision, before):
     lines = [".. block_report.rst : written by block/report.py from the flow, STA, ngspice and study results", "",
              "=========================", "oprix_cmp16 block report", "=========================", "",
              "The 16-bit comparator is built twice: from the Oprix DCVSL cells by ``block/generate.py``, and from the",
@@ -115,7 +190,16 @@ def document(sta, paths, area, study, revision):
             rows.append([block, corner, f"{found['sta_delay_ns']:.3f}", f"{found['spice_delay_ns']:.3f}",
                          f"{found['difference_pct']:+.1f}", "yes" if found["edges_as_sta"] else "no"])
     lines += table(["Block", "Corner", "STA (ns)", "ngspice (ns)", "Difference (%)", "STA's edges"], rows)
-    lines += ["", "3  Energy", "=========", ""]
+    present, recorded = skew_tables(paths, before)
+    lines += ["", "3  Rail skew", "============", "",
+              "Every signal of the DCVSL block is a pair of rails, and in a chain the falling rail of a pair arrives",
+              "later than the rising one. The ngspice run of section 2 also probes both rails of each stage's output",
+              "pair and takes each rail's last 50% crossing. A rail's delay runs from the launching register's output,",
+              "and the skew is the falling rail's crossing less the rising rail's, so it is positive when the falling",
+              "rail is late. The launching register's rails are ideal sources, and d2s_1 and kit cells drive a single",
+              "rail, so their rows give no skew.", ""]
+    lines += skew_section(present, recorded, before, revision)
+    lines += ["4  Energy", "=========", ""]
     if study is None:
         lines += ["The energy per comparison comes from ``make study``, which is run outside CI and has not been run",
                   f"for this report (commit {revision})."]
@@ -131,6 +215,7 @@ def document(sta, paths, area, study, revision):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the block report.")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--before", default=str(BEFORE))
     args = parser.parse_args(argv)
     try:
         sta = load(BUILD / "sta.json", "STA result")
@@ -138,7 +223,8 @@ def main(argv=None):
         study_path = BUILD / "study.json"
         study = load(study_path, "study result") if study_path.exists() else None
         area = {block: areas(block) for block in BLOCKS}
-        text = document(sta, paths, area, study, commit())
+        before = load(args.before, "rail skew record")
+        text = document(sta, paths, area, study, commit(), before)
     except ReportError as error:
         sys.exit(f"report: {error}")
     out = Path(args.out)
