@@ -143,8 +143,8 @@ def skew_section(present, recorded, before, revision):
                              skew_text(earlier[row["pin"]]) if row["pin"] in earlier else "not on the path"])
         lines += table([*header, "Skew before (ps)"], rows) + [""]
         lines += [f"The record ``block/rail_skew_before.json``, made before the cores were resized, holds the table below.",
-                  f"It was written at {before['run_utc']} UTC on commit {before['commit']}, whose cells were last changed in",
-                  f"commit {before['cells_commit']}, by the command::", "", f"   {before['command']}", ""]
+                  f"It was written by a run that started at {before['run_utc']} UTC on commit {before['commit']}, whose cells",
+                  f"were last changed in commit {before['cells_commit']}, with the command::", "", f"   {before['command']}", ""]
         rows = [[corner, *skew_cells(row)] for corner, found in recorded.get(block, {}).items() for row in found]
         if not rows:
             raise ReportError(f"the rail skew record holds no {block} path")
