@@ -203,7 +203,7 @@ build/block/sta.json: $(BLOCK)/6_final.odb $(SYNTH)/6_final.odb $(LIBS) $(LEF) b
 	$(PYTHON) block/sta.py
 
 # The study runs outside CI; make report renews the committed report after make study
-build/doc/block_report.rst: build/block/sta.json build/block/pathsim.json block/report.py $$(wildcard build/block/study.json)
+build/doc/block_report.rst: build/block/sta.json build/block/pathsim.json block/report.py block/rail_skew_before.json $$(wildcard build/block/study.json)
 	$(PYTHON) block/report.py
 
 report: build/doc/block_report.rst
@@ -219,3 +219,16 @@ study: build/block/study.json
 
 build/block/study.json: build/block/extract/dcvsl.spice build/block/extract/synth.spice block/study.py block/pathsim.py block/reference.py $(CHARSRC)
 	$(PYTHON) block/study.py --jobs $(JOBS)
+
+#------------------------------------------------------------------------------
+# Core sizing sweep, outside CI
+#------------------------------------------------------------------------------
+
+.PHONY: sizing sizing-confirm
+
+# The sweep takes about ten minutes a cell on two cores; doc/sizing.rst is renewed from its records
+sizing:
+	$(PYTHON) benches/sizing.py --jobs $(JOBS)
+
+sizing-confirm: $(NETLISTS) $(LEF)
+	$(PYTHON) benches/sizing.py --confirm --jobs $(JOBS)
