@@ -127,8 +127,15 @@ def fits(point):
             and PFET_MIN <= point.keeper <= KEEPER_MAX and PFET_MIN <= point.out_p <= PFET_MAX)
 
 
-def points():
-    return [Point(*values) for values in itertools.product(*AXES.values()) if fits(Point(*values))]
+def points(narrowest=NFET_MIN):
+    """The sweep grid; network widths below the narrowest network nfet of a cell fold onto it."""
+    found = []
+    for values in itertools.product(*AXES.values()):
+        point = Point(*values)
+        point = replace(point, network=max(point.network, narrowest))
+        if fits(point) and point not in found:
+            found.append(point)
+    return found
 
 
 def schematic(cell):
@@ -459,11 +466,19 @@ def balance_limit(committed):
 
 
 def preferred(ranked, corners, goal=FLIP_GOAL):
-    """Points that flip at every corner, those that meet the flip delay goal first, each group by rank."""
-    flipping = [point for point, _ in ranked
+    """Points that flip at every corner, in the order they are tried under mismatch.
+
+    Balanced points come before unbalanced ones, and within each group those that meet the flip
+    delay goal come first, each by rank. A row without a "balanced" flag counts as balanced.
+    """
+    flipping = [(point, row) for point, row in ranked
                 if point in corners and not any(fails for fails, _ in corners[point].values())]
     meets = lambda point: max(delay for _, delay in corners[point].values()) <= goal
-    return [point for point in flipping if meets(point)] + [point for point in flipping if not meets(point)]
+    order = []
+    for balanced in (True, False):
+        group = [point for point, row in flipping if row.get("balanced", True) == balanced]
+        order += [point for point in group if meets(point)] + [point for point in group if not meets(point)]
+    return order
 
 
 def choose(ranked, corners, mismatch, goal=FLIP_GOAL):
@@ -481,7 +496,8 @@ def choose(ranked, corners, mismatch, goal=FLIP_GOAL):
 def sweep(cell, folder, jobs=JOBS, candidates=CANDIDATES, samples=SAMPLES, log=print):
     logic = load_library()[cell]
     area = cell_area(cell)
-    grid = points()
+    start = current_point(cell, logic)
+    grid = points(narrowest=start.network)
     started = time.monotonic()
 
     # Every point at the typical corner
@@ -492,9 +508,10 @@ def sweep(cell, folder, jobs=JOBS, candidates=CANDIDATES, samples=SAMPLES, log=p
         records = [record for group in found for record in group]
     rows = {point: score(record, area) for point, record in zip(grid, records)}
     # Points that unbalance the output transitions more than the committed stage does go last
-    start = current_point(cell, logic)
     limit = balance_limit(rows[start]["slew_ratio"]) if start in rows else SLEW_BALANCE
-    ranked = sorted(rows.items(), key=lambda item: (item[1]["slew_ratio"] > limit, item[1]["objective"]))
+    for row in rows.values():
+        row["balanced"] = row["slew_ratio"] <= limit
+    ranked = sorted(rows.items(), key=lambda item: (not item[1]["balanced"], item[1]["objective"]))
     log(f"{cell}: {len(grid)} points at {TYPICAL} in {time.monotonic() - started:.0f} s")
 
     # Best points and the committed one at the four corners

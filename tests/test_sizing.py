@@ -219,3 +219,15 @@ def test_preferred_puts_the_goal_first_and_drops_failing_points():
     assert sizing.preferred(ranked, found, goal=600) == [FAST, SLOW]
     found = {BAD: corners(500, fails=1), SLOW: corners(590), FAST: corners(650)}
     assert sizing.preferred(ranked, found, goal=600) == [SLOW, FAST]
+
+
+def test_points_fold_network_widths_onto_the_narrowest_device():
+    folded = sizing.points(narrowest=0.65)
+    assert {point.network for point in folded} == {0.65}
+    assert len(folded) == len(set(folded))
+
+
+def test_preferred_puts_balanced_points_before_the_goal():
+    ranked = [(SLOW, {"balanced": True}), (FAST, {"balanced": False})]
+    found = {SLOW: corners(650), FAST: corners(590)}
+    assert sizing.preferred(ranked, found, goal=600) == [SLOW, FAST]
