@@ -62,6 +62,7 @@ AXES = {
     "out_n":   (0.65,),
     "out_p":   (0.6, 0.675),
 }
+DIFF_LENGTH = 0.29          # um of contacted diffusion beside a gate, for junction area and perimeter
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
 SETTING = re.compile(r"(\w+)=(\S+)")
 
@@ -111,8 +112,12 @@ def resize(text, point, outputs):
         if "w" not in settings:
             raise SizingError(f"{name} has no width: {line.strip()}")
         kind = role(name, model, drain, source, outputs)
-        width = float(settings["w"])
-        settings["w"] = f"{max(width, point.network) if kind == 'network' else getattr(point, kind):g}"
+        width = max(float(settings["w"]), point.network) if kind == "network" else getattr(point, kind)
+        settings["w"] = f"{width:g}"
+        # Drain and source junctions as if each stood alone, so that a wider device also carries
+        # its own diffusion load; without them the schematic favours wide networks.
+        settings.update({"ad": f"{width * DIFF_LENGTH:.5g}", "as": f"{width * DIFF_LENGTH:.5g}",
+                         "pd": f"{2 * (width + DIFF_LENGTH):.5g}", "ps": f"{2 * (width + DIFF_LENGTH):.5g}"})
         found.add(kind)
         words = " ".join(f"{key}={value}" for key, value in settings.items())
         lines.append(f"{name} {drain} {gate} {source} {bulk} {model} {words}")
@@ -593,8 +598,8 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
 
 
-def render(results, run):
-    """doc/sizing.rst from the sweep records of every cell."""
+def render(results, run, hazard=None, hazard_run=None):
+    """doc/sizing.rst from the sweep records of every cell and, where given, the hazard bench."""
     out = ["..", "   sizing.rst : written by benches/sizing.py --doc from the sweep records; do not edit", "",
            "#############", "Core sizing", "#############", ""]
     out += ["The core of every cell was sized by a sweep of three widths: the cross-coupled keeper pfets, the",
@@ -651,7 +656,22 @@ def render(results, run):
                                 for name, value in found["mismatch"].items() if isinstance(value, dict)) + ".", ""]
         else:
             out += ["The chosen point has not been run on the extracted layout.", ""]
+    if hazard is not None:
+        number = len(results) + 1
+        title = f"{number} Hazards"
+        out += [title, "=" * len(title), "",
+                "When one input of a cell rises while another falls, and the falling rails of the two pairs arrive",
+                "late, both pull-down networks conduct for a while and the output rail that should hold moves.",
+                "``benches/hazard.py`` (``make hazard``) switches the rising rails of every such pair of inputs",
+                "first and the falling rails a lag later, for every state of the other inputs in which the output",
+                f"holds, on the extracted netlists of the chosen sizes. These figures come from the run {hazard_run}.",
+                "", hazard_text(hazard).rstrip(), ""]
     return "\n".join(out).rstrip() + "\n"
+
+
+def hazard_text(result):
+    import hazard
+    return hazard.rst_table(result)
 
 
 def main(argv=None):
@@ -661,6 +681,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--confirm", action="store_true", help="run the committed sizes on the extracted layout")
     parser.add_argument("--doc", help="write doc/sizing.rst from the records, naming this run")
+    parser.add_argument("--hazard", help="hazard bench result to add to the document")
+    parser.add_argument("--hazard-run", help="the run that made the hazard result")
     args = parser.parse_args(argv)
     library = load_library()
     cells = args.cells or sorted(library)
@@ -673,7 +695,13 @@ def main(argv=None):
                 if not path.is_file():
                     raise SizingError(f"{path}: no sweep record")
                 records.append(json.loads(path.read_text()))
-            DOC.write_text(render(records, args.doc))
+            hazard = None
+            if args.hazard:
+                path = Path(args.hazard)
+                if not path.is_file() or not args.hazard_run:
+                    raise SizingError(f"{path}: no hazard result, or no run named for it")
+                hazard = json.loads(path.read_text())
+            DOC.write_text(render(records, args.doc, hazard, args.hazard_run))
             return
         for cell in cells:
             path = out / f"{cell}.json"

@@ -231,3 +231,8 @@ def test_preferred_puts_balanced_points_before_the_goal():
     ranked = [(SLOW, {"balanced": True}), (FAST, {"balanced": False})]
     found = {SLOW: corners(650), FAST: corners(590)}
     assert sizing.preferred(ranked, found, goal=600) == [SLOW, FAST]
+
+
+def test_resize_gives_every_device_its_own_junctions():
+    line = next(line for line in sizing.resize(AND2, POINT, {"X", "X_N"}).splitlines() if line.startswith("XNAN"))
+    assert f"ad={0.55 * sizing.DIFF_LENGTH:.5g}" in line and f"ps={2 * (0.55 + sizing.DIFF_LENGTH):.5g}" in line
