@@ -25,14 +25,15 @@ LIMITS = ROOT / "signoff" / "oprix.limits.toml"
 GRID = {"slews_ns": (0.01, 1.5), "loads_pf": (0.0005, 0.1)}
 POINTS = 7
 START_NS = 0.05
-MAX_STEP_PS = 2
+MAX_STEP_PS = 10
+MAX_STEP_PS_PER_PF = 400.0  # above 25 fF the output edges are slow enough for longer steps
 SETTLE_NS = 0.4
 SETTLE_NS_PER_PF = 25.0
 SLOW_SUPPLY = 1.7       # below this, windows are doubled
 SETTLED = 0.05          # share of the swing an output may lie off its rail at the window's end
-OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16"
+OPTIONS = "klu reltol=1e-4 chgtol=1e-16"
 LEAKAGE_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"
-TRANSIENT_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
+TRANSIENT_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap trtol=0.25"
 MEASURE = re.compile(r"^([RL]) (\d+) (.*)$")
 PAIR = re.compile(r"(\w+)=(\S*)")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -76,6 +77,36 @@ def grid():
 #------------------------------------------------------------------------------
 # Netlist
 #------------------------------------------------------------------------------
+
+def corner_models(path, section):
+    """The lines of one .lib section of the kit's model library, with absolute include paths."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"{path}: cannot read the models: {error}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [section]
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword == ".param":
+            lines.append(line.strip())
+        elif keyword in (".include", ".inc") and len(words) == 2:
+            included = path.parent / words[1].strip('"')
+            if not included.is_file():
+                raise CharError(f"{path}: section {section} includes {words[1]}, which is missing")
+            lines.append(f'.include "{included}"')
+        else:
+            raise CharError(f"{path}: cannot expand the line {line.strip()!r} of section {section}")
+    raise CharError(f"{path}: no complete .lib {section} section")
+
 
 def subckt_ports(path, cell):
     path = Path(path)
@@ -134,12 +165,29 @@ def window(corner, slew_ns, load_pf):
     return ramp, START_NS + ramp + settle
 
 
+def max_step_ps(load_pf):
+    return max(MAX_STEP_PS, MAX_STEP_PS_PER_PF * load_pf)
+
+
 def pwl(level, vdd, edge_at=None, ramp=None, end=None):
     if edge_at is None:
         return f"[ 0 {level * vdd:g} 1 {level * vdd:g} ]"
     other = 1 - level
     times = [f"{ns * 1e-9:.9g}" for ns in (edge_at, edge_at + ramp, end)]
     return f"[ 0 {level * vdd:g} {times[0]} {level * vdd:g} {times[1]} {other * vdd:g} {times[2]} {other * vdd:g} ]"
+
+
+def sources_of(logic):
+    inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
+    return [f"v{node(port)}" for port in ["VPWR", "VPB", *inputs]]
+
+
+def measure_names(logic):
+    """The names on each L (leakage) and R (run) line of the log, in their order."""
+    sources, outputs = sources_of(logic), logic.outputs
+    run = [f"{tag}_{node(pin)}" for pin in outputs for tag in ("t_mid", "t_low", "t_high", "v_end")]
+    return {"L": [*(f"i_{name}" for name in sources), *(f"v_{node(pin)}" for pin in outputs)],
+            "R": [*run, *(f"q_{name}" for name in sources)]}
 
 
 def deck(cell, logic, corner, netlist, models, axes=None):
@@ -153,13 +201,16 @@ def deck(cell, logic, corner, netlist, models, axes=None):
     axes = axes or grid()
     half, low, high = corner.vdd / 2, 0.2 * corner.vdd, 0.8 * corner.vdd
 
-    lines = [f"* {cell} at {corner.name}", f'.lib "{models}" {corner.process}', f'.include "{netlist}"',
+    # The corner's section of the kit's library is written out line by line. ngspice takes
+    # about ten seconds over a .lib line of that library and well under one over the section.
+    lines = [f"* {cell} at {corner.name}", *corner_models(models, corner.process), f'.include "{netlist}"',
              f".temp {corner.temp:g}", f".option {OPTIONS}"]
     lines += [f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies.items()]
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     lines += [f"c{node(pin)} {node(pin)} 0 1f" for pin in outputs]
     lines += [f"xdut {' '.join(node(port) for port in ports)} {cell}", ".control"]
-    sources = [f"v{node(port)}" for port in ["VPWR", "VPB", *inputs]]
+    sources, names = sources_of(logic), measure_names(logic)
+    lines.append("save " + " ".join([*(node(pin) for pin in outputs), *(f"{name}#branch" for name in sources)]))
 
     # Leakage in every legal state. A leaking cell draws well under a nanoamp, below what
     # the transient tolerances resolve, so the operating points run with tighter ones.
@@ -169,9 +220,11 @@ def deck(cell, logic, corner, netlist, models, axes=None):
             lines.append(f"alter @v{node(pin)}[pwl] = {pwl(state[pin], corner.vdd)}")
         lines += ["op", *(f"let i_{name} = i({name})" for name in sources)]
         lines += [f"let v_{node(pin)} = v({node(pin)})" for pin in outputs]
-        lines += [f"echo L {k} " + " ".join([*(f"i_{name}=$&i_{name}" for name in sources),
-                                             *(f"v_{node(pin)}=$&v_{node(pin)}" for pin in outputs)]), "destroy all"]
+        lines += [f"echo L {k} " + " ".join(f"{name}=$&{name}" for name in names["L"]), "destroy all"]
 
+    # The time step follows a tight truncation error, with a ceiling for the flat stretches.
+    # Trapezoidal steps are used because the integral of a source current then matches the
+    # charge moved. With Gear's, the energy at heavy loads drifts as the steps grow.
     lines.append(f"option {TRANSIENT_OPTIONS}")
 
     # One transient a pair event and grid point, both rails loaded alike
@@ -187,19 +240,15 @@ def deck(cell, logic, corner, netlist, models, axes=None):
                     lines.append(f"alter @v{node(pin)}[pwl] = "
                                  + pwl(event.before[pin], corner.vdd, START_NS if moves else None, ramp, end + 1))
                 lines += [f"alter c{node(pin)} = {load * 1e-12:.6g}" for pin in outputs]
-                lines.append(f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}")
-                names = []
+                lines.append(f"tran 1e-12 {end * 1e-9:.9g} 0 {max_step_ps(load) * 1e-12:.6g}")
                 for pin in outputs:
                     way = "rise" if event.after[pin] > event.before[pin] else "fall"
                     for tag, level in (("mid", half), ("low", low), ("high", high)):
                         lines.append(f"meas tran t_{tag}_{node(pin)} when v({node(pin)})={level:g} {way}=last")
-                        names.append(f"t_{tag}_{node(pin)}")
                     lines.append(f"meas tran v_end_{node(pin)} find v({node(pin)}) at={(end - 0.001) * 1e-9:.9g}")
-                    names.append(f"v_end_{node(pin)}")
                 for name in sources:
                     lines.append(f"meas tran q_{name} integ i({name}) from=0 to={end * 1e-9:.9g}")
-                    names.append(f"q_{name}")
-                lines += [f"echo R {k} " + " ".join(f"{name}=$&{name}" for name in names), "destroy all"]
+                lines += [f"echo R {k} " + " ".join(f"{name}=$&{name}" for name in names["R"]), "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", runs, sources
 
@@ -229,8 +278,9 @@ def run_ngspice(text, folder, minutes=30):
 # Reduction
 #------------------------------------------------------------------------------
 
-def parse_log(log, leakage_count, run_count):
-    """{"L": {k: {name: value}}, "R": {k: {name: value}}} from the echo lines; every line must read."""
+def parse_log(log, leakage_count, run_count, names=None):
+    """{"L": {k: {name: value}}, "R": {k: {name: value}}} from the echo lines; every line must read and,
+    given names, hold exactly the measures of names[kind]."""
     found = {"L": {}, "R": {}}
     for line in log.splitlines():
         if not line.startswith(("L ", "R ")):
@@ -239,6 +289,8 @@ def parse_log(log, leakage_count, run_count):
         if not match:
             raise CharError(f"cannot read the ngspice line {line!r}")
         kind, k, rest = match.group(1), int(match.group(2)), match.group(3)
+        if k in found[kind]:
+            raise CharError(f"ngspice gave two {kind} lines for run {k}")
         values = {}
         for word in rest.split():
             pair = PAIR.fullmatch(word)
@@ -251,11 +303,19 @@ def parse_log(log, leakage_count, run_count):
             if not math.isfinite(number):
                 raise CharError(f"a measure is not finite: {word!r}")
             values[pair.group(1)] = number
+        missing = [name for name in names[kind] if name not in values] if names else []
+        extra = [name for name in values if name not in names[kind]] if names else []
+        if missing or extra:
+            told = ", ".join([*(f"no {name}" for name in missing), *(f"an unknown {name}" for name in extra)])
+            raise CharError(f"the ngspice line {kind} {k} has {told}")
         found[kind][k] = values
     for kind, count in (("L", leakage_count), ("R", run_count)):
         missing = [k for k in range(count) if k not in found[kind]]
         if missing:
             raise CharError(f"ngspice gave no {kind} line for run {missing[0]} (of {count})")
+        beyond = [k for k in found[kind] if k >= count]
+        if beyond:
+            raise CharError(f"ngspice gave the line {kind} {beyond[0]}, past the last run ({count - 1})")
     return found
 
 
@@ -354,7 +414,7 @@ def characterise(cell, corner_name, netlist, out, folder):
     started = time.monotonic()
     text, runs, sources = deck(cell, logic, corner, Path(netlist).resolve(), kit_file("models"))
     log = run_ngspice(text, Path(folder))
-    measured = parse_log(log, 2 ** len(logic.inputs), len(runs))
+    measured = parse_log(log, 2 ** len(logic.inputs), len(runs), measure_names(logic))
     result = reduce(cell, logic, corner, runs, sources, measured)
     result["seconds"] = round(time.monotonic() - started, 1)
     result["transients"] = len(runs)

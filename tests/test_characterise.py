@@ -1,8 +1,9 @@
 #==============================================================================
-# test_characterise.py : ngspice log reading, netlist ports and cell logic
+# test_characterise.py : deck, ngspice log, netlist ports and cell logic
 #==============================================================================
 
 import itertools
+import re
 import sys
 from pathlib import Path
 
@@ -10,10 +11,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
-from characterise import CharError, Corner, events, geometric, main, parse_log, reduce, subckt_ports
+sys.path.insert(0, str(ROOT / "layout"))
+from characterise import (TRANSIENT_OPTIONS, CharError, Corner, corner_models, deck, events, geometric, grid, main,
+                          max_step_ps, measure_names, parse_log, reduce, subckt_ports)
+from kit import kit_file
 from logic import CellLogic, complement_network, evaluate, parse
 
 AND2       = "oprix_dcvsl__and2_1"
+AO21       = "oprix_dcvsl__ao21_1"
 CORNER     = Corner("ss_125C_1v60", "ss", 1.6, 125.0)
 KIT_SLEWS  = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 GOOD_LOG   = """\
@@ -23,6 +28,21 @@ Note: a line that is not a measure
 L 1 i_vvpwr=-2e-12 i_vvpb=3.5e-16
 R 0 t_mid_x=1.2e-10 v_end_x=1.8 q_vvpwr=-4e-15
 """
+NAMES      = {"L": ["i_vvpwr", "i_vvpb"], "R": ["t_mid_x", "v_end_x", "q_vvpwr"]}
+GOOD_RUN   = "R 0 t_mid_x=1.2e-10 v_end_x=1.8 q_vvpwr=-4e-15"
+MODELS     = """\
+* models
+.lib tt
+.param corner_factor=1
+.include typical.spice
+.endl tt
+
+.lib ss
+* slow
+.param corner_factor=1
+.include "slow/fet.spice"
+.endl ss
+"""
 
 
 #------------------------------------------------------------------------------
@@ -30,32 +50,89 @@ R 0 t_mid_x=1.2e-10 v_end_x=1.8 q_vvpwr=-4e-15
 #------------------------------------------------------------------------------
 
 def test_good_log_reads():
-    found = parse_log(GOOD_LOG, 2, 1)
+    found = parse_log(GOOD_LOG, 2, 1, NAMES)
     assert found["L"] == {0: {"i_vvpwr": -1.25e-12, "i_vvpb": 0.0}, 1: {"i_vvpwr": -2e-12, "i_vvpb": 3.5e-16}}
     assert found["R"] == {0: {"t_mid_x": 1.2e-10, "v_end_x": 1.8, "q_vvpwr": -4e-15}}
 
 
 @pytest.mark.parametrize("line, message", [
-    ("R x t=1",                      r"cannot read the ngspice line 'R x t=1'"),
-    ("R 0 t_mid_x 1.2e-10",          r"cannot read 't_mid_x' in the ngspice line"),
-    ("R 0 t_mid_x= v_end_x=1.8",     r"a measure failed: 't_mid_x='"),
-    ("R 0 t_mid_x=nan v_end_x=1.8",  r"a measure is not finite: 't_mid_x=nan'"),
+    ("R x t=1",                                    r"cannot read the ngspice line 'R x t=1'"),
+    ("R 0 t_mid_x 1.2e-10",                        r"cannot read 't_mid_x' in the ngspice line"),
+    ("R 0 t_mid_x= v_end_x=1.8 q_vvpwr=-4e-15",    r"a measure failed: 't_mid_x='"),
+    ("R 0 t_mid_x=nan v_end_x=1.8 q_vvpwr=-4e-15", r"a measure is not finite: 't_mid_x=nan'"),
+    ("R 0 t_mid_x=1.2e-10 q_vvpwr=-4e-15",         r"the ngspice line R 0 has no v_end_x$"),
+    ("R 0 t_mid_x=1.2e-10 v_end_x=1.8 q_vvpwr=-4e-15 t_low_x=1e-10",
+                                                   r"the ngspice line R 0 has an unknown t_low_x$"),
 ])
 def test_bad_run_line_fails(line, message):
-    log = GOOD_LOG.replace("R 0 t_mid_x=1.2e-10 v_end_x=1.8 q_vvpwr=-4e-15", line)
+    log = GOOD_LOG.replace(GOOD_RUN, line)
     with pytest.raises(CharError, match=message):
-        parse_log(log, 2, 1)
+        parse_log(log, 2, 1, NAMES)
 
 
 def test_missing_run_line_fails():
     with pytest.raises(CharError, match=r"no R line for run 1 \(of 2\)"):
-        parse_log(GOOD_LOG, 2, 2)
+        parse_log(GOOD_LOG, 2, 2, NAMES)
 
 
 def test_missing_leakage_line_fails():
     log = GOOD_LOG.replace("L 1 i_vvpwr=-2e-12 i_vvpb=3.5e-16\n", "")
     with pytest.raises(CharError, match=r"no L line for run 1 \(of 2\)"):
-        parse_log(log, 2, 1)
+        parse_log(log, 2, 1, NAMES)
+
+
+def test_repeated_run_line_fails():
+    with pytest.raises(CharError, match=r"two R lines for run 0"):
+        parse_log(GOOD_LOG + GOOD_RUN + "\n", 2, 1, NAMES)
+
+
+def test_run_line_past_the_last_fails():
+    with pytest.raises(CharError, match=r"the line R 1, past the last run \(0\)"):
+        parse_log(GOOD_LOG + GOOD_RUN.replace("R 0", "R 1") + "\n", 2, 1, NAMES)
+
+
+#------------------------------------------------------------------------------
+# Models
+#------------------------------------------------------------------------------
+
+@pytest.fixture
+def models(tmp_path):
+    (tmp_path / "slow").mkdir()
+    (tmp_path / "slow" / "fet.spice").write_text("* fet\n")
+    (tmp_path / "typical.spice").write_text("* fet\n")
+    path = tmp_path / "models.lib.spice"
+    path.write_text(MODELS)
+    return path
+
+
+def test_corner_section_expands_with_absolute_paths(models):
+    fet = models.parent / "slow" / "fet.spice"
+    assert corner_models(models, "ss") == [".param corner_factor=1", f'.include "{fet}"']
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".lib ss\n",                 ".lib sf\n",                  r"no complete .lib ss section"),
+    (".endl ss\n",                "",                           r"no complete .lib ss section"),
+    ('.include "slow/fet.spice"', ".include slow/absent.spice", r"includes slow/absent.spice, which is missing"),
+    ("* slow\n",                  ".lib other.spice tt\n",      r"cannot expand the line '.lib other.spice tt'"),
+    ("* slow\n",                  "+ corner_factor=1\n",        r"cannot expand the line '\+ corner_factor=1'"),
+])
+def test_bad_corner_section_fails(models, old, new, message):
+    models.write_text(MODELS.replace(old, new))
+    with pytest.raises(CharError, match=message):
+        corner_models(models, "ss")
+
+
+def test_missing_model_library_fails(tmp_path):
+    with pytest.raises(CharError, match="cannot read the models"):
+        corner_models(tmp_path / "absent.lib.spice", "ss")
+
+
+@pytest.mark.parametrize("section", ["tt", "ss"])
+def test_kit_sections_expand(section):
+    lines = corner_models(kit_file("models"), section)
+    assert any(line.endswith(f'parameters_fet_{section}.spice"') for line in lines)
+    assert any(line.endswith('models_fet.spice"') for line in lines)
 
 
 #------------------------------------------------------------------------------
@@ -138,3 +215,94 @@ def test_unsettled_output_fails():
     measured = {"L": leakage, "R": {0: {"v_end_x": 0.5 * CORNER.vdd, "v_end_x_n": 0.0}}}
     with pytest.raises(CharError, match="X has not settled by"):
         reduce(AND2, logic, CORNER, [{"event": event, "slew": 0, "load": 0}], ["vvpwr", "vvpb"], measured)
+
+
+@pytest.mark.parametrize("charges", [(2e-15, 5e-15, 3e-15), (5e-15, 3e-15, 2e-15), (3e-15, 2e-15, 5e-15)])
+def test_pin_capacitance_is_the_greatest_over_side_states(charges):
+    logic = CellLogic(AO21, ["A1", "A2", "B1"], "X", "(A1 & A2) | B1")
+    axes = {"slews_ns": [0.05], "loads_pf": [0.0005]}
+    sources = ["vvpwr", "vvpb", *(f"v{pin.lower()}" for true in logic.inputs for pin in (true, true + "_N"))]
+    leakage = {k: {**{f"i_{name}": 0.0 for name in sources}, "v_x": 0.0, "v_x_n": 0.0} for k in range(8)}
+    runs, measured, rising = [], {"L": leakage, "R": {}}, iter(charges)
+    for k, event in enumerate(events(logic)):
+        values = {f"q_{name}": -1e-15 for name in sources}
+        for pin in ("X", "X_N"):
+            tag = pin.lower()
+            values |= {f"t_mid_{tag}": 2e-10, f"t_low_{tag}": 1.9e-10, f"t_high_{tag}": 2.1e-10,
+                       f"v_end_{tag}": event.after[pin] * CORNER.vdd}
+        if (event.pin, event.edge) == ("B1", "rise"):
+            values["q_vb1"] = -next(rising)
+        runs.append({"event": event, "slew": 0, "load": 0})
+        measured["R"][k] = values
+    result = reduce(AO21, logic, CORNER, runs, sources, measured, axes)
+    assert result["capacitance_pf"]["B1"]["rise"] == pytest.approx(5e-15 * 1e12 / CORNER.vdd)
+    assert result["capacitance_pf"]["B1"]["fall"] == pytest.approx(1e-15 * 1e12 / CORNER.vdd)
+
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+
+@pytest.fixture
+def and2_deck(tmp_path, models):
+    netlist = tmp_path / "and2.spice"
+    netlist.write_text(f".subckt {AND2} A A_N B B_N VGND VNB VPB VPWR X X_N\n.ends\n")
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    text, runs, sources = deck(AND2, logic, CORNER, netlist, models)
+    return text.splitlines(), runs, sources, measure_names(logic)
+
+
+@pytest.mark.parametrize("load_pf, step_ps", [
+    (0.0005, 10.0),
+    (0.0249, 10.0),
+    (0.025,  10.0),
+    (0.0251, 10.04),
+    (0.1,    40.0),
+])
+def test_max_step_is_the_greater_of_floor_and_load_share(load_pf, step_ps):
+    assert max_step_ps(load_pf) == pytest.approx(step_ps)
+
+
+def test_deck_has_one_transient_a_run_with_its_load_step(and2_deck):
+    lines, runs, _, _ = and2_deck
+    transients = [line for line in lines if line.startswith("tran ")]
+    assert len(transients) == len(runs) == 4 * 49
+    load, steps = None, []
+    for line in lines:
+        if line.startswith("alter cx ="):
+            load = float(line.split("=")[1]) * 1e12
+        elif line.startswith("tran "):
+            steps.append((load, float(line.split()[4]) * 1e12))
+    assert sorted({load for load, _ in steps}) == pytest.approx(grid()["loads_pf"], rel=1e-5)
+    assert {step for _, step in steps} > {10.0}
+    for load, step in steps:
+        assert step == pytest.approx(max_step_ps(load), rel=1e-5)
+
+
+def test_deck_saves_every_measured_vector(and2_deck):
+    lines, _, _, _ = and2_deck
+    saves = [line for line in lines if line.startswith("save ")]
+    assert len(saves) == 1
+    saved = set(saves[0].split()[1:])
+    used = set()
+    for line in lines:
+        if line.startswith(("meas ", "let ")):
+            used |= {name.lower() for name in re.findall(r"\bv\((\w+)\)", line)}
+            used |= {f"{name.lower()}#branch" for name in re.findall(r"\bi\((\w+)\)", line)}
+    assert used and used <= saved
+
+
+def test_deck_echoes_exactly_the_names_it_expects(and2_deck):
+    lines, runs, _, names = and2_deck
+    for kind, count in (("L", 4), ("R", len(runs))):
+        echoes = [line for line in lines if line.startswith(f"echo {kind} ")]
+        assert len(echoes) == count
+        for line in echoes:
+            assert [word.split("=")[0] for word in line.split()[3:]] == names[kind]
+
+
+def test_transient_options_follow_the_leakage_points(and2_deck):
+    lines, _, _, _ = and2_deck
+    last_op = max(k for k, line in enumerate(lines) if line == "op")
+    first_tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(f"option {TRANSIENT_OPTIONS}") in range(last_op, first_tran)
