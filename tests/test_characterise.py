@@ -301,6 +301,20 @@ def test_deck_echoes_exactly_the_names_it_expects(and2_deck):
             assert [word.split("=")[0] for word in line.split()[3:]] == names[kind]
 
 
+def test_deck_measures_every_echoed_name_of_its_run(and2_deck):
+    lines, _, _, names = and2_deck
+    measured, checked = [], 0
+    for line in lines:
+        if line.startswith("tran "):
+            measured = []
+        elif line.startswith("meas tran "):
+            measured.append(line.split()[2])
+        elif line.startswith("echo R "):
+            assert measured == names["R"]
+            checked += 1
+    assert checked == 4 * 49
+
+
 def test_transient_options_follow_the_leakage_points(and2_deck):
     lines, _, _, _ = and2_deck
     last_op = max(k for k, line in enumerate(lines) if line == "op")
