@@ -4,7 +4,10 @@
 
 import argparse
 import json
+import math
+import os
 import sys
+import time
 from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,15 +15,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
-from characterise import CharError, parse_log, run_ngspice, subckt_ports
+from characterise import CharError, Corner, parse_log, run_ngspice, subckt_ports
 from kit import KitError, kit_file
 from logic import LogicError, load_library
+from versus_kit_doc import OUR_LEFS, DocError, kit_area, our_area
 
 NETLISTS    = ROOT / "build" / "extracted"
 OUT         = ROOT / "build" / "bench" / "versus_kit.json"
-PROCESS     = "tt"
-VDD         = 1.80
-TEMP        = 27.0
+TYPICAL     = Corner("tt_027C_1v80", "tt", 1.80, 27.0)
+PROCESSES   = ("tt", "ss", "ff", "sf", "fs")
+PREFIX      = "oprix_dcvsl__"
 SLEW_NS     = 0.1224745     # 20% to 80%
 LOAD_F      = 7.071068e-15
 WINDOW_NS   = 10.0
@@ -39,6 +43,7 @@ PAIRS = {
     "oprix_dcvsl__xnor2_1": ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__xor2_1"),
     "oprix_dcvsl__d2s_1":   ("sky130_fd_sc_hd__buf_1",   None),
 }
+KIT_CELLS = [name for pair in PAIRS.values() for name in pair if name]
 
 
 #------------------------------------------------------------------------------
@@ -121,7 +126,7 @@ class Instance:
 
 
 def sides(cell, logic, netlists):
-    """{"ours": [Instance], "kit": [Instance]} for one Oprix cell and its kit pair."""
+    """{"ours": [Instance], "kit": [Instance]} for one Oprix cell and its kit pair; netlists maps cell to file."""
     ours = Instance("ours", cell, {pin: role for pin, role in zip(logic.outputs, ("true", "complement"))})
     true_cell, complement_cell = PAIRS[cell]
     kit = [Instance("kit", true_cell, {_kit_output(true_cell, logic, netlists): "true"})]
@@ -131,7 +136,7 @@ def sides(cell, logic, netlists):
 
 
 def _kit_output(cell, logic, netlists):
-    ports = subckt_ports(netlists / f"{cell}.spice", cell)
+    ports = subckt_ports(netlists[cell], cell)
     others = [port for port in ports if port not in logic.inputs + list(SUPPLIES + GROUNDS)]
     if set(logic.inputs) - set(ports) or len(others) != 1:
         raise CharError(f"{cell}: expected the inputs {', '.join(logic.inputs)} and one output, "
@@ -144,16 +149,21 @@ def level(logic, state, role):
     return value if role == "true" else 1 - value
 
 
-def source(pin, levels, ramp):
+def source(pin, levels, ramp, vdd):
     points = [(0.0, levels[0])]
     for k in range(1, len(levels)):
         edge = (k - 1) * WINDOW_NS + EDGE_AT_NS
         points += [(edge, levels[k - 1]), (edge + ramp, levels[k])]
-    text = " ".join(f"{ns * 1e-9:.9g} {bit * VDD:g}" for ns, bit in points)
+    text = " ".join(f"{ns * 1e-9:.9g} {bit * vdd:g}" for ns, bit in points)
     return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
 
 
-def deck(cell, logic, netlists, models):
+def kit_models(corner):
+    return f'.lib "{kit_file("models")}" {corner.process}'
+
+
+def deck(cell, logic, netlists, corner, models):
+    """The deck of one cell beside its pair; models is the line that loads the corner's models."""
     ramp = SLEW_NS / 0.6
     plan = windows(logic)
     if not plan:
@@ -163,27 +173,26 @@ def deck(cell, logic, netlists, models):
     rails = [pin for true in logic.inputs for pin in (true, true + "_N")]
     end = len(plan) * WINDOW_NS
 
-    lines = [f"* {cell} beside {' and '.join(name for name in PAIRS[cell] if name)}",
-             f'.lib "{models}" {PROCESS}']
-    lines += [f'.include "{netlists / f"{instance.cell}.spice"}"' for instance in instances]
-    lines += [f".temp {TEMP:g}", f".option {OPTIONS}", ""]
+    lines = [f"* {cell} beside {' and '.join(name for name in PAIRS[cell] if name)} at {corner.name}", models]
+    lines += [f'.include "{path}"' for path in dict.fromkeys(netlists[instance.cell] for instance in instances)]
+    lines += [f".temp {corner.temp:g}", f".option {OPTIONS}", ""]
 
     # Supplies of each cell
     for instance in instances:
-        lines += [f"{name} {name[1:]} 0 {VDD:g}" for name in instance.sources()]
+        lines += [f"{name} {name[1:]} 0 {corner.vdd:g}" for name in instance.sources()]
 
     # Inputs, both rails for ours and the true rail for the kit
     states = [before for _, before, _ in plan] + [flip(plan[-1][1], plan[-1][0])]
     for pin in logic.inputs:
-        lines.append(source(pin, [state[pin] for state in states], ramp))
-        lines.append(source(pin + "_N", [1 - state[pin] for state in states], ramp))
+        lines.append(source(pin, [state[pin] for state in states], ramp, corner.vdd))
+        lines.append(source(pin + "_N", [1 - state[pin] for state in states], ramp, corner.vdd))
 
     # Cells and loads
     for instance in instances:
         nodes = {pin: pin.lower() for pin in rails} | {ground: "0" for ground in GROUNDS}
         nodes |= {supply: instance.node(supply) for supply in SUPPLIES}
         nodes |= {port: instance.node(port) for port in instance.outputs}
-        ports = subckt_ports(netlists / f"{instance.cell}.spice", instance.cell)
+        ports = subckt_ports(netlists[instance.cell], instance.cell)
         if unknown := [port for port in ports if port not in nodes]:
             raise CharError(f"{instance.cell}: no node for the ports {' '.join(unknown)}")
         lines.append(f"x{instance.tag} {' '.join(nodes[port] for port in ports)} {instance.cell}")
@@ -200,7 +209,7 @@ def deck(cell, logic, netlists, models):
                 node = instance.node(port)
                 if counted:
                     way = "rise" if level(logic, after, role) else "fall"
-                    lines.append(f"meas tran t_{node}_{k} when v({node})={VDD / 2:g} {way}=last "
+                    lines.append(f"meas tran t_{node}_{k} when v({node})={corner.vdd / 2:g} {way}=last "
                                  f"from={start:.9g} to={stop:.9g}")
                     names.append(f"t_{node}")
                 lines.append(f"meas tran v_{node}_{k} find v({node}) at={stop - 0.01e-9:.9g}")
@@ -231,7 +240,7 @@ def event_energy(charges, rising, vdd, load):
     return -vdd * sum(charges) - rising * load * vdd ** 2
 
 
-def reduce(cell, logic, plan, groups, measured):
+def reduce(cell, logic, plan, groups, measured, corner):
     ramp = SLEW_NS / 0.6
     result = {"cell": cell, "kit_cells": [instance.cell for instance in groups["kit"]], "rails": {}, "events": []}
     for side, instances in groups.items():
@@ -246,9 +255,9 @@ def reduce(cell, logic, plan, groups, measured):
         for instances in groups.values():
             for instance in instances:
                 for port, role in instance.outputs.items():
-                    target = level(logic, after, role) * VDD
+                    target = level(logic, after, role) * corner.vdd
                     volts = values[f"v_{instance.node(port)}"]
-                    if abs(volts - target) > SETTLED * VDD:
+                    if abs(volts - target) > SETTLED * corner.vdd:
                         raise CharError(f"{instance.cell} {port} is at {volts:.3g} V, not {target:g} V, at the end "
                                         f"of window {k} ({pin} from {before})")
         if not counted:
@@ -269,7 +278,7 @@ def reduce(cell, logic, plan, groups, measured):
                     found[f"{role} {way}"] = delay
                     rising += way == "rise"
                 charges += [values[f"q_{name}"] for name in instance.sources()]
-            energy = event_energy(charges, rising, VDD, LOAD_F) * 1e15
+            energy = event_energy(charges, rising, corner.vdd, LOAD_F) * 1e15
             event[side] = {"delay_ps": found, "energy_fj": energy}
             delays[side] += found.items()
             energies[side].append(energy)
@@ -282,39 +291,162 @@ def reduce(cell, logic, plan, groups, measured):
 
 
 #------------------------------------------------------------------------------
+# Ratios
+#------------------------------------------------------------------------------
+
+def slowest(delays, what):
+    """The largest delay over every timed edge."""
+    if not delays:
+        raise CharError(f"{what} has no timed edge")
+    return max(delays.values())
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CharError(f"{what} is {value!r}, not a positive number")
+    return value
+
+
+def ratios(cell, found, areas):
+    """{figure: Oprix over kit pair} for the area, the slowest edge and the mean energy of an event."""
+    name = cell.removeprefix(PREFIX)
+    try:
+        ours, kit = found["ours"], found["kit"]
+        if set(ours["delay_ps"]) != set(kit["delay_ps"]):
+            raise CharError(f"{cell} was timed on {', '.join(sorted(ours['delay_ps']))} and its kit pair on "
+                            f"{', '.join(sorted(kit['delay_ps'])) or 'nothing'}")
+        pairs = {"area": areas,
+                 "edge": (slowest(ours["delay_ps"], cell), slowest(kit["delay_ps"], f"the kit pair of {cell}")),
+                 "energy": (ours["energy_fj"], kit["energy_fj"])}
+    except KeyError as error:
+        raise CharError(f"{cell}: the results hold no {error}") from None
+    figures = {}
+    for quantity, (mine, theirs) in pairs.items():
+        mine = _positive(mine, f"the {quantity} of {cell}")
+        theirs = _positive(theirs, f"the {quantity} of the kit pair of {cell}")
+        figures[f"{name}_{quantity}_ratio"] = mine / theirs
+    return figures
+
+
+def figure_lines(figures):
+    return [f"{name} = {value:.4f}" for name, value in figures.items()]
+
+
+#------------------------------------------------------------------------------
+# Signoff environment
+#------------------------------------------------------------------------------
+
+def _setting(environ, key):
+    text = environ.get(f"SIGNOFF_{key}", "").strip()
+    if not text:
+        raise CharError(f"SIGNOFF_{key} is not set; signoff sets it when it runs the bench")
+    return text
+
+
+def _number(environ, key):
+    text = _setting(environ, key)
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharError(f"SIGNOFF_{key} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise CharError(f"SIGNOFF_{key} is {text!r}, not a finite number")
+    return value
+
+
+def signoff_corner(environ):
+    """The corner that signoff runs the bench at."""
+    name, process = _setting(environ, "CORNER"), _setting(environ, "PROCESS")
+    if process not in PROCESSES:
+        raise CharError(f"SIGNOFF_PROCESS is {process!r}, not one of {', '.join(PROCESSES)}")
+    vdd, temp = _number(environ, "VDD"), _number(environ, "TEMP")
+    if vdd <= 0:
+        raise CharError(f"SIGNOFF_VDD is {vdd:g}, not a positive supply")
+    return Corner(name, process, vdd, temp)
+
+
+def signoff_path(environ, key, folder=False):
+    path = Path(_setting(environ, key))
+    if not (path.is_dir() if folder else path.is_file()):
+        raise CharError(f"SIGNOFF_{key} names {path}, which is no {'folder' if folder else 'file'}")
+    return path
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 
-def compare(cell, logic, netlists, models, folder):
-    text, plan, groups = deck(cell, logic, netlists, models)
+def compare(cell, logic, netlists, corner, models, folder):
+    text, plan, groups = deck(cell, logic, netlists, corner, models)
     log = run_ngspice(text, folder)
     measured = parse_log(log, 0, len(plan))
-    return reduce(cell, logic, plan, groups, measured)
+    return reduce(cell, logic, plan, groups, measured, corner)
 
 
-def main(argv=None):
+def compare_all(library, netlists, corner, models, folder, jobs):
+    if missing := [cell for cell in PAIRS if cell not in library]:
+        raise CharError(f"{', '.join(missing)} not in char/library.toml")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {cell: pool.submit(compare, cell, library[cell], netlists, corner, models, folder / cell)
+                for cell in PAIRS}
+        return {cell: run.result() for cell, run in runs.items()}
+
+
+def bench(environ, lef, jobs):
+    """The ratios at signoff's corner, on the netlists and models that it gives."""
+    corner = signoff_corner(environ)
+    header, netlist = signoff_path(environ, "HEADER"), signoff_path(environ, "NETLIST")
+    folder = signoff_path(environ, "DIR", folder=True)
+    netlists = {name: netlist for name in [*PAIRS, *KIT_CELLS]}
+    cells = compare_all(load_library(), netlists, corner, f'.include "{header}"', folder, jobs)
+    figures = {}
+    for cell, found in cells.items():
+        figures |= ratios(cell, found, (our_area(cell, lef), kit_area(found["kit_cells"])))
+    return corner, figures
+
+
+def stand_alone(netlists, out, jobs):
+    """The results at the typical corner, written for the datasheet."""
+    netlists = {name: Path(netlists).resolve() / f"{name}.spice" for name in [*PAIRS, *KIT_CELLS]}
+    cells = compare_all(load_library(), netlists, TYPICAL, kit_models(TYPICAL), out.parent / out.stem, jobs)
+    result = {"process": TYPICAL.process, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp, "slew_ns": SLEW_NS,
+              "load_ff": LOAD_F * 1e15, "window_ns": WINDOW_NS, "cells": cells}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return cells
+
+
+def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description="Run every Oprix cell beside its kit pair.")
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted netlists")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as a signoff bench at its corner and print the ratios; writes no results file")
+    parser.add_argument("--lef", default=str(OUR_LEFS), help="folder of the library's LEF, for the area ratios")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs takes a count of at least 1")
+    environ = os.environ if environ is None else environ
+
+    # Signoff bench
+    if args.signoff:
+        started = time.monotonic()
+        try:
+            corner, figures = bench(environ, args.lef, args.jobs)
+        except (CharError, KitError, LogicError, DocError) as error:
+            sys.exit(f"versus_kit: {error}")
+        print("\n".join(figure_lines(figures)))
+        print(f"versus_kit ran {len(PAIRS)} pairs at {corner.name} in {time.monotonic() - started:.0f} s")
+        return
+
+    # Results for the datasheet
     out = Path(args.out)
     out.unlink(missing_ok=True)
     try:
-        library = load_library()
-        models = kit_file("models")
-        if missing := [cell for cell in PAIRS if cell not in library]:
-            raise CharError(f"{', '.join(missing)} not in char/library.toml")
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            runs = {cell: pool.submit(compare, cell, library[cell], Path(args.netlists).resolve(), models,
-                                      out.parent / out.stem / cell) for cell in PAIRS}
-            cells = {cell: run.result() for cell, run in runs.items()}
+        cells = stand_alone(args.netlists, out, args.jobs)
     except (CharError, KitError, LogicError) as error:
         sys.exit(f"versus_kit: {error}")
-
-    result = {"process": PROCESS, "vdd": VDD, "temp": TEMP, "slew_ns": SLEW_NS, "load_ff": LOAD_F * 1e15,
-              "window_ns": WINDOW_NS, "cells": cells}
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1) + "\n")
     for cell, found in cells.items():
         ours, kit = found["ours"], found["kit"]
         worst = max(ours["delay_ps"].values()) / max(kit["delay_ps"].values())
