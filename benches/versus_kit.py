@@ -418,8 +418,8 @@ def stand_alone(netlists, out, jobs):
 
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description="Run every Oprix cell beside its kit pair.")
-    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted netlists")
-    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--netlists", help=f"folder of the extracted netlists (default {NETLISTS.relative_to(ROOT)})")
+    parser.add_argument("--out", help=f"results file (default {OUT.relative_to(ROOT)})")
     parser.add_argument("--signoff", action="store_true",
                         help="run as a signoff bench at its corner and print the ratios; writes no results file")
     parser.add_argument("--lef", default=str(OUR_LEFS), help="folder of the library's LEF, for the area ratios")
@@ -427,6 +427,8 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs takes a count of at least 1")
+    if args.signoff and (args.netlists or args.out):
+        parser.error("--signoff takes its netlists from signoff and writes no results file")
     environ = os.environ if environ is None else environ
 
     # Signoff bench
@@ -441,10 +443,10 @@ def main(argv=None, environ=None):
         return
 
     # Results for the datasheet
-    out = Path(args.out)
+    out = Path(args.out or OUT)
     out.unlink(missing_ok=True)
     try:
-        cells = stand_alone(args.netlists, out, args.jobs)
+        cells = stand_alone(args.netlists or NETLISTS, out, args.jobs)
     except (CharError, KitError, LogicError) as error:
         sys.exit(f"versus_kit: {error}")
     for cell, found in cells.items():

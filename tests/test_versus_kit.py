@@ -184,6 +184,13 @@ def test_bench_without_its_inputs_prints_nothing(tmp_path, capsys, key, value, m
     assert capsys.readouterr().out == ""
 
 
+def test_bench_refuses_stand_alone_options(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        bench_main(["--signoff", "--out", str(tmp_path / "versus_kit.json")], signoff_environment(tmp_path))
+    assert "--signoff takes its netlists from signoff" in capsys.readouterr().err
+    assert not (tmp_path / "versus_kit.json").exists()
+
+
 def test_bench_without_kit_cells_fails(tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CASES.joinpath("versus_kit_unknown_device.spice").read_text().split(".subckt sky130")[0])
@@ -192,14 +199,17 @@ def test_bench_without_kit_cells_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-# Signoff drops a printed figure that no row names, so every figure needs its row.
+# Signoff drops a printed figure that no row names, and only notes a stretch row
+# that is not measured, so every figure needs its row and its goal.
 def test_signoff_bench_names_every_cell_and_figure():
     config = tomllib.loads((ROOT / "signoff" / "oprix.toml").read_text())
     entry = next(entry for entry in config["bench"] if entry["name"] == "versus_kit")
     assert sorted(entry["cell"]) == sorted([*PAIRS, *KIT_CELLS])
-    figures = {row["figure"] for row in config["spec"] if row["figure"].startswith("versus_kit.")}
-    assert figures == {f"versus_kit.{cell.removeprefix(PREFIX)}_{quantity}_ratio"
-                       for cell in PAIRS for quantity in ("area", "edge", "energy")}
+    names = {f"{cell.removeprefix(PREFIX)}_{quantity}_ratio" for cell in PAIRS for quantity in ("area", "edge", "energy")}
+    rows = {row["name"]: row["figure"] for row in config["spec"] if row["figure"].startswith("versus_kit.")}
+    assert rows == {name: f"versus_kit.{name}" for name in names}
+    goals = {goal["figure"] for goal in config["goal"] if goal["figure"].removeprefix("spec.") in names}
+    assert goals == {f"spec.{name}" for name in names}
 
 
 def test_bench_fails_when_ngspice_fails(tmp_path, capsys):
