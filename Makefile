@@ -92,7 +92,7 @@ benches: build/bench/temperature.json build/bench/versus_kit.json
 build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC)
 	$(PYTHON) benches/temperature.py --jobs $(JOBS)
 
-build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py $(CHARSRC)
+build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py char/versus_kit_doc.py $(CHARSRC)
 	$(PYTHON) benches/versus_kit.py
 
 # Glitch of held outputs against the lag between rails, outside make all

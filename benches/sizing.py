@@ -644,18 +644,26 @@ def render(results, run, hazard=None, hazard_run=None):
         rows = [[point_text(entry["point"]), *(f"{entry[name]['fails']} / {entry[name]['worst_ps']:.1f} ps"
                                                for name in MISMATCH)] for entry in result["mismatch"]]
         out += [table(["widths", *MISMATCH], rows), ""]
-        if "extracted" in result:
-            found = result["extracted"]
-            out += [f"On the extracted layout of the chosen point the slowest edge is {found['slowest_ps']:.1f} ps, the "
-                    f"largest rise-fall difference {found['spread_ps']:.1f} ps and the slew ratio "
-                    f"{found['slew_ratio']:.2f}. The flip bench gave "
-                    + ", ".join(f"{value['delay_ps']:.1f} ps ({value['fails']} failed) at {name}"
-                                for name, value in found["corners"].items())
-                    + ", and the mismatch runs "
-                    + ", ".join(f"{value['fails']} failures and {value['worst_ps']:.1f} ps at {name}"
-                                for name, value in found["mismatch"].items() if isinstance(value, dict)) + ".", ""]
+        runs = result.get("extracted", [])
+        if runs:
+            out += ["The sizes below ran on their extracted layouts (delays in ps at the typical corner, flip delays in",
+                    "ps with failures in brackets, and mismatch failures with the worst delay).", ""]
+            rows = []
+            for found in runs:
+                mark = " (chosen)" if found["point"] == chosen else " (start)" if found["point"] == committed else ""
+                rows.append([point_text(found["point"]) + mark, f"{found['area_um2']:.2f}", f"{found['slowest_ps']:.1f}",
+                         f"{found['spread_ps']:.1f}",
+                             f"{found['slew_ratio']:.2f}",
+                             *(f"{value['delay_ps']:.1f} ({value['fails']})" for value in found["corners"].values()),
+                             *(f"{found['mismatch'][name]['fails']} / {found['mismatch'][name]['worst_ps']:.1f}"
+                               for name in MISMATCH)])
+            names = list(runs[0]["corners"])
+            out += [table(["widths", "area", "slowest edge", "rise-fall", "slew ratio", *names,
+                           *(f"{name} mismatch" for name in MISMATCH)], rows), ""]
         else:
-            out += ["The chosen point has not been run on the extracted layout.", ""]
+            out += ["No point has been run on the extracted layout.", ""]
+        held = asdict(current_point(cell, load_library()[cell]))
+        out += [holding(held, chosen, committed, runs), ""]
     if hazard is not None:
         number = len(results) + 1
         title = f"{number} Hazards"
@@ -667,6 +675,19 @@ def render(results, run, hazard=None, hazard_run=None):
                 f"holds, on the extracted netlists of the chosen sizes. These figures come from the run {hazard_run}.",
                 "", hazard_text(hazard).rstrip(), ""]
     return "\n".join(out).rstrip() + "\n"
+
+
+def holding(held, chosen, committed, runs):
+    """The sentence that says which point the committed schematic holds, and why."""
+    if held == chosen:
+        return "The committed schematic holds the chosen point."
+    found = {json.dumps(run["point"], sort_keys=True): run for run in runs}
+    new, old = found.get(json.dumps(chosen, sort_keys=True)), found.get(json.dumps(committed, sort_keys=True))
+    if held == committed and new and old and new["objective"] > old["objective"]:
+        return (f"The committed schematic keeps the start point, because on the extracted layouts the chosen point "
+                f"scores {new['objective']:.0f} ({new['slowest_ps']:.1f} ps, {new['area_um2']:.2f} um2) against "
+                f"{old['objective']:.0f} ({old['slowest_ps']:.1f} ps, {old['area_um2']:.2f} um2).")
+    return f"The committed schematic holds {point_text(held)}, which is not the chosen point."
 
 
 def hazard_text(result):
@@ -709,8 +730,10 @@ def main(argv=None):
                 if not path.is_file():
                     raise SizingError(f"{path}: no sweep record to confirm")
                 result = json.loads(path.read_text())
-                result["extracted"] = confirm(cell, out / cell / "extracted", jobs=args.jobs)
-                log_line = result["extracted"]
+                found = confirm(cell, out / cell / "extracted", jobs=args.jobs)
+                runs = [run for run in result.get("extracted", []) if run["point"] != found["point"]]
+                result["extracted"] = runs + [found]
+                log_line = found
                 print(f"{cell}: extracted slowest {log_line['slowest_ps']} ps, corners {log_line['corners']}")
             else:
                 result = sweep(cell, out / cell, jobs=args.jobs)

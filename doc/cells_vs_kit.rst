@@ -11,8 +11,8 @@ true input rails. This section sets every Oprix cell against such a pair for are
 pin access. A ratio is always the Oprix figure divided by the figure of the kit pair.
 
 Over the cells below, an Oprix cell takes 1.14 to 2.33 times the area of its kit pair. Its slowest
-output edge takes 1.46 to 1.59 times as long as the slowest edge of the pair, and it draws 2.21 to
-3.45 times the energy per event. The delay and energy figures come from the comparison bench at tt
+output edge takes 1.38 to 1.53 times as long as the slowest edge of the pair, and it draws 2.21 to
+3.52 times the energy per event. The delay and energy figures come from the comparison bench at tt
 1.80 V 27 C, ``benches/versus_kit.py``.
 
 1  Pairs and bench
@@ -78,8 +78,8 @@ cell                      edge      Oprix (ps)  kit pair (ps)  ratio
 ``oprix_dcvsl__xnor2_1``  Y fall         376.3          179.0   2.10
 ``oprix_dcvsl__xnor2_1``  Y_N rise       176.9          245.2   0.72
 ``oprix_dcvsl__xnor2_1``  Y_N fall       372.8          211.9   1.76
-``oprix_dcvsl__d2s_1``    X rise         161.9          151.0   1.07
-``oprix_dcvsl__d2s_1``    X fall         242.5          152.4   1.59
+``oprix_dcvsl__d2s_1``    X rise         132.8          151.0   0.88
+``oprix_dcvsl__d2s_1``    X fall         209.7          152.4   1.38
 ========================  ========  ==========  =============  =====
 
 4  Energy
@@ -97,7 +97,7 @@ cell                      events  Oprix (fJ)  kit pair (fJ)  ratio
 ``oprix_dcvsl__and2_1``        4       44.21          14.54   3.04
 ``oprix_dcvsl__ao21_1``       10       47.39          17.72   2.67
 ``oprix_dcvsl__xnor2_1``       8       46.85          21.21   2.21
-``oprix_dcvsl__d2s_1``         2       29.58           8.57   3.45
+``oprix_dcvsl__d2s_1``         2       30.19           8.57   3.52
 ========================  ======  ==========  =============  =====
 
 5  Pin access
@@ -127,6 +127,6 @@ cell                          signal pins  least points  total points  met1 OBS 
 ``oprix_dcvsl__xnor2_1``                6             1            10            1.35
 ``sky130_fd_sc_hd__xnor2_1``            3             1             7            0.00
 ``sky130_fd_sc_hd__xor2_1``             3             1             7            0.00
-``oprix_dcvsl__d2s_1``                  3             1             4            0.64
+``oprix_dcvsl__d2s_1``                  3             1             3            0.60
 ``sky130_fd_sc_hd__buf_1``              2             1             4            0.00
 ============================  ===========  ============  ============  ==============

@@ -236,3 +236,12 @@ def test_preferred_puts_balanced_points_before_the_goal():
 def test_resize_gives_every_device_its_own_junctions():
     line = next(line for line in sizing.resize(AND2, POINT, {"X", "X_N"}).splitlines() if line.startswith("XNAN"))
     assert f"ad={0.55 * sizing.DIFF_LENGTH:.5g}" in line and f"ps={2 * (0.55 + sizing.DIFF_LENGTH):.5g}" in line
+
+
+def test_holding_names_the_kept_point_and_its_reason():
+    chosen, start = sizing.asdict(FAST), sizing.asdict(SLOW)
+    run = lambda point, objective: {"point": point, "objective": objective, "slowest_ps": 300.0, "area_um2": 15.0}
+    assert sizing.holding(chosen, chosen, start, []) == "The committed schematic holds the chosen point."
+    assert "keeps the start point" in sizing.holding(start, chosen, start, [run(chosen, 5666), run(start, 4753)])
+    assert "not the chosen point" in sizing.holding(start, chosen, start, [run(chosen, 4753), run(start, 5666)])
+    assert "not the chosen point" in sizing.holding(start, chosen, start, [run(chosen, 5666)])

@@ -19,8 +19,8 @@ module oprix_dcvsl__d2s_1 (A, A_N, X
   assign X = A & ~A_N;
 
   specify
-    (A => X) = (0.1302, 0.2513);
-    (A_N => X) = (0.1302, 0.2513);
+    (A => X) = (0.0796, 0.1982);
+    (A_N => X) = (0.0796, 0.1982);
   endspecify
 endmodule
 `endcelldefine

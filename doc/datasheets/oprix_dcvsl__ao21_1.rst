@@ -26,18 +26,17 @@ X_N     ``!((A1 & A2) | B1)``  ``((A1_N|A2_N)&B1_N)&!((A1&A2)|B1)``
 2  Pins
 =======
 
-The pins are listed below. Input capacitance is the mean of the rise and fall values from
-characterisation at tt_027C_1v80 (``make lib``).
+The pins are listed below.
 
 ====  =========  ====================================
-Pin   Direction  Function or capacitance (fF)
+Pin   Direction  Function
 ====  =========  ====================================
-A1    input      1.300
-A1_N  input      1.253
-A2    input      1.142
-A2_N  input      1.229
-B1    input      0.929
-B1_N  input      1.118
+A1    input      true rail of input A1
+A1_N  input      complement rail of input A1
+A2    input      true rail of input A2
+A2_N  input      complement rail of input A2
+B1    input      true rail of input B1
+B1_N  input      complement rail of input B1
 X     output     ``((A1&A2)|B1)&!((A1_N|A2_N)&B1_N)``
 X_N   output     ``((A1_N|A2_N)&B1_N)&!((A1&A2)|B1)``
 VGND  ground     primary ground
@@ -46,7 +45,38 @@ VPB   bias       n-well bias
 VPWR  power      primary supply
 ====  =========  ====================================
 
-3  Area
+3  Capacitance and limits
+=========================
+
+The input capacitance below is the capacitance attribute of each input pin, the mean of its rise and
+fall values, in the Liberty views from characterisation at tt_027C_1v80 and at ss_125C_1v60
+(``make lib``).
+
+====  =================  =================
+Pin   tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
+====  =================  =================
+A1    1.30               1.27
+A1_N  1.25               1.22
+A2    1.14               1.11
+A2_N  1.23               1.20
+B1    0.929              0.904
+B1_N  1.12               1.09
+====  =================  =================
+
+The limits of each output are the max_transition and max_capacitance attributes of its Liberty pin.
+They equal the largest input transition and load of the Liberty tables (1500 ps and 100 fF), so
+every net within them is timed without extrapolation.
+
+======  ============  ===================  ====================
+Output  Corner        Max transition (ps)  Max capacitance (fF)
+======  ============  ===================  ====================
+X       tt_027C_1v80  1500                 100
+X       ss_125C_1v60  1500                 100
+X_N     tt_027C_1v80  1500                 100
+X_N     ss_125C_1v60  1500                 100
+======  ============  ===================  ====================
+
+4  Area
 =======
 
 The size below is that of the layout view (``make lef``). The width is counted in unithd sites of
@@ -58,7 +88,7 @@ Width (um)  Height (um)  Area (um2)  Sites
 6.440       2.720        17.5168     14
 ==========  ===========  ==========  =====
 
-4  Output swing
+5  Output swing
 ===============
 
 The table gives the lowest level that reads 1 and the highest level that reads 0 on each output over
@@ -74,7 +104,7 @@ X_N     tt_027C_1v80  1.80     1.8000        100.00        0.0000         0.00
 X_N     ss_125C_1v60  1.60     1.6000        100.00        0.0000         0.00
 ======  ============  =======  ============  ============  =============  =============
 
-5  Static current
+6  Static current
 =================
 
 The static current of each legal input state is its leakage power divided by the supply, from the DC
@@ -86,42 +116,71 @@ A1  A2  B1  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 ==  ==  ==  =================  =================
 0   0   0   0.315              6.39
 0   0   1   0.32               6.42
-0   1   0   0.316              6.4
+0   1   0   0.316              6.40
 0   1   1   0.32               6.42
-1   0   0   0.318              6.4
+1   0   0   0.318              6.40
 1   0   1   0.32               6.42
 1   1   0   0.316              6.41
-1   1   1   0.315              6.4
+1   1   1   0.315              6.40
 ==  ==  ==  =================  =================
 
-6  Delay
+7  Delay
 ========
 
 Delays run from the 50% point of the input to the 50% point of the output at an input transition of
-0.1224745 ns and a load of 0.007071068 pF on each output rail, point 4 of both Liberty table axes.
-Each is the largest over the arcs to that output, from the Liberty tables of characterisation at
+122.5 ps and a load of 7.071 fF on each output rail, point 4 of both Liberty table axes. Each is the
+largest over the arcs to that output, from the Liberty tables of characterisation at tt_027C_1v80
+and at ss_125C_1v60 (``make lib``).
+
+======  ====  =================  =================
+Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
+======  ====  =================  =================
+X       rise  179                271
+X       fall  338                531
+X_N     rise  175                267
+X_N     fall  348                546
+======  ====  =================  =================
+
+8  Energy
+=========
+
+The internal energy of one event of an input pair is the energy drawn from VPWR and VPB while both
+rails of the pair switch, less the leakage of the states before and after it and less the C V^2 of
+the output rail that rises into its load. The energy stored in the load is therefore excluded. The
+figures are taken at the point of section 7 from the internal_power tables of characterisation at
 tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 
-======  ====  =================  =================
-Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
-======  ====  =================  =================
-X       rise  0.1785             0.2705
-X       fall  0.3385             0.5313
-X_N     rise  0.1745             0.2673
-X_N     fall  0.3476             0.5458
-======  ====  =================  =================
+The Liberty shares each event equally between the internal_power groups of X and X_N that name the
+same input rail, so each figure is the rise_power of the rising rail plus the fall_power of the
+falling rail, both related to the true rail of the pair. The groups related to the complement rail
+hold the same event.
 
-7  Temperature
+More than one state of the other inputs lets B1 move the output. At each point the table of each
+output rail holds the event that is slowest to that rail, so a figure can combine the halves of two
+such events.
+
+=======  ================  =================  =================
+Input    Output edges      tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
+=======  ================  =================  =================
+A1/A1_N  X rise, X_N fall  46.1               39.8
+A1/A1_N  X fall, X_N rise  45.0               39.0
+A2/A2_N  X rise, X_N fall  45.1               39.3
+A2/A2_N  X fall, X_N rise  48.8               41.8
+B1/B1_N  X rise, X_N fall  52.7               44.7
+B1/B1_N  X fall, X_N rise  44.9               38.7
+=======  ================  =================  =================
+
+9  Temperature
 ==============
 
-The temperature bench (``benches/temperature.py``) repeats the delays of section 6 at -40, 27 and
+The temperature bench (``benches/temperature.py``) repeats the delays of section 7 at -40, 27 and
 125 C, with the tt models at 1.80 V and the ss models at 1.60 V. The spread is (d(125 C) - d(-40 C))
 / d(27 C), so a positive figure is a delay that grows with temperature.
 
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +6.80          +3.57
+X       rise  +6.80          +3.56
 X       fall  +8.82          +4.69
 X_N     rise  +10.32         +8.05
 X_N     fall  +4.24          +1.86

@@ -25,22 +25,46 @@ X       ``A``     ``A&!A_N``
 2  Pins
 =======
 
-The pins are listed below. Input capacitance is the mean of the rise and fall values from
-characterisation at tt_027C_1v80 (``make lib``).
+The pins are listed below.
 
-====  =========  ============================
-Pin   Direction  Function or capacitance (fF)
-====  =========  ============================
-A     input      0.912
-A_N   input      0.959
+====  =========  ==========================
+Pin   Direction  Function
+====  =========  ==========================
+A     input      true rail of input A
+A_N   input      complement rail of input A
 X     output     ``A&!A_N``
 VGND  ground     primary ground
 VNB   bias       p-well bias
 VPB   bias       n-well bias
 VPWR  power      primary supply
-====  =========  ============================
+====  =========  ==========================
 
-3  Area
+3  Capacitance and limits
+=========================
+
+The input capacitance below is the capacitance attribute of each input pin, the mean of its rise and
+fall values, in the Liberty views from characterisation at tt_027C_1v80 and at ss_125C_1v60
+(``make lib``).
+
+===  =================  =================
+Pin  tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
+===  =================  =================
+A    1.24               1.20
+A_N  1.21               1.18
+===  =================  =================
+
+The limits of each output are the max_transition and max_capacitance attributes of its Liberty pin.
+They equal the largest input transition and load of the Liberty tables (1500 ps and 100 fF), so
+every net within them is timed without extrapolation.
+
+======  ============  ===================  ====================
+Output  Corner        Max transition (ps)  Max capacitance (fF)
+======  ============  ===================  ====================
+X       tt_027C_1v80  1500                 100
+X       ss_125C_1v60  1500                 100
+======  ============  ===================  ====================
+
+4  Area
 =======
 
 The size below is that of the layout view (``make lef``). The width is counted in unithd sites of
@@ -52,7 +76,7 @@ Width (um)  Height (um)  Area (um2)  Sites
 3.220       2.720        8.7584      7
 ==========  ===========  ==========  =====
 
-4  Output swing
+5  Output swing
 ===============
 
 The table gives the lowest level that reads 1 and the highest level that reads 0 on each output over
@@ -66,7 +90,7 @@ X       tt_027C_1v80  1.80     1.8000        100.00        0.0000         0.00
 X       ss_125C_1v60  1.60     1.6000        100.00        0.0000         0.00
 ======  ============  =======  ============  ============  =============  =============
 
-5  Static current
+6  Static current
 =================
 
 The static current of each legal input state is its leakage power divided by the supply, from the DC
@@ -76,35 +100,54 @@ gives the true rail of each pair, and the complement rail sits at the opposite l
 =  =================  =================
 A  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 =  =================  =================
-0  0.312              6.36
-1  0.0201             0.466
+0  0.339              7.06
+1  0.0470             1.16
 =  =================  =================
 
-6  Delay
+7  Delay
 ========
 
 Delays run from the 50% point of the input to the 50% point of the output at an input transition of
-0.1224745 ns and a load of 0.007071068 pF on each output rail, point 4 of both Liberty table axes.
-Each is the largest over the arcs to that output, from the Liberty tables of characterisation at
+122.5 ps and a load of 7.071 fF on each output rail, point 4 of both Liberty table axes. Each is the
+largest over the arcs to that output, from the Liberty tables of characterisation at tt_027C_1v80
+and at ss_125C_1v60 (``make lib``).
+
+======  ====  =================  =================
+Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
+======  ====  =================  =================
+X       rise  133                180
+X       fall  210                302
+======  ====  =================  =================
+
+8  Energy
+=========
+
+The internal energy of one event of an input pair is the energy drawn from VPWR and VPB while both
+rails of the pair switch, less the leakage of the states before and after it and less the C V^2 of
+the output rail that rises into its load. The energy stored in the load is therefore excluded. The
+figures are taken at the point of section 7 from the internal_power tables of characterisation at
 tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 
-======  ====  =================  =================
-Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
-======  ====  =================  =================
-X       rise  0.1619             0.2447
-X       fall  0.2425             0.3627
-======  ====  =================  =================
+The Liberty puts half of each event in the internal_power group of X that names the input rail, so
+each figure is twice the rise_power or fall_power value of the group related to the true rail.
 
-7  Temperature
+=====  ============  =================  =================
+Input  Output edges  tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
+=====  ============  =================  =================
+A/A_N  X rise        30.2               24.9
+A/A_N  X fall        30.2               24.4
+=====  ============  =================  =================
+
+9  Temperature
 ==============
 
-The temperature bench (``benches/temperature.py``) repeats the delays of section 6 at -40, 27 and
+The temperature bench (``benches/temperature.py``) repeats the delays of section 7 at -40, 27 and
 125 C, with the tt models at 1.80 V and the ss models at 1.60 V. The spread is (d(125 C) - d(-40 C))
 / d(27 C), so a positive figure is a delay that grows with temperature.
 
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +2.13          +1.73
-X       fall  +3.02          -1.12
+X       rise  +1.60          -3.68
+X       fall  +2.28          -5.21
 ======  ====  =============  =============

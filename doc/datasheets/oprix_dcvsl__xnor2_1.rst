@@ -26,25 +26,53 @@ Y_N     ``A ^ B``     ``(A_N^B_N)&(A^B)``
 2  Pins
 =======
 
-The pins are listed below. Input capacitance is the mean of the rise and fall values from
-characterisation at tt_027C_1v80 (``make lib``).
+The pins are listed below.
 
-====  =========  ============================
-Pin   Direction  Function or capacitance (fF)
-====  =========  ============================
-A     input      1.250
-A_N   input      1.293
-B     input      2.378
-B_N   input      1.958
+====  =========  ==========================
+Pin   Direction  Function
+====  =========  ==========================
+A     input      true rail of input A
+A_N   input      complement rail of input A
+B     input      true rail of input B
+B_N   input      complement rail of input B
 Y     output     ``!(A^B)&!(A_N^B_N)``
 Y_N   output     ``(A_N^B_N)&(A^B)``
 VGND  ground     primary ground
 VNB   bias       p-well bias
 VPB   bias       n-well bias
 VPWR  power      primary supply
-====  =========  ============================
+====  =========  ==========================
 
-3  Area
+3  Capacitance and limits
+=========================
+
+The input capacitance below is the capacitance attribute of each input pin, the mean of its rise and
+fall values, in the Liberty views from characterisation at tt_027C_1v80 and at ss_125C_1v60
+(``make lib``).
+
+===  =================  =================
+Pin  tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
+===  =================  =================
+A    1.25               1.22
+A_N  1.29               1.26
+B    2.38               2.34
+B_N  1.96               1.92
+===  =================  =================
+
+The limits of each output are the max_transition and max_capacitance attributes of its Liberty pin.
+They equal the largest input transition and load of the Liberty tables (1500 ps and 100 fF), so
+every net within them is timed without extrapolation.
+
+======  ============  ===================  ====================
+Output  Corner        Max transition (ps)  Max capacitance (fF)
+======  ============  ===================  ====================
+Y       tt_027C_1v80  1500                 100
+Y       ss_125C_1v60  1500                 100
+Y_N     tt_027C_1v80  1500                 100
+Y_N     ss_125C_1v60  1500                 100
+======  ============  ===================  ====================
+
+4  Area
 =======
 
 The size below is that of the layout view (``make lef``). The width is counted in unithd sites of
@@ -56,7 +84,7 @@ Width (um)  Height (um)  Area (um2)  Sites
 7.360       2.720        20.0192     16
 ==========  ===========  ==========  =====
 
-4  Output swing
+5  Output swing
 ===============
 
 The table gives the lowest level that reads 1 and the highest level that reads 0 on each output over
@@ -72,7 +100,7 @@ Y_N     tt_027C_1v80  1.80     1.8000        100.00        0.0000         0.00
 Y_N     ss_125C_1v60  1.60     1.6000        100.00        0.0000         0.00
 ======  ============  =======  ============  ============  =============  =============
 
-5  Static current
+6  Static current
 =================
 
 The static current of each legal input state is its leakage power divided by the supply, from the DC
@@ -88,27 +116,54 @@ A  B  tt_027C_1v80 (nA)  ss_125C_1v60 (nA)
 1  1  0.32               6.43
 =  =  =================  =================
 
-6  Delay
+7  Delay
 ========
 
 Delays run from the 50% point of the input to the 50% point of the output at an input transition of
-0.1224745 ns and a load of 0.007071068 pF on each output rail, point 4 of both Liberty table axes.
-Each is the largest over the arcs to that output, from the Liberty tables of characterisation at
+122.5 ps and a load of 7.071 fF on each output rail, point 4 of both Liberty table axes. Each is the
+largest over the arcs to that output, from the Liberty tables of characterisation at tt_027C_1v80
+and at ss_125C_1v60 (``make lib``).
+
+======  ====  =================  =================
+Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
+======  ====  =================  =================
+Y       rise  178                280
+Y       fall  376                601
+Y_N     rise  178                280
+Y_N     fall  375                599
+======  ====  =================  =================
+
+8  Energy
+=========
+
+The internal energy of one event of an input pair is the energy drawn from VPWR and VPB while both
+rails of the pair switch, less the leakage of the states before and after it and less the C V^2 of
+the output rail that rises into its load. The energy stored in the load is therefore excluded. The
+figures are taken at the point of section 7 from the internal_power tables of characterisation at
 tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 
-======  ====  =================  =================
-Output  Edge  tt_027C_1v80 (ns)  ss_125C_1v60 (ns)
-======  ====  =================  =================
-Y       rise  0.1776             0.2798
-Y       fall  0.3763             0.6009
-Y_N     rise  0.1778             0.2798
-Y_N     fall  0.3752             0.5992
-======  ====  =================  =================
+The Liberty shares each event equally between the internal_power groups of Y and Y_N that name the
+same input rail, so each figure is the rise_power of the rising rail plus the fall_power of the
+falling rail, both related to the true rail of the pair. The groups related to the complement rail
+hold the same event.
 
-7  Temperature
+More than one state of the other inputs lets A and B move the output. At each point the table of
+each output rail holds the event that is slowest to that rail, so a figure can combine the halves of
+two such events.
+
+=====  ================  =================  =================
+Input  Output edges      tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
+=====  ================  =================  =================
+A/A_N  Y rise, Y_N fall  54.9               48.1
+A/A_N  Y fall, Y_N rise  55.5               48.5
+B/B_N  Y rise, Y_N fall  35.7               28.8
+B/B_N  Y fall, Y_N rise  36.1               29.2
+=====  ================  =================  =================
+
+9  Temperature
 ==============
 
-The temperature bench (``benches/temperature.py``) repeats the delays of section 6 at -40, 27 and
+The temperature bench (``benches/temperature.py``) repeats the delays of section 7 at -40, 27 and
 125 C, with the tt models at 1.80 V and the ss models at 1.60 V. The spread is (d(125 C) - d(-40 C))
 / d(27 C), so a positive figure is a delay that grows with temperature.
 
@@ -116,7 +171,7 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
 Y       rise  +11.15         +8.46
-Y       fall  +8.88          +4.34
-Y_N     rise  +11.20         +8.53
+Y       fall  +8.87          +4.35
+Y_N     rise  +11.20         +8.52
 Y_N     fall  +8.93          +4.45
 ======  ====  =============  =============

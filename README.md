@@ -54,7 +54,7 @@ Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use sta
 
 ## 5 Characterisation
 
-`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF, with a maximum step of 2 ps. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
+`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
 
 Block energy must be taken from ngspice, never from Liberty, because a power tool that toggles both rails of an input counts each event twice.
 
@@ -65,3 +65,11 @@ Block energy must be taken from ngspice, never from Liberty, because a power too
 `make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1, pins on the top and bottom edges) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it. `make synth-block` routes the same function from `rtl/oprix_cmp_reference.v`, synthesised by Yosys into the kit's cells, with the same settings.
 
 `block/sta.py` times both routed blocks in OpenSTA with their routed parasitics at tt_027C_1v80 and ss_125C_1v60. The kit ships no Liberty at 27 C or 125 C, so kit cells are timed from its tt_025C_1v80 and ss_100C_1v60 files until they are characterised. `block/extract.py` extracts each routed GDS with Magic, cells flattened, and `block/pathsim.py` simulates each STA critical path in ngspice with a sensitising vector found from the routed netlist. `block/report.py` writes `doc/block_report.rst` (`make report`), and `make study` adds the energy per comparison of 32 seeded random vectors, outside CI.
+
+The report also gives the rail skew at each dual-rail stage of the DCVSL critical path: the time by which the falling rail of a pair crosses half the supply after the rising one. `block/rail_skew_before.json`, written by `block/pathsim.py --record`, holds the skew of the cells before the core resizing, and the report sets it beside the present run.
+
+## 7 Core sizing and hazards
+
+`benches/sizing.py` (`make sizing`, outside CI) sizes the core of each cell on its schematic. It sweeps the keeper pfets, the narrow nfets of the pull-down networks and the output pfet, scores each point by its slowest edge and its largest rise-fall difference at 122.5 ps and 7.07 fF at tt, times the area, and runs the best points through the flip bench at the four sign-off corners and through 30 mismatch samples (the kit's `_mm` models) at fs_n40C_1v60 and sf_125C_1v60. The sweep starts from the committed CDL. `make sizing-confirm` runs the committed sizes on the extracted layout, and `python3 benches/sizing.py --doc RUN --hazard build/bench/hazard.json --hazard-run RUN` writes `doc/sizing.rst`. Sign-off repeats the mismatch part in its `flip_fails_mismatch` row, 30 seeded samples at each of the two corners.
+
+`benches/hazard.py` (`make hazard`, outside CI) measures the glitch on an output rail that should hold when one input rises and another falls and the falling rails lag the rising ones by 0 to 500 ps. and2_1, ao21_1 and xnor2_1 each glitch past 10% of the supply at the lag of the routed block, and d2s_1 has one input pair and no such case (`doc/sizing.rst`).
