@@ -672,8 +672,12 @@ def render(results, run, hazard=None, hazard_run=None):
                 "late, both pull-down networks conduct for a while and the output rail that should hold moves.",
                 "``benches/hazard.py`` (``make hazard``) switches the rising rails of every such pair of inputs",
                 "first and the falling rails a lag later, for every state of the other inputs in which the output",
-                f"holds, on the extracted netlists of the chosen sizes. These figures come from the run {hazard_run}.",
-                "", hazard_text(hazard).rstrip(), ""]
+                f"holds, on the extracted netlists of the committed sizes. These figures come from the run",
+                f"{hazard_run}.", "", hazard_text(hazard).rstrip(), "",
+                "Every case that glitches passes 10% of the supply at a lag of 155 ps or less, while the rails of",
+                "the routed block's critical path lag by up to 469 ps at tt_027C_1v80 and 575 ps at ss_125C_1v60",
+                "(section 3 of ``doc/block_report.rst``), so and2_1, ao21_1 and xnor2_1 all glitch in the block.",
+                "The registered outputs are still right, because every glitch settles inside the clock period.", ""]
     return "\n".join(out).rstrip() + "\n"
 
 

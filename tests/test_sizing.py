@@ -245,3 +245,42 @@ def test_holding_names_the_kept_point_and_its_reason():
     assert "keeps the start point" in sizing.holding(start, chosen, start, [run(chosen, 5666), run(start, 4753)])
     assert "not the chosen point" in sizing.holding(start, chosen, start, [run(chosen, 4753), run(start, 5666)])
     assert "not the chosen point" in sizing.holding(start, chosen, start, [run(chosen, 5666)])
+
+
+#------------------------------------------------------------------------------
+# The report against a second bench
+#------------------------------------------------------------------------------
+
+def slowest_in_kit_comparison(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0].startswith("``oprix_dcvsl__") and words[1] in ("X", "X_N", "Y", "Y_N"):
+            cell = words[0].strip("`")
+            found[cell] = max(found.get(cell, 0.0), float(words[3]))
+    return found
+
+
+def slowest_in_sizing_report(text, cell, widths):
+    section = text.split(f" {cell}\n", 1)[1].split("\n\n", 1)[1]
+    extracted = section.split("ran on their extracted layouts", 1)[1]
+    for line in extracted.splitlines():
+        if line.startswith(widths):
+            return float(line[len(widths):].replace("(start)", "").replace("(chosen)", "").split()[1])
+    raise AssertionError(f"{cell}: no extracted row for {widths}")
+
+
+def test_report_slowest_edges_agree_with_the_kit_comparison():
+    """The sizing bench and benches/versus_kit.py simulate the same committed layouts apart."""
+    sizing_text = (ROOT / "doc" / "sizing.rst").read_text()
+    kit = slowest_in_kit_comparison((ROOT / "doc" / "cells_vs_kit.rst").read_text())
+    assert set(kit) == set(sizing.load_library())
+    for cell, delay in kit.items():
+        point = sizing.asdict(sizing.current_point(cell, sizing.load_library()[cell]))
+        found = slowest_in_sizing_report(sizing_text, cell, sizing.point_text(point))
+        assert found == pytest.approx(delay, rel=0.01), cell
+
+
+def test_report_reader_fails_without_the_row():
+    with pytest.raises(AssertionError, match="no extracted row"):
+        slowest_in_sizing_report("1 c\n=\n\nran on their extracted layouts\n1 / 2  3\n", "c", "9 / 9")
