@@ -556,14 +556,18 @@ def sweep(cell, folder, jobs=JOBS, candidates=CANDIDATES, samples=SAMPLES, log=p
     }
 
 
-def confirm(cell, folder, netlists=ROOT / "build" / "extracted", jobs=JOBS, samples=SAMPLES):
-    """The committed CDL's point on the extracted layout: delays, the four corners and mismatch."""
+def confirm(cell, folder, netlists=ROOT / "build" / "extracted", jobs=JOBS, samples=SAMPLES, point=None,
+            lefs=ROOT / "build" / "lef"):
+    """A point on its extracted layout: delays, the four corners and mismatch.
+
+    Without a point the committed CDL's is taken, on the netlists and LEF that make builds.
+    """
     netlist = Path(netlists) / f"{cell}.spice"
     if not netlist.is_file():
         raise SizingError(f"{netlist}: no extracted netlist; run make extract first")
     logic = load_library()[cell]
-    area = cell_area(cell, ROOT / "build" / "lef")
-    point = current_point(cell, logic)
+    area = cell_area(cell, lefs)
+    point = point or current_point(cell, logic)
     started = time.monotonic()
     [record] = run_delays(cell, [point], TYPICAL, folder / "delays", netlist=netlist)
     corner_names = list(load_corners())
@@ -618,6 +622,20 @@ def render(results, run, hazard=None, hazard_run=None):
             f"Points that meet the {FLIP_GOAL:g} ps flip delay goal are taken first.", "",
             f"All figures below come from the run {run}. Widths are given as keeper / network / output nfet /",
             "output pfet, in um.", ""]
+    out += ["The schematic overrates a wider network, because the layout it is drawn into may need more sites",
+            "and longer wires. Each chosen point was therefore drawn and extracted, and a cell takes it only if",
+            "its score on the extracted layout beats that of its start point. The table below gives the result",
+            "on the extracted layouts, at the typical corner.", ""]
+    rows = []
+    for result in results:
+        held = asdict(current_point(result["cell"], load_library()[result["cell"]]))
+        runs = {json.dumps(run["point"], sort_keys=True): run for run in result.get("extracted", [])}
+        start = runs.get(json.dumps(result["committed"], sort_keys=True))
+        now = runs.get(json.dumps(held, sort_keys=True))
+        figure = lambda run, key, digits: f"{run[key]:.{digits}f}" if run else "not run"
+        rows.append([result["cell"], point_text(held), figure(start, "area_um2", 2), figure(now, "area_um2", 2),
+                     figure(start, "slowest_ps", 1), figure(now, "slowest_ps", 1)])
+    out += [table(["cell", "committed widths", "start area", "area", "start slowest edge", "slowest edge"], rows), ""]
     for number, result in enumerate(results, start=1):
         cell = result["cell"]
         title = f"{number} {cell}"
@@ -705,6 +723,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--confirm", action="store_true", help="run the committed sizes on the extracted layout")
+    parser.add_argument("--start-from", help="with --confirm, a checkout of the start sizes with its extracted netlists")
     parser.add_argument("--doc", help="write doc/sizing.rst from the records, naming this run")
     parser.add_argument("--hazard", help="hazard bench result to add to the document")
     parser.add_argument("--hazard-run", help="the run that made the hazard result")
@@ -734,7 +753,12 @@ def main(argv=None):
                 if not path.is_file():
                     raise SizingError(f"{path}: no sweep record to confirm")
                 result = json.loads(path.read_text())
-                found = confirm(cell, out / cell / "extracted", jobs=args.jobs)
+                if args.start_from:
+                    found = confirm(cell, out / cell / "extracted_start", Path(args.start_from) / "build" / "extracted",
+                                    jobs=args.jobs, point=Point(**result["committed"]),
+                                    lefs=Path(args.start_from) / "lef")
+                else:
+                    found = confirm(cell, out / cell / "extracted", jobs=args.jobs)
                 runs = [run for run in result.get("extracted", []) if run["point"] != found["point"]]
                 result["extracted"] = runs + [found]
                 log_line = found

@@ -21,8 +21,22 @@ flipped everywhere then ran 30 mismatch samples (the kit's ``_mm`` models, seed 
 one instance a sample) at fs_n40C_1v60 and sf_125C_1v60, where every output of every sample had to flip.
 Points that meet the 600 ps flip delay goal are taken first.
 
-All figures below come from the run make sizing (benches/sizing.py of commit ab1ad9f on the schematics of that commit) and benches/sizing.py --confirm on the extracted layouts of commit 1c6eec8, and, for the chosen sizes of and2_1 and ao21_1, on uncommitted copies of it whose CDL held those widths. Widths are given as keeper / network / output nfet /
+All figures below come from the run make sizing (benches/sizing.py of commit ab1ad9f on the schematics of that commit) and benches/sizing.py --confirm on the extracted layouts of commit 1c6eec8, of commit ee8f2d5 for the start sizes of d2s_1, and, for the chosen sizes of and2_1 and ao21_1, of uncommitted copies of 1c6eec8 whose CDL held those widths. Widths are given as keeper / network / output nfet /
 output pfet, in um.
+
+The schematic overrates a wider network, because the layout it is drawn into may need more sites
+and longer wires. Each chosen point was therefore drawn and extracted, and a cell takes it only if
+its score on the extracted layout beats that of its start point. The table below gives the result
+on the extracted layouts, at the typical corner.
+
+====================  ===============================  ==========  =====  ==================  ============
+cell                  committed widths                 start area  area   start slowest edge  slowest edge
+====================  ===============================  ==========  =====  ==================  ============
+oprix_dcvsl__and2_1   0.42 / 0.42 / 0.65 / 2 x 0.675   15.01       15.01  316.6               316.6
+oprix_dcvsl__ao21_1   0.42 / 0.42 / 0.65 / 2 x 0.675   17.52       17.52  347.6               347.6
+oprix_dcvsl__d2s_1    0.495 / 0.65 / 0.65 / 2 x 0.675  8.76        8.76   242.5               209.7
+oprix_dcvsl__xnor2_1  0.42 / 0.65 / 0.65 / 2 x 0.675   20.02       20.02  376.3               376.3
+====================  ===============================  ==========  =====  ==================  ============
 
 1 oprix_dcvsl__and2_1
 =====================
@@ -174,6 +188,7 @@ ps with failures in brackets, and mismatch failures with the worst delay).
 widths                                    area  slowest edge  rise-fall  slew ratio  tt_027C_1v80  ss_125C_1v60  fs_n40C_1v60  sf_125C_1v60  fs_n40C_1v60 mismatch  sf_125C_1v60 mismatch
 ========================================  ====  ============  =========  ==========  ============  ============  ============  ============  =====================  =====================
 0.495 / 0.65 / 0.65 / 2 x 0.675 (chosen)  8.76  209.7         77.0       1.09        370.8 (0)     536.6 (0)     511.8 (0)     394.6 (0)     0 / 540.6              0 / 422.6
+0.42 / 0.42 / 0.65 / 2 x 0.675 (start)    8.76  242.5         80.6       1.15        445.3 (0)     653.0 (0)     605.8 (0)     443.6 (0)     0 / 746.1              0 / 501.8
 ========================================  ====  ============  =========  ==========  ============  ============  ============  ============  =====================  =====================
 
 The committed schematic holds the chosen point.
