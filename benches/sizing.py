@@ -6,9 +6,7 @@ import argparse
 import itertools
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -20,7 +18,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "benches"))
 import flip
-from characterise import ERRORS, CharError, load_corners
+from characterise import CharError, load_corners, run_ngspice
 from kit import KitError, kit_file
 from logic import load_library
 
@@ -167,11 +165,6 @@ def current_point(cell, logic):
 # Delay bench: every pair event at the datasheet slew and load
 #------------------------------------------------------------------------------
 
-def events(logic):
-    """(true inputs before, pin) for every flip that changes the output, both ways."""
-    return flip.flips(logic)
-
-
 def delay_deck(cell, logic, variants, corner, models):
     """One deck for several variants of a cell, all driven by the same input sources.
 
@@ -199,7 +192,7 @@ def delay_deck(cell, logic, variants, corner, models):
         lines.append(f"x{j} {' '.join(ports)} {name}")
     lines.append(".control")
     plan = []
-    for k, (before, pin) in enumerate(events(logic)):
+    for k, (before, pin) in enumerate(flip.flips(logic)):
         after = before | {pin: 1 - before[pin]}
         for rail in rails:
             true = rail.removesuffix("_N")
@@ -324,7 +317,7 @@ def run_delays(cell, batch, corner_name, folder, netlist=None):
     else:
         variants = write_variants(cell, logic, batch, (folder / "variants.cdl").resolve())
     text, plan = delay_deck(cell, logic, variants, corner, kit_file("models"))
-    log = spice(text, folder)
+    log = run_ngspice(text, folder, RUN_MINUTES)
     return [edges(plan, read_lines(log, f"S{j}", len(plan)), corner.vdd) for j in range(len(variants))]
 
 
@@ -410,34 +403,9 @@ def run_flip(cell, batch, corner_name, folder, seed=None, netlist=None):
     if seed is not None:
         corner = replace(corner, process=corner.process + "_mm")
     text = flip_deck(cell, logic, variants, corner, kit_file("models"))
-    log = spice(text, folder, seed)
+    log = run_ngspice(text, folder, RUN_MINUTES, seed)
     found = read_lines(log, "F", len(variants))
     return [(int(found[j]["fails"]), found[j]["delay_ps"]) for j in range(len(variants))]
-
-
-def spice(text, folder, seed=None):
-    """One ngspice run, one thread; a seed goes into .spiceinit so that mismatch draws repeat."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-    if seed is not None:
-        init += f"set rndseed={seed}\n"
-    (folder / ".spiceinit").write_text(init)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=RUN_MINUTES * 60)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice ran past {RUN_MINUTES} minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise SizingError(f"ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
-    if match := ERRORS.search(log):
-        raise SizingError(f"ngspice reported '{match.group(0).strip()}'; see {folder / 'ngspice.log'}")
-    return log
 
 
 #------------------------------------------------------------------------------

@@ -253,10 +253,14 @@ def deck(cell, logic, corner, netlist, models, axes=None):
     return "\n".join(lines) + "\n", runs, sources
 
 
-def run_ngspice(text, folder, minutes=30):
+def run_ngspice(text, folder, minutes=30, seed=None):
+    """One ngspice run on one thread; a seed fixes the draws of the kit's mismatch models."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+    if seed is not None:
+        init += f"set rndseed={seed}\n"
+    (folder / ".spiceinit").write_text(init)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,

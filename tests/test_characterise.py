@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 from characterise import (TRANSIENT_OPTIONS, CharError, Corner, corner_models, deck, events, geometric, grid, main,
-                          max_step_ps, measure_names, parse_log, reduce, subckt_ports)
+                          max_step_ps, measure_names, parse_log, reduce, run_ngspice, subckt_ports)
 from kit import kit_file
 from logic import CellLogic, complement_network, evaluate, parse
 
@@ -320,3 +320,11 @@ def test_transient_options_follow_the_leakage_points(and2_deck):
     last_op = max(k for k, line in enumerate(lines) if line == "op")
     first_tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
     assert lines.index(f"option {TRANSIENT_OPTIONS}") in range(last_op, first_tran)
+
+
+def test_run_ngspice_writes_the_seed_only_when_given(tmp_path):
+    deck = "* seed\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    run_ngspice(deck, tmp_path / "plain")
+    run_ngspice(deck, tmp_path / "seeded", seed=7)
+    assert "rndseed" not in (tmp_path / "plain" / ".spiceinit").read_text()
+    assert "set rndseed=7\n" in (tmp_path / "seeded" / ".spiceinit").read_text()
