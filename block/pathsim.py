@@ -3,7 +3,6 @@
 #==============================================================================
 
 import argparse
-import dataclasses
 import json
 import os
 import random
@@ -24,6 +23,7 @@ from characterise import CharError, load_corners, run_ngspice
 from extract import BUILD, OUT, ExtractError, results
 from kit import KitError, kit_file
 from logic import LogicError, evaluate, load_library, parse
+from sta import StaError, edge_path
 
 STA         = BUILD / "sta.json"
 RESULT      = BUILD / "pathsim.json"
@@ -31,7 +31,7 @@ RUNS        = BUILD / "pathsim"
 CORNERS     = ("tt_027C_1v80", "ss_125C_1v60")
 KIT_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SEED        = 1
-COUNT       = 4096
+COUNT       = 1 << 18
 START_NS    = 0.2
 TAIL_NS     = 1.0
 SPAN        = 3.0       # simulated time in STA path delays after the launch
@@ -68,6 +68,31 @@ class Cell:
             return {pin: evaluate(tree, values) if isinstance(tree, tuple | str) else tree for pin, tree in self.outputs.items()}
         except LogicError as error:
             raise PathError(f"{instance} ({self.name}): {error}") from None
+
+    def evaluate_words(self, instance, values, mask):
+        """{output pin: word} from {input pin: word}, one vector a bit of mask."""
+        for true, complement in self.complements.items():
+            if true in values and complement in values and values[true] ^ values[complement] != mask:
+                raise PathError(f"{instance}: the rails {true} and {complement} are equal in some vector")
+        found = {}
+        for pin, tree in self.outputs.items():
+            if isinstance(tree, bool):
+                found[pin] = mask if tree else 0
+            elif tree is not None:
+                found[pin] = word_evaluate(tree, values, mask, f"{instance} ({self.name})")
+        return found
+
+
+def word_evaluate(tree, values, mask, where):
+    """A logic tree over integers whose bits are separate vectors."""
+    if isinstance(tree, str):
+        if tree not in values:
+            raise PathError(f"{where}: no value for {tree}")
+        return values[tree]
+    if tree[0] == "!":
+        return mask ^ word_evaluate(tree[1], values, mask, where)
+    left, right = word_evaluate(tree[1], values, mask, where), word_evaluate(tree[2], values, mask, where)
+    return {"&": left & right, "|": left | right, "^": left ^ right}[tree[0]]
 
 
 def liberty_function(text):
@@ -195,17 +220,22 @@ class Simulator:
 
     def run(self, state):
         """{net: bool} with every register at its bit in state and every primary input at 0."""
-        values = {net: False for net in self.netlist.inputs} | {net: value for net, value in CONSTANTS.items()}
+        words = self.run_words({name: int(bool(state[name])) for name in self.registers}, 1)
+        return {net: bool(word) for net, word in words.items()}
+
+    def run_words(self, state, mask):
+        """{net: word} with bit k of every word from vector k: registers from state, primary inputs at 0."""
+        values = {net: 0 for net in self.netlist.inputs} | {net: mask if value else 0 for net, value in CONSTANTS.items()}
         for name in self.registers:
             cell, pins = self.netlist.instances[name]
             for pin in self.cells[cell].outputs:
                 if pins.get(pin):
-                    values[pins[pin]] = bool(state[name]) != (pin in self.cells[cell].inverted)
+                    values[pins[pin]] = state[name] ^ (mask if pin in self.cells[cell].inverted else 0)
         for net in self.drivers:
-            self._net(net, values, set())
+            self._net(net, values, set(), mask)
         return values
 
-    def _net(self, net, values, open_nets):
+    def _net(self, net, values, open_nets, mask):
         if net in values:
             return values[net]
         if net not in self.drivers:
@@ -215,9 +245,9 @@ class Simulator:
         open_nets.add(net)
         name, _pin = self.drivers[net]
         cell, pins = self.netlist.instances[name]
-        inputs = {pin: self._net(other, values, open_nets) for pin, other in pins.items()
+        inputs = {pin: self._net(other, values, open_nets, mask) for pin, other in pins.items()
                   if other and pin not in self.cells[cell].outputs and self._known(other)}
-        for pin, value in self.cells[cell].evaluate(name, inputs).items():
+        for pin, value in self.cells[cell].evaluate_words(name, inputs, mask).items():
             if pins.get(pin):
                 values[pins[pin]] = value
         open_nets.discard(net)
@@ -234,28 +264,76 @@ class Simulator:
 def sensitise(simulator, launch, path, seed=SEED, count=COUNT):
     """(before, after, whether the edges are STA's) register states, differing only at launch.
 
-    A pair under which every (net, edge) of path toggles its own way is taken first. STA does not
-    know the logic, so its edges can be impossible together; then a pair under which every net of
-    the path toggles at all is taken, and its edges are the simulation's.
+    Every seeded draw of the other registers is tried with the launch register rising and falling,
+    all draws at once, one a bit. A pair under which every (net, edge) of path toggles its own way
+    is taken first. STA does not know the logic, so its edges can be impossible together (a rising
+    bit of A that would set A < B); then, of the pairs under which every net of the path toggles,
+    the one whose edges are STA's at the most nets is taken, and its edges are the simulation's.
     """
     if launch not in simulator.registers:
         raise PathError(f"{launch} is not a register of the netlist")
-    generator = random.Random(seed)
-    toggling = None
-    for _ in range(count):
-        before = {name: generator.getrandbits(1) for name in simulator.registers}
-        for bit in (0, 1):
-            before[launch] = bit
-            after = before | {launch: 1 - bit}
-            first, second = simulator.run(before), simulator.run(after)
-            if all(first[net] == (edge == "fall") and second[net] == (edge == "rise") for net, edge in path):
-                return before, after, True
-            if toggling is None and all(first[net] != second[net] for net, _ in path):
-                toggling = (dict(before), dict(after))
-    if toggling:
-        return *toggling, False
-    raise PathError(f"no vector pair in {count} seeded tries (seed {seed}) makes every net of the path from "
-                    f"{launch} toggle")
+    if count < 1:
+        raise PathError(f"the vector count must be at least 1, not {count}")
+    generator, mask = random.Random(seed), (1 << count) - 1
+    drawn = {name: generator.getrandbits(count) for name in simulator.registers}
+
+    # Toggles and STA's edges per launch bit, one vector a bit
+    found = {}
+    for bit in (0, 1):
+        first = simulator.run_words(drawn | {launch: mask if bit else 0}, mask)
+        second = simulator.run_words(drawn | {launch: 0 if bit else mask}, mask)
+        toggles, agrees = mask, []
+        for net, _edge in path:
+            toggles &= first[net] ^ second[net]
+        for net, edge in path:
+            agrees.append(toggles & (second[net] if edge == "rise" else first[net]))
+        exact = toggles
+        for agree in agrees:
+            exact &= agree
+        found[bit] = (toggles, agrees, exact)
+
+    chosen = choose(found, count)
+    if chosen is None:
+        raise PathError(f"no vector pair in {count} seeded tries (seed {seed}) makes every net of the path from "
+                        f"{launch} toggle")
+    index, bit, exact = chosen
+    before = {name: (drawn[name] >> index) & 1 for name in simulator.registers} | {launch: bit}
+    return before, before | {launch: 1 - bit}, exact
+
+
+def choose(found, count):
+    """(draw, launch bit, whether exact) from {launch bit: (toggles, agrees, exact)} words, or None.
+
+    An exact pair is taken first, else the toggling pair with the most agreeing nets; ties go to the
+    earlier draw, then to launch bit 0.
+    """
+    exact = [(lowest(found[bit][2]), bit) for bit in (0, 1) if found[bit][2]]
+    if exact:
+        return *min(exact), True
+    best = None
+    for bit in (0, 1):
+        toggles, agrees, _exact = found[bit]
+        if not toggles:
+            continue
+        columns = [bits_of(agree, count) for agree in agrees]
+        for index in ones(toggles):
+            score = sum(column[index] == "1" for column in columns)
+            if best is None or (-score, index, bit) < best:
+                best = (-score, index, bit)
+    return None if best is None else (best[1], best[2], False)
+
+
+def lowest(word):
+    return (word & -word).bit_length() - 1
+
+
+def bits_of(word, count):
+    """Bit k of word at index k of a string."""
+    return format(word, f"0{count}b")[::-1]
+
+
+def ones(word):
+    return [index for index, bit in enumerate(bin(word)[:1:-1]) if bit == "1"]
 
 
 #------------------------------------------------------------------------------
@@ -290,6 +368,27 @@ def critical_path(sta, block, corner):
     except KeyError:
         raise PathError(f"the STA results hold no path for {block} at {corner}") from None
     return [stage(entry) for entry in entries]
+
+
+def timed_as_simulated(block, corner, stages, first, netlist, settled, folder):
+    """The stages with the simulation's edges from first on, timed again by OpenSTA through those edges.
+
+    STA's worst path can join edges that no vector gives together. The simulation is then compared
+    with STA's delay of its own event, not of the worst one. Returns the stages and the number of path
+    nets whose edge is STA's.
+    """
+    edges, agreeing = [], 0
+    for index, each in enumerate(stages):
+        edge = each.edge
+        if index >= first:
+            edge = "rise" if settled[netlist.instances[each.instance][1][each.pin]] else "fall"
+            agreeing += edge == each.edge
+        edges.append((f"{each.instance}/{each.pin}", edge))
+    try:
+        timed = edge_path(block, corner.name, edges, folder)
+    except StaError as error:
+        raise PathError(str(error)) from None
+    return [stage(point._asdict()) for point in timed.points], agreeing
 
 
 #------------------------------------------------------------------------------
@@ -474,13 +573,16 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
     if endpoint.instance not in simulator.registers:
         raise PathError(f"the {block} path at {corner.name} ends at {endpoint.instance}/{endpoint.pin}, not at a register")
     path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[starts[0]:]]
+    worst_delay = endpoint.arrival_ns - launch.arrival_ns
+    worst = {f"{each.instance}/{each.pin}": (each.edge, each.arrival_ns - launch.arrival_ns) for each in stages[starts[0]:]}
     before, after, as_sta = sensitise(simulator, launch.instance, path, seed, count)
+    agreeing = len(path)
     if not as_sta:
-        settled = simulator.run(after)
-        edges = {net: ("rise" if settled[net] else "fall") for net, _ in path}
-        stages = [dataclasses.replace(each, edge=edges[netlist.instances[each.instance][1][each.pin]])
-                  if index >= starts[0] else each for index, each in enumerate(stages)]
+        stages, agreeing = timed_as_simulated(block, corner, stages, starts[0], netlist, simulator.run(after),
+                                              runs / block / corner.name)
         launch, endpoint = stages[starts[0]], stages[-1]
+        if launch.slew_ns is None:
+            raise PathError(f"the STA path of the simulated edges gives no slew at {launch.instance}/{launch.pin}")
 
     sta_delay = endpoint.arrival_ns - launch.arrival_ns
     try:
@@ -511,17 +613,26 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
         "endpoint_edge":  endpoint.edge,
         "stages":         len(path),
         "sta_delay_ns":   round(sta_delay, 4),
+        "sta_worst_ns":   round(worst_delay, 4),
         "spice_delay_ns": round(spice_delay, 4),
         "difference_ns":  round(spice_delay - sta_delay, 4),
         "difference_pct": round(100 * (spice_delay - sta_delay) / sta_delay, 2),
-        "arrivals":       [{"pin": f"{each.instance}/{each.pin}", "sta_ns": round(each.arrival_ns - launch.arrival_ns, 4),
-                            "spice_ns": round(moment, 4)} for each, moment in zip(outputs, arrivals)],
+        "arrivals":       [arrival(each, launch, moment, worst) for each, moment in zip(outputs, arrivals)],
         "rail_skew":      skew_rows(rows, times),
         "ones_before":    [name for name in simulator.registers if before[name]],
         "edges_as_sta":   as_sta,
+        "nets_as_sta":    [agreeing, len(path)],
         "seed":           seed,
         "ngspice_s":      round(seconds, 1),
     }
+
+
+def arrival(each, launch, moment, worst):
+    """One output of the path: the simulated edge, STA's arrival of it, ngspice's, and the worst path's edge and arrival."""
+    pin = f"{each.instance}/{each.pin}"
+    worst_edge, worst_ns = worst[pin]
+    return {"pin": pin, "cell": each.cell, "edge": each.edge, "sta_ns": round(each.arrival_ns - launch.arrival_ns, 4),
+            "spice_ns": round(moment, 4), "worst_edge": worst_edge, "worst_sta_ns": round(worst_ns, 4)}
 
 
 #------------------------------------------------------------------------------

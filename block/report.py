@@ -152,6 +152,39 @@ def skew_section(present, recorded, before, revision):
     return lines
 
 
+def path_field(found, key, block, corner):
+    if key not in found:
+        raise ReportError(f"the ngspice path result of {block} at {corner} has no {key}; run make pathsim")
+    return found[key]
+
+
+def stage_section(paths):
+    """Stage delays of every path simulated on edges other than STA's worst."""
+    rows = []
+    for block in ("dcvsl", "synth"):
+        for corner, found in paths[block].items():
+            if found["edges_as_sta"]:
+                continue
+            stages = path_field(found, "arrivals", block, corner)
+            for earlier, later in zip(stages, stages[1:]):
+                if any(key not in later for key in ("cell", "edge", "worst_edge", "worst_sta_ns")):
+                    raise ReportError(f"{block} at {corner}: the stage {later.get('pin')} lacks its edges; run make pathsim")
+                if later["pin"].rsplit("/", 1)[1] == "D":
+                    continue
+                worst = later["worst_sta_ns"] - earlier["worst_sta_ns"]
+                timed, simulated = later["sta_ns"] - earlier["sta_ns"], later["spice_ns"] - earlier["spice_ns"]
+                difference = f"{100 * (simulated - timed) / timed:+.1f}" if timed > 0 else "none"
+                rows.append([block, corner, later["pin"], short(later["cell"]), later["worst_edge"], f"{worst:.3f}",
+                             later["edge"], f"{timed:.3f}", f"{simulated:.3f}", difference])
+    if not rows:
+        return []
+    lines = ["", "The table gives the stage delays of every path simulated on edges other than those of STA's worst",
+             "path. A stage runs from the previous output's 50% crossing to its own, and the worst path's edge and",
+             "delay at the same output are given beside the simulated edge.", ""]
+    return lines + table(["Block", "Corner", "Output", "Cell", "Worst edge", "STA worst (ns)", "Simulated edge",
+                          "STA (ns)", "ngspice (ns)", "Difference (%)"], rows)
+
+
 def document(sta, paths, area, study, revision, before):
     lines = [".. block_report.rst : written by block/report.py from the flow, STA, ngspice and study results", "",
              "=========================", "oprix_cmp16 block report", "=========================", "",
@@ -181,15 +214,22 @@ def document(sta, paths, area, study, revision, before):
     lines += table(["Block", "Corner", "Path", "Cells", "Delay (ns)", "Slack (ns)"], rows)
     lines += ["", "The same paths are simulated in ngspice on each block's layout, extracted by Magic with the cells",
               "flattened and capacitance only (``block/pathsim.py``). The launching register's output is driven with",
-              "a vector that makes every net of the path switch, found by evaluating the routed netlist. Where no",
-              "vector gives the edges that STA chose, the simulation's own edges are used and the table says so. The",
-              "table compares the delay from that output to the endpoint's D pin with the same segment in STA.", ""]
+              "a vector that makes every net of the path switch, found by evaluating the routed netlist for seeded",
+              "random states of the other registers. STA does not evaluate the logic, so its worst path can join",
+              "edges that no vector gives together. Where it does, the vector whose edges agree with STA's at the",
+              "most nets is simulated, and OpenSTA times the same pins again through the simulated edges. The table",
+              "gives both STA figures, compares ngspice with the second, and counts the path nets whose edge is",
+              "STA's. Each delay runs from the launching register's output to the endpoint's D pin.", ""]
     rows = []
     for block in ("dcvsl", "synth"):
         for corner, found in paths[block].items():
-            rows.append([block, corner, f"{found['sta_delay_ns']:.3f}", f"{found['spice_delay_ns']:.3f}",
-                         f"{found['difference_pct']:+.1f}", "yes" if found["edges_as_sta"] else "no"])
-    lines += table(["Block", "Corner", "STA (ns)", "ngspice (ns)", "Difference (%)", "STA's edges"], rows)
+            agreeing, nets = path_field(found, "nets_as_sta", block, corner)
+            rows.append([block, corner, f"{path_field(found, 'sta_worst_ns', block, corner):.3f}",
+                         f"{found['sta_delay_ns']:.3f}", f"{found['spice_delay_ns']:.3f}",
+                         f"{found['difference_pct']:+.1f}", f"{agreeing} of {nets}"])
+    lines += table(["Block", "Corner", "STA worst (ns)", "STA, simulated edges (ns)", "ngspice (ns)", "Difference (%)",
+                    "Nets on STA's edges"], rows)
+    lines += stage_section(paths)
     present, recorded = skew_tables(paths, before)
     lines += ["", "3  Rail skew", "============", "",
               "Every signal of the DCVSL block is a pair of rails, and in a chain the falling rail of a pair arrives",

@@ -327,6 +327,56 @@ def script(block, corner, report):
     return "\n".join(lines) + "\n"
 
 
+def pin_pattern(pin):
+    """A pin name as get_pins matches it exactly: bus brackets and wildcards escaped."""
+    return "{" + re.sub(r"([][*?])", r"\\\1", pin) + "}"
+
+
+def edge_script(block, corner, points, report):
+    """The setup of script, then one report_checks through every pin of points with its edge."""
+    if len(points) < 3:
+        raise StaError(f"a path of {len(points)} pins cannot be timed through its edges")
+    for pin, edge in points:
+        if edge not in ("rise", "fall"):
+            raise StaError(f"{pin}: the edge {edge!r} is neither rise nor fall")
+    setup = [line for line in script(block, corner, report).splitlines() if not line.startswith("report_checks")]
+    (start, _clock), *through, (end, last) = points
+    words = [f"-from [get_pins {pin_pattern(start)}]"]
+    words += [f"-{edge}_through [get_pins {pin_pattern(pin)}]" for pin, edge in through]
+    words += [f"-{last}_to [get_pins {pin_pattern(end)}]"]
+    return "\n".join(setup + [f"report_checks -path_delay max {' '.join(words)} {FIELDS} > {tcl_path(report)}"]) + "\n"
+
+
+def edge_path(block, corner, points, folder=OUT):
+    """The TimingPath that OpenSTA gives through exactly the (pin, edge) points, clock pin first."""
+    if shutil.which("sta") is None:
+        raise StaError("sta is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"{block}_{corner}_edges"
+    report, tcl, log = folder / f"{name}.rpt", folder / f"{name}.tcl", folder / f"{name}.log"
+    report.unlink(missing_ok=True)
+    tcl.write_text(edge_script(block, corner, points, report))
+
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=ROOT, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StaError(f"sta failed on {name}, see {shown(log)}:\n{(done.stdout + done.stderr).strip()}")
+    complaints = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(Warning|Error)", line)]
+    if complaints:
+        raise StaError(f"sta warned on {name}, see {shown(log)}:\n" + "\n".join(complaints))
+    return checked_edges(read_paths(report), points, shown(report))
+
+
+def checked_edges(paths, points, source):
+    """The one path of paths, which must pass exactly the pins and edges of points."""
+    if len(paths) != 1:
+        raise StaError(f"{source}: {len(paths)} paths, not one")
+    found = [(point.pin, point.edge) for point in paths[0].points]
+    if found != [tuple(point) for point in points]:
+        raise StaError(f"{source}: the path runs {found}, not {list(points)}")
+    return paths[0]
+
+
 def run(block, corner, folder=OUT):
     """Time one block at one corner; the reports stay in folder."""
     if shutil.which("sta") is None:

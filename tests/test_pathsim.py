@@ -17,9 +17,11 @@ sys.path.insert(0, str(ROOT / "block"))
 import pathsim
 import report
 from characterise import CharError, run_ngspice
-from pathsim import (SINGLE, SOURCE, PathError, Simulator, Stage, liberty_function, load_cells, measure, measures,
-                     rail_plan, rail_skew, read_netlist, sensitise, skew_rows)
+from pathsim import (SINGLE, SOURCE, PathError, Simulator, Stage, choose, liberty_function, load_cells, measure,
+                     measures, rail_plan, rail_skew, read_netlist, sensitise, skew_rows, timed_as_simulated)
+from logic import names
 from report import ReportError
+from sta import Point, StaError, TimingPath
 
 # ra/Q -> and2 g1 (B from rb) -> ao21 g2 on B1 (A1, A2 from rc) -> ry/D
 TINY = """
@@ -43,6 +45,39 @@ def tiny(tmp_path):
     path.write_text(TINY)
     netlist = read_netlist(path)
     return netlist, Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+
+
+# ra/Q -> inv n -> xnor2 x (B from rb) -> and2 y (B from rc) -> and2 z (B = !ra/Q) -> ry/D
+CHAIN = """
+module chain (CLK, Y);
+ input CLK;
+ output Y;
+ wire a, b, c, m, n, x, y, z;
+ sky130_fd_sc_hd__dfxtp_1 ra (.D(z), .Q(a), .CLK(CLK));
+ sky130_fd_sc_hd__dfxtp_1 rb (.D(z), .Q(b), .CLK(CLK));
+ sky130_fd_sc_hd__dfxtp_1 rc (.D(z), .Q(c), .CLK(CLK));
+ sky130_fd_sc_hd__inv_1 g1 (.A(a), .Y(n));
+ sky130_fd_sc_hd__xnor2_1 g2 (.A(n), .B(b), .Y(x));
+ sky130_fd_sc_hd__and2_1 g3 (.A(x), .B(c), .X(y));
+ sky130_fd_sc_hd__inv_1 g4 (.A(a), .Y(m));
+ sky130_fd_sc_hd__and2_1 g5 (.A(y), .B(m), .X(z));
+ sky130_fd_sc_hd__dfxtp_1 ry (.D(z), .Q(Y), .CLK(CLK));
+endmodule
+"""
+SYNTH = ROOT / "build" / "block" / "synth" / "results" / "sky130hd" / "oprix_cmp16_reference" / "base"
+
+
+@pytest.fixture
+def chain(tmp_path):
+    path = tmp_path / "chain.v"
+    path.write_text(CHAIN)
+    netlist = read_netlist(path)
+    return netlist, Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+
+
+def edges_of(simulator, before, after, nets):
+    first, second = simulator.run(before), simulator.run(after)
+    return [None if first[net] == second[net] else "rise" if second[net] else "fall" for net in nets]
 
 
 def rails(**bits):
@@ -87,6 +122,26 @@ def test_liberty_operators():
     assert liberty_function("1") is True
 
 
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__o41ai_1", "sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__xnor2_1",
+                                  "oprix_dcvsl__ao21_1", "oprix_dcvsl__xnor2_1"])
+def test_words_agree_with_single_vectors(name):
+    cell = load_cells({name})[name]
+    pins = sorted({pin for tree in cell.outputs.values() if isinstance(tree, tuple | str) for pin in names(tree)})
+    vectors = [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+    vectors = [vector | {cell.complements[pin]: 1 - bit for pin, bit in vector.items() if pin in cell.complements}
+               for vector in vectors]
+    words = {pin: sum(vector[pin] << index for index, vector in enumerate(vectors)) for pin in vectors[0]}
+    found = cell.evaluate_words("g", words, (1 << len(vectors)) - 1)
+    for index, vector in enumerate(vectors):
+        assert {pin: bool((word >> index) & 1) for pin, word in found.items()} == cell.evaluate("g", vector)
+
+
+def test_rails_equal_in_one_vector_of_a_word_fail():
+    cell = load_cells({"oprix_dcvsl__and2_1"})["oprix_dcvsl__and2_1"]
+    with pytest.raises(PathError, match="rails A and A_N are equal in some vector"):
+        cell.evaluate_words("g", {"A": 0b01, "A_N": 0b11, "B": 0b11, "B_N": 0b00}, 0b11)
+
+
 def test_unknown_cell_fails():
     with pytest.raises(PathError, match="no function for the cells nokit_cell"):
         load_cells({"nokit_cell"})
@@ -122,6 +177,51 @@ def test_impossible_edges_fall_back_to_a_toggling_pair(tiny):
     assert first["a"] != second["a"] and first["g"] != second["g"]
 
 
+def test_impossible_edges_keep_the_most_of_stas(chain):
+    # z = y & !a cannot rise while a rises; with a falling, STA's edges hold from x on
+    _netlist, simulator = chain
+    path = [("a", "rise"), ("n", "fall"), ("x", "rise"), ("y", "rise"), ("z", "rise")]
+    nets = [net for net, _edge in path]
+    before, after, as_sta = sensitise(simulator, "ra", path, count=64)
+    assert not as_sta
+
+    def agreeing(edges):
+        return sum(edge == wanted for edge, (_net, wanted) in zip(edges, path))
+
+    best = 0
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        state = {"ra": a, "rb": b, "rc": c, "ry": 0}
+        edges = edges_of(simulator, state, state | {"ra": 1 - a}, nets)
+        if None not in edges:
+            best = max(best, agreeing(edges))
+    assert best == 3
+    assert agreeing(edges_of(simulator, before, after, nets)) == best
+    assert (before["ra"], after["ra"]) == (1, 0)
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_choice_takes_the_draw_with_more_agreeing_nets_in_either_order(better):
+    agrees = [0b11, 1 << better]
+    assert choose({0: (0b11, agrees, 0), 1: (0, [0, 0], 0)}, 2) == (better, 0, False)
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_choice_takes_the_launch_edge_with_more_agreeing_nets_in_either_order(better):
+    found = {bit: (0b1, [0b1, 0b1 if bit == better else 0], 0) for bit in (0, 1)}
+    assert choose(found, 1) == (0, better, False)
+
+
+def test_choice_takes_an_exact_pair_before_a_closer_draw():
+    assert choose({0: (0b11, [0b11, 0b10], 0b10), 1: (0b01, [0b01, 0], 0)}, 2) == (1, 0, True)
+    assert choose({0: (0, [0, 0], 0), 1: (0, [0, 0], 0)}, 2) is None
+
+
+def test_no_vectors_fails(tiny):
+    _netlist, simulator = tiny
+    with pytest.raises(PathError, match="at least 1, not 0"):
+        sensitise(simulator, "ra", [("a", "rise")], count=0)
+
+
 def test_no_sensitising_pair(tiny):
     _netlist, simulator = tiny
     with pytest.raises(PathError, match="no vector pair in 64 seeded tries"):
@@ -132,6 +232,66 @@ def test_launch_must_be_register(tiny):
     _netlist, simulator = tiny
     with pytest.raises(PathError, match="g1 is not a register"):
         sensitise(simulator, "g1", [("g", "rise")])
+
+
+#------------------------------------------------------------------------------
+# STA of the simulated edges
+#------------------------------------------------------------------------------
+
+def chain_stages():
+    pins = [("ra/CLK", "rise"), ("ra/Q", "rise"), ("g1/A", "rise"), ("g1/Y", "fall"), ("g2/A", "fall"),
+            ("g2/Y", "rise"), ("g3/A", "rise"), ("g3/X", "fall"), ("g5/A", "fall"), ("g5/X", "fall"), ("ry/D", "fall")]
+    return [Stage(*pin.split("/"), "cell", edge, 0.1 * index, 0.05) for index, (pin, edge) in enumerate(pins)]
+
+
+def test_simulated_edges_are_timed_again(chain, monkeypatch, tmp_path):
+    netlist, simulator = chain
+    asked = []
+
+    def fake_edge_path(block, corner, points, folder):
+        asked.append(points)
+        return TimingPath("ra", "flip-flop", "ry", "flip-flop",
+                          [Point(pin, "cell", edge, 0.2, 0.2 * index, 0.04, None) for index, (pin, edge) in enumerate(points)],
+                          1.6, 2.0)
+
+    monkeypatch.setattr(pathsim, "edge_path", fake_edge_path)
+    settled = simulator.run({"ra": 0, "rb": 1, "rc": 1, "ry": 0})
+    stages, agreeing = timed_as_simulated("chain", SimpleNamespace(name="tt_027C_1v80"), chain_stages(), 1, netlist,
+                                          settled, tmp_path)
+    assert asked == [[("ra/CLK", "rise"), ("ra/Q", "fall"), ("g1/A", "fall"), ("g1/Y", "rise"), ("g2/A", "rise"),
+                      ("g2/Y", "rise"), ("g3/A", "rise"), ("g3/X", "rise"), ("g5/A", "rise"), ("g5/X", "rise"),
+                      ("ry/D", "rise")]]
+    assert agreeing == 2
+    assert [each.arrival_ns for each in stages] == pytest.approx([0.2 * index for index in range(11)])
+
+
+def test_sta_failure_on_the_simulated_edges_fails(chain, monkeypatch, tmp_path):
+    netlist, simulator = chain
+
+    def failing(block, corner, points, folder):
+        raise StaError("sta warned on chain_tt_027C_1v80_edges")
+
+    monkeypatch.setattr(pathsim, "edge_path", failing)
+    settled = simulator.run({"ra": 0, "rb": 1, "rc": 1, "ry": 0})
+    with pytest.raises(PathError, match="sta warned"):
+        timed_as_simulated("chain", SimpleNamespace(name="tt_027C_1v80"), chain_stages(), 1, netlist, settled, tmp_path)
+
+
+def test_synth_path_on_feasible_edges(tmp_path):
+    # Raising a[3] can never set A < B, so STA's worst path is simulated with a[3] falling
+    sta_result = json.loads((ROOT / "build" / "block" / "sta.json").read_text())
+    stages = pathsim.critical_path(sta_result, "synth", "ss_125C_1v60")
+    netlist = read_netlist(SYNTH / "6_final.v")
+    simulator = Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[1:]]
+    before, after, as_sta = sensitise(simulator, stages[1].instance, path)
+    assert not as_sta
+
+    timed, agreeing = timed_as_simulated("synth", SimpleNamespace(name="ss_125C_1v60"), stages, 1, netlist,
+                                         simulator.run(after), tmp_path)
+    assert [each.pin for each in timed] == [each.pin for each in stages]
+    assert len(path) - 4 <= agreeing < len(path)
+    assert timed[-1].arrival_ns <= stages[-1].arrival_ns
 
 
 #------------------------------------------------------------------------------
@@ -324,3 +484,33 @@ def test_path_result_without_skew_fails():
 def test_missing_record_fails(tmp_path):
     with pytest.raises(ReportError, match="no rail skew record"):
         report.load(tmp_path / "rail_skew_before.json", "rail skew record")
+
+
+ARRIVALS = [{"pin": "r/Q", "cell": "sky130_fd_sc_hd__dfxtp_1", "edge": "fall", "sta_ns": 0.0, "spice_ns": 0.0,
+             "worst_edge": "rise", "worst_sta_ns": 0.0},
+            {"pin": "g/Y", "cell": "sky130_fd_sc_hd__o41ai_1", "edge": "rise", "sta_ns": 0.8, "spice_ns": 0.72,
+             "worst_edge": "rise", "worst_sta_ns": 0.9},
+            {"pin": "s/D", "cell": "sky130_fd_sc_hd__dfxtp_1", "edge": "rise", "sta_ns": 0.8, "spice_ns": 0.72,
+             "worst_edge": "rise", "worst_sta_ns": 0.9}]
+
+
+def test_stage_table_for_a_path_off_stas_edges():
+    paths = {"dcvsl": {"tt_027C_1v80": {"edges_as_sta": True, "arrivals": []}},
+             "synth": {"ss_125C_1v60": {"edges_as_sta": False, "arrivals": ARRIVALS}}}
+    text = "\n".join(report.stage_section(paths))
+    row = next(line for line in text.splitlines() if line.startswith("synth"))
+    assert row.split() == ["synth", "ss_125C_1v60", "g/Y", "kit", "o41ai_1", "rise", "0.900", "rise", "0.800", "0.720",
+                           "-10.0"]
+    assert "s/D" not in text and "dcvsl" not in text
+    assert report.stage_section({"dcvsl": paths["dcvsl"], "synth": {}}) == []
+
+
+def test_stage_without_its_edges_fails():
+    arrivals = [ARRIVALS[0], {key: value for key, value in ARRIVALS[1].items() if key != "worst_edge"}]
+    with pytest.raises(ReportError, match="g/Y lacks its edges"):
+        report.stage_section({"dcvsl": {}, "synth": {"ss_125C_1v60": {"edges_as_sta": False, "arrivals": arrivals}}})
+
+
+def test_path_result_from_an_older_pathsim_fails():
+    with pytest.raises(ReportError, match="synth at ss_125C_1v60 has no nets_as_sta"):
+        report.path_field({"sta_delay_ns": 2.6}, "nets_as_sta", "synth", "ss_125C_1v60")

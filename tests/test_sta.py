@@ -164,6 +164,78 @@ def test_dcvsl_run_reports_a_register_path(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# Path through given edges
+#------------------------------------------------------------------------------
+
+EDGES = ROOT / "tests" / "fixtures" / "sta_edges.rpt"
+
+
+def fixture_points():
+    path, = sta.read_paths(EDGES)
+    return [(point.pin, point.edge) for point in path.points]
+
+
+def fixed_setup(block, corner, report):
+    return "read_sdc case.sdc\nreport_checks -path_delay max > case.rpt\n"
+
+
+def test_pin_pattern_escapes_brackets():
+    assert sta.pin_pattern("a[3]$_DFF_P_/CLK") == r"{a\[3\]$_DFF_P_/CLK}"
+    assert sta.pin_pattern("_087_/Y") == "{_087_/Y}"
+
+
+def test_edge_script_names_every_pin_with_its_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(sta, "script", fixed_setup)
+    text = sta.edge_script("synth", "ss_125C_1v60", fixture_points(), tmp_path / "edges.rpt")
+    assert "read_sdc case.sdc" in text and "case.rpt" not in text
+    assert text.count("report_checks") == 1
+    assert r"-from [get_pins {a\[3\]$_DFF_P_/CLK}] -fall_through [get_pins {a\[3\]$_DFF_P_/Q}]" in text
+    assert "-fall_through [get_pins {_132_/A4}] -rise_through [get_pins {_132_/Y}]" in text
+    assert r"-rise_through [get_pins {_133_/X}] -rise_to [get_pins {OUT\[0\]$_DFF_P_/D}]" in text
+
+
+@pytest.mark.parametrize("points, message", [
+    ([("a/CLK", "rise"), ("a/Q", "rise")], "a path of 2 pins"),
+    ([("a/CLK", "rise"), ("a/Q", "up"), ("b/D", "rise")], "a/Q: the edge 'up'"),
+])
+def test_edge_script_rejects_a_garbled_path(monkeypatch, tmp_path, points, message):
+    monkeypatch.setattr(sta, "script", fixed_setup)
+    with pytest.raises(sta.StaError, match=re.escape(message)):
+        sta.edge_script("synth", "ss_125C_1v60", points, tmp_path / "edges.rpt")
+
+
+def test_edges_must_be_those_asked_for():
+    paths = sta.read_paths(EDGES)
+    points = fixture_points()
+    assert sta.checked_edges(paths, points, "case") is paths[0]
+
+    flipped = [(pin, "fall") if pin == "_132_/Y" else (pin, edge) for pin, edge in points]
+    with pytest.raises(sta.StaError, match="case: the path runs"):
+        sta.checked_edges(paths, flipped, "case")
+    with pytest.raises(sta.StaError, match="case: the path runs"):
+        sta.checked_edges(paths, points[:-1], "case")
+
+
+def test_two_paths_for_one_edge_list_fail():
+    with pytest.raises(sta.StaError, match="2 paths, not one"):
+        sta.checked_edges(sta.read_paths(CASE), fixture_points(), "case")
+
+
+def test_edge_path_without_sta_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sta.StaError, match="sta is not on PATH"):
+        sta.edge_path("synth", "ss_125C_1v60", fixture_points(), folder=tmp_path)
+
+
+def test_worst_path_edges_give_the_worst_path_back(tmp_path):
+    found = sta.run("synth", "ss_125C_1v60", folder=tmp_path)
+    points = [(stage["pin"], stage["edge"]) for stage in found["stages"]]
+    timed = sta.edge_path("synth", "ss_125C_1v60", points, folder=tmp_path)
+    assert timed.data_arrival_ns == found["data_arrival_ns"]
+    assert [point.pin for point in timed.points] == [stage["pin"] for stage in found["stages"]]
+
+
+#------------------------------------------------------------------------------
 # Area
 #------------------------------------------------------------------------------
 
