@@ -28,7 +28,7 @@ BLOCK    := build/block/dcvsl/results/sky130hd/oprix_cmp16/base
 SYNTH    := build/block/synth/results/sky130hd/oprix_cmp16_reference/base
 FLOWLOCK := build/block/flow.lock
 
-.PHONY: all gds lef extract char lib verilog benches datasheets block synth-block icarus views test pytest signoff clean
+.PHONY: all gds lef extract char lib verilog benches datasheets block synth-block icarus views test pytest signoff signoff-kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,7 +63,7 @@ build/extracted/oprix_dcvsl__%.spice: build/gds/oprix_dcvsl__%.gds $$(wildcard c
 	$(SIGNOFF) extract signoff/oprix.toml oprix_dcvsl__$* > /dev/null
 
 build/extracted/sky130_fd_sc_hd__%.spice:
-	$(SIGNOFF) extract signoff/oprix.toml sky130_fd_sc_hd__$* > /dev/null
+	$(SIGNOFF) extract signoff/kit_cells.toml sky130_fd_sc_hd__$* > /dev/null
 
 char: $(CHAR)
 
@@ -96,6 +96,29 @@ build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py char/v
 	$(PYTHON) benches/versus_kit.py
 
 # Glitch of held outputs against the lag between rails, outside make all
+#------------------------------------------------------------------------------
+# Kit cells at the CI corners (outside CI: 12 to 50 minutes on two cores)
+#------------------------------------------------------------------------------
+
+KITLIST    := $(shell $(PYTHON) char/kit_cells.py --list 2> /dev/null)
+KITCORNERS := $(filter tt_% ss_% ff_% fs_% sf_%,$(KITLIST))
+KITLIBCELLS := $(filter-out $(KITCORNERS),$(KITLIST))
+KITSRC     := char/kit_cells.py char/characterise.py char/logic.py layout/kit.py signoff/kit_cells.toml
+
+.PHONY: kit-lib
+.SECONDARY: $(KITLIBCELLS:%=build/extracted/%.spice)
+kit-lib: $(KITCORNERS:%=build/kitlib/kit_cells__%.lib)
+	cp $^ lib/
+
+define kit_corner_rules
+build/kitchar/$(1)/%.json: build/extracted/%.spice $(KITSRC)
+	$(PYTHON) char/kit_cells.py $$* $(1)
+
+build/kitlib/kit_cells__$(1).lib: $(KITLIBCELLS:%=build/kitchar/$(1)/%.json) char/kit_liberty.py
+	$(PYTHON) char/kit_liberty.py $(1) --out build/kitlib
+endef
+$(foreach corner,$(KITCORNERS),$(eval $(call kit_corner_rules,$(corner))))
+
 .PHONY: hazard
 
 hazard: build/bench/hazard.json
@@ -165,6 +188,8 @@ test: all
 	  echo "hvtp-check took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory icarus; status=$$?; \
 	  echo "icarus took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-kit; status=$$?; \
+	  echo "signoff kit_cells took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	  echo "signoff run took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
 
@@ -178,6 +203,9 @@ hvtp-check: $(GDS) layout/hvtp_check.py
 
 signoff:
 	$(SIGNOFF) run signoff/oprix.toml
+
+signoff-kit:
+	$(SIGNOFF) run signoff/kit_cells.toml
 
 clean:
 	rm -rf build
@@ -199,7 +227,7 @@ build/block/extract/synth.spice: $(SYNTH)/6_final.odb block/extract.py block/ext
 build/block/pathsim.json: build/block/sta.json build/block/extract/dcvsl.spice build/block/extract/synth.spice block/pathsim.py $(CHARSRC)
 	$(PYTHON) block/pathsim.py --jobs $(JOBS)
 
-build/block/sta.json: $(BLOCK)/6_final.odb $(SYNTH)/6_final.odb $(LIBS) $(LEF) block/sta.py
+build/block/sta.json: $(BLOCK)/6_final.odb $(SYNTH)/6_final.odb $(LIBS) $(CORNERS:%=lib/kit_cells__%.lib) $(LEF) block/sta.py
 	$(PYTHON) block/sta.py
 
 # The study runs outside CI; make report renews the committed report after make study

@@ -203,9 +203,9 @@ def document(sta, paths, area, study, revision, before):
     lines += table(["Block", "Cells", "Cell area (um2)", "Taps", "Fill", "Core area (um2)"], rows)
     lines += ["", "2  Critical path", "================", "",
               "OpenSTA times each routed block with the parasitics of its routed layout (``block/sta.py``). The kit",
-              "ships no Liberty at 27 C or 125 C, and its cells are not characterised there yet, so kit cells are",
-              "timed from its tt_025C_1v80 and ss_100C_1v60 files while the Oprix cells use their own corners. The",
-              "delay runs from the launching register's clock pin to the endpoint's D pin.", ""]
+              "ships no Liberty at 27 C or 125 C, so its cells are timed from ``lib/kit_cells__CORNER.lib``, which",
+              "``make kit-lib`` characterises on their extracted layouts at the same corners as the Oprix cells.",
+              "The delay runs from the launching register's clock pin to the endpoint's D pin.", ""]
     rows = []
     for block in ("dcvsl", "synth"):
         for corner, found in sta[block].items():

@@ -33,11 +33,8 @@ BLOCKS = {
     "synth": ("oprix_cmp16_reference", "block/oprix_cmp16_reference.sdc"),
 }
 
-# corner: kit Liberty that stands in for it
-CORNERS = {
-    "tt_027C_1v80": "tt_025C_1v80",
-    "ss_125C_1v60": "ss_100C_1v60",
-}
+CORNERS = ("tt_027C_1v80", "ss_125C_1v60")
+KIT_LIBS = ROOT / "lib"
 
 
 class StaError(RuntimeError):
@@ -293,8 +290,8 @@ def results_folder(block):
 
 
 def liberty(corner):
-    """The Liberty files of one corner, kit first, so reports take the kit's units."""
-    files = [kit_folder() / "lib" / f"{KIT_NAME}__{CORNERS[corner]}.lib", OUR_LIBS / f"oprix_dcvsl__{corner}.lib"]
+    """The Liberty files of one corner: the kit cells as make kit-lib characterised them, then ours."""
+    files = [KIT_LIBS / f"kit_cells__{corner}.lib", OUR_LIBS / f"oprix_dcvsl__{corner}.lib"]
     for path in files:
         if not path.is_file():
             raise StaError(f"no Liberty at {shown(path)}")
@@ -302,8 +299,8 @@ def liberty(corner):
 
 
 def kit_corner_note(corner):
-    return (f"kit cells timed from {KIT_NAME}__{CORNERS[corner]}.lib, as the kit ships no Liberty at {corner} "
-            f"and the kit cells are not characterised there yet; Oprix cells from oprix_dcvsl__{corner}.lib")
+    return (f"kit cells timed from kit_cells__{corner}.lib, characterised on their extracted layouts by "
+            f"make kit-lib; Oprix cells from oprix_dcvsl__{corner}.lib")
 
 
 def script(block, corner, report):

@@ -12,6 +12,7 @@ FILES = {
     "techlef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
     "models": "libs.tech/combined/sky130.lib.spice",
     "gds": "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+    "liberty": "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
 }
 
 

@@ -277,21 +277,23 @@ def test_sta_failure_on_the_simulated_edges_fails(chain, monkeypatch, tmp_path):
         timed_as_simulated("chain", SimpleNamespace(name="tt_027C_1v80"), chain_stages(), 1, netlist, settled, tmp_path)
 
 
-def test_synth_path_on_feasible_edges(tmp_path):
-    # Raising a[3] can never set A < B, so STA's worst path is simulated with a[3] falling
+def test_synth_path_edges_follow_the_logic(tmp_path):
+    # The chosen pair toggles every net of the path, and it is said to take STA's edges exactly
+    # when every net moves STA's way; the re-timed path passes the same pins
     sta_result = json.loads((ROOT / "build" / "block" / "sta.json").read_text())
     stages = pathsim.critical_path(sta_result, "synth", "ss_125C_1v60")
     netlist = read_netlist(SYNTH / "6_final.v")
     simulator = Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
     path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[1:]]
     before, after, as_sta = sensitise(simulator, stages[1].instance, path)
-    assert not as_sta
+    first, second = simulator.run(before), simulator.run(after)
+    assert all(first[net] != second[net] for net, _edge in path)
+    assert bool(as_sta) == all(second[net] == (edge == "rise") for net, edge in path)
 
     timed, agreeing = timed_as_simulated("synth", SimpleNamespace(name="ss_125C_1v60"), stages, 1, netlist,
-                                         simulator.run(after), tmp_path)
+                                         second, tmp_path)
     assert [each.pin for each in timed] == [each.pin for each in stages]
-    assert len(path) - 4 <= agreeing < len(path)
-    assert timed[-1].arrival_ns <= stages[-1].arrival_ns
+    assert timed[-1].arrival_ns <= stages[-1].arrival_ns + 1e-4
 
 
 #------------------------------------------------------------------------------

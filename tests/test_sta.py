@@ -135,12 +135,18 @@ def test_both_sdc_files_give_the_same_budgets():
 def test_unknown_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(sta.StaError, match="'nokit' is not supported"):
-        sta.liberty("tt_027C_1v80")
+        sta.kit_folder()
 
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(sta.StaError, match="PDK_ROOT is not set"):
+        sta.kit_folder()
+
+
+def test_missing_kit_cell_liberty_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(sta, "KIT_LIBS", tmp_path)
+    with pytest.raises(sta.StaError, match="no Liberty at"):
         sta.liberty("ss_125C_1v60")
 
 
@@ -157,9 +163,8 @@ def test_dcvsl_run_reports_a_register_path(tmp_path):
     assert first["pin"] == found["startpoint"] + "/CLK"
     assert last["pin"] == found["endpoint"] + "/D"
     assert found["arrival_ns"] == pytest.approx(found["data_arrival_ns"] - first["arrival_ns"], abs=1e-4)
-    assert found["liberty"] == ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
-                                "build/lib/oprix_dcvsl__tt_027C_1v80.lib"]
-    assert "no Liberty at tt_027C_1v80" in found["kit_corner_note"]
+    assert found["liberty"] == ["lib/kit_cells__tt_027C_1v80.lib", "build/lib/oprix_dcvsl__tt_027C_1v80.lib"]
+    assert "kit_cells__tt_027C_1v80.lib" in found["kit_corner_note"]
     assert not re.search(r"^(Warning|Error)", (tmp_path / "dcvsl_tt_027C_1v80.log").read_text(), re.M)
 
 

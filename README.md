@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 ```
 make        # every view under build/: GDS, LEF, netlists, Liberty, Verilog, datasheets
-make test   # pytest, the hvtp keep-out check, the Icarus runs, then signoff run signoff/oprix.toml
+make test   # pytest, the hvtp keep-out check, the Icarus runs, then signoff run on signoff/kit_cells.toml and signoff/oprix.toml
 ```
 
 `make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty, Verilog, datasheets and kit comparison into `lef/`, `lib/`, `verilog/` and `doc/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
@@ -64,7 +64,7 @@ Block energy must be taken from ngspice, never from Liberty, because a power too
 
 `make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1, pins on the top and bottom edges) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it. `make synth-block` routes the same function from `rtl/oprix_cmp_reference.v`, synthesised by Yosys into the kit's cells, with the same settings.
 
-`block/sta.py` times both routed blocks in OpenSTA with their routed parasitics at tt_027C_1v80 and ss_125C_1v60. The kit ships no Liberty at 27 C or 125 C, so kit cells are timed from its tt_025C_1v80 and ss_100C_1v60 files until they are characterised. `block/extract.py` extracts each routed GDS with Magic, cells flattened, and `block/pathsim.py` simulates each STA critical path in ngspice with a sensitising vector found from the routed netlist. `block/report.py` writes `doc/block_report.rst` (`make report`), and `make study` adds the energy per comparison of 32 seeded random vectors, outside CI.
+`block/sta.py` times both routed blocks in OpenSTA with their routed parasitics at tt_027C_1v80 and ss_125C_1v60. The kit ships no Liberty at 27 C or 125 C, so its cells are timed from the committed `lib/kit_cells__CORNER.lib` (section 8). `block/extract.py` extracts each routed GDS with Magic, cells flattened, and `block/pathsim.py` simulates each STA critical path in ngspice with a sensitising vector found from the routed netlist. `block/report.py` writes `doc/block_report.rst` (`make report`), and `make study` adds the energy per comparison of 32 seeded random vectors, outside CI.
 
 The report also gives the rail skew at each dual-rail stage of the DCVSL critical path: the time by which the falling rail of a pair crosses half the supply after the rising one. `block/rail_skew_before.json`, written by `block/pathsim.py --record`, holds the skew of the cells before the core resizing, and the report sets it beside the present run.
 
@@ -73,3 +73,13 @@ The report also gives the rail skew at each dual-rail stage of the DCVSL critica
 `benches/sizing.py` (`make sizing`, outside CI) sizes the core of each cell on its schematic. It sweeps the keeper pfets, the narrow nfets of the pull-down networks and the output pfet, scores each point by its slowest edge and its largest rise-fall difference at 122.5 ps and 7.07 fF at tt, times the area, and runs the best points through the flip bench at the four sign-off corners and through 30 mismatch samples (the kit's `_mm` models) at fs_n40C_1v60 and sf_125C_1v60. The sweep starts from the committed CDL. `make sizing-confirm` runs the committed sizes on the extracted layout, and `python3 benches/sizing.py --doc RUN --hazard build/bench/hazard.json --hazard-run RUN` writes `doc/sizing.rst`. Sign-off repeats the mismatch part in its `flip_fails_mismatch` row, 30 seeded samples at each of the two corners.
 
 `benches/hazard.py` (`make hazard`, outside CI) measures the glitch on an output rail that should hold when one input rises and another falls and the falling rails lag the rising ones by 0 to 500 ps. and2_1, ao21_1 and xnor2_1 each glitch past 10% of the supply at the lag of the routed block, and d2s_1 has one input pair and no such case (`doc/sizing.rst`).
+
+## 8 Kit cells at the CI corners
+
+The kit ships Liberty at tt_025C_1v80 and ss_100C_1v60, but the library is signed off at 27 C and 125 C. Every kit cell that the two routed blocks contain is therefore characterised here, on the netlist that `signoff extract signoff/kit_cells.toml CELL` writes for its layout (capacitance only, as the sign-off simulates it), at tt_027C_1v80, ss_125C_1v60 and tt_025C_1v80. The last corner is the kit's own, so that sign-off can hold the tables to the kit's.
+
+`make kit-lib` runs `char/kit_cells.py` for each cell and corner, and `char/kit_liberty.py` writes `lib/kit_cells__CORNER.lib`. It runs outside CI, and the three files are committed. Each file's second line names a sha256 digest of the characteriser's sources, and `tests/test_kit_cells.py` fails when the sources have changed since, or when the blocks use a kit cell that `signoff/kit_cells.toml` does not list. The cell list and the corners stand in that file, which `make test` signs off with `signoff run signoff/kit_cells.toml` (kind `models`).
+
+The function of each cell and its table grids come from the kit's tt_025C_1v80 Liberty. Each grid gains the middle of its last slew and load interval, where the tables bend most. A combinational arc is simulated in every state of the other inputs that lets the input through, with only the measured output loaded, and each table entry is the slowest state's delay with that state's transition. Its internal energy is the whole event's, less the CV^2 of a rising output. An input's own energy comes from edges that move no output, averaged over such states. Leakage is one operating point with every input state as its own copy of the cell, at gmin 1e-15.
+
+The registers (dfxtp_1, dfxbp_1) store a level with a first clock pulse, and the measured clock edge comes once the outputs have settled under their load. Setup and hold are found by bisection, all 36 searches of a cell together in one ngspice run a step, as the offset of D's 50% from the clock's at which clock-to-output grows by 10% over its value far from the edge. The clock arcs' energy leaves out the clock pin's own, which is shared by the outputs. No minimum pulse width is given.
