@@ -291,18 +291,18 @@ def study(block, seed=SEED, count=COUNT, extracted=OUT, runs=RUNS):
 
 def settle(simulator, inputs, state):
     """{net: bool} with the primary inputs at inputs and every register at its bit in state."""
-    values = dict(inputs) | CONSTANTS
+    values = {net: int(bool(level)) for net, level in (dict(inputs) | CONSTANTS).items()}
     for name in simulator.registers:
         cell, pins = simulator.netlist.instances[name]
         for pin in simulator.cells[cell].outputs:
             if pins.get(pin):
-                values[pins[pin]] = bool(state[name]) != (pin in simulator.cells[cell].inverted)
+                values[pins[pin]] = int(bool(state[name]) != (pin in simulator.cells[cell].inverted))
     try:
         for net in simulator.drivers:
-            simulator._net(net, values, set())
+            simulator._net(net, values, set(), 1)
     except PathError as error:
         raise StudyError(str(error)) from None
-    return values
+    return {net: bool(level) for net, level in values.items()}
 
 
 def captured(simulator, values):

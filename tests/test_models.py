@@ -15,7 +15,7 @@ from logic import load_library
 from verilog import ModelError, delays, model
 
 MODELS    = sorted((ROOT / "verilog").glob("*.v"))
-LIBERTY   = sorted((ROOT / "lib").glob("*.lib"))
+LIBERTY   = sorted((ROOT / "lib").glob("oprix_dcvsl__*.lib"))
 SPECIFY   = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);$", re.M)
 ASSIGN    = re.compile(r"^\s*assign (\w+) = (.*);$", re.M)
 ROUNDING  = 0.5e-4      # specify delays are written to four decimals

@@ -101,7 +101,8 @@ def test_missing_netlist(tmp_path):
 # gate-level evaluator sees toggling gives 0.80 pJ against 5.16 pJ in ngspice, because the cells'
 # internal nodes, device capacitance and short-circuit current are left out. Strict, so a pass fails
 # the run and the row must go.
-@pytest.mark.xfail(strict=True, reason="listed miss: the hand model leaves out the cells' internal energy")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the hand model leaves out the cells' internal energy")
 def test_hand_calculation_matches_ngspice():
     # Within 40 %, so that a factor of 2 in either figure fails. The cached
     # ngspice result is used only when the deck, the extraction and the code
