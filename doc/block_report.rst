@@ -27,33 +27,36 @@ synthesised (kit cells)  149    1654.09          31    247   2829.0
 ================
 
 OpenSTA times each routed block with the parasitics of its routed layout (``block/sta.py``). The kit
-ships no Liberty at 27 C or 125 C, and its cells are not characterised there yet, so kit cells are
-timed from its tt_025C_1v80 and ss_100C_1v60 files while the Oprix cells use their own corners. The
-delay runs from the launching register's clock pin to the endpoint's D pin.
+ships no Liberty at 27 C or 125 C, so its cells are timed from ``lib/kit_cells__CORNER.lib``, which
+``make kit-lib`` characterises on their extracted layouts at the same corners as the Oprix cells.
+The delay runs from the launching register's clock pin to the endpoint's D pin.
 
 =====  ============  ==============================  =====  ==========  ==========
 Block  Corner        Path                            Cells  Delay (ns)  Slack (ns)
 =====  ============  ==============================  =====  ==========  ==========
-dcvsl  tt_027C_1v80  in_a15 to out_gt                8      2.264       +1.644
-dcvsl  ss_125C_1v60  in_a15 to out_gt                8      3.917       -0.155
-synth  tt_027C_1v80  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      1.716       +2.235
-synth  ss_125C_1v60  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      3.460       +0.420
+dcvsl  tt_027C_1v80  in_a15 to out_gt                8      2.294       +1.597
+dcvsl  ss_125C_1v60  in_a15 to out_gt                8      3.804       +0.002
+synth  tt_027C_1v80  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      1.805       +2.124
+synth  ss_125C_1v60  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      2.874       +0.988
 =====  ============  ==============================  =====  ==========  ==========
 
 The same paths are simulated in ngspice on each block's layout, extracted by Magic with the cells
 flattened and capacitance only (``block/pathsim.py``). The launching register's output is driven with
-a vector that makes every net of the path switch, found by evaluating the routed netlist. Where no
-vector gives the edges that STA chose, the simulation's own edges are used and the table says so. The
-table compares the delay from that output to the endpoint's D pin with the same segment in STA.
+a vector that makes every net of the path switch, found by evaluating the routed netlist for seeded
+random states of the other registers. STA does not evaluate the logic, so its worst path can join
+edges that no vector gives together. Where it does, the vector whose edges agree with STA's at the
+most nets is simulated, and OpenSTA times the same pins again through the simulated edges. The table
+gives both STA figures, compares ngspice with the second, and counts the path nets whose edge is
+STA's. Each delay runs from the launching register's output to the endpoint's D pin.
 
-=====  ============  ========  ============  ==============  ===========
-Block  Corner        STA (ns)  ngspice (ns)  Difference (%)  STA's edges
-=====  ============  ========  ============  ==============  ===========
-dcvsl  tt_027C_1v80  1.883     1.277         -32.2           yes
-dcvsl  ss_125C_1v60  3.132     1.921         -38.7           yes
-synth  tt_027C_1v80  1.373     1.318         -4.0            no
-synth  ss_125C_1v60  2.763     2.154         -22.1           no
-=====  ============  ========  ============  ==============  ===========
+=====  ============  ==============  =========================  ============  ==============  ===================
+Block  Corner        STA worst (ns)  STA, simulated edges (ns)  ngspice (ns)  Difference (%)  Nets on STA's edges
+=====  ============  ==============  =========================  ============  ==============  ===================
+dcvsl  tt_027C_1v80  1.888           1.888                      1.263         -33.1           16 of 16
+dcvsl  ss_125C_1v60  3.140           3.140                      1.932         -38.5           16 of 16
+synth  tt_027C_1v80  1.459           1.459                      1.484         +1.7            16 of 16
+synth  ss_125C_1v60  2.303           2.303                      2.356         +2.3            16 of 16
+=====  ============  ==============  =========================  ============  ==============  ===================
 
 3  Rail skew
 ============
@@ -66,28 +69,28 @@ rail is late. The launching register's rails are ideal sources, and d2s_1 and ki
 rail, so their rows give no skew.
 
 The table gives the rails of every stage of the DCVSL (Oprix cells) path in the present run (commit
-5a6d2bd), and the skew that the record of commit 78699dd gives for the same output at the
+0614ffc), and the skew that the record of commit 78699dd gives for the same output at the
 same corner.
 
 ============  =====  ===========  =================  ================  =================  =============  ================
 Corner        Stage  Cell         Output pair        Rising rail (ns)  Falling rail (ns)  Skew (ps)      Skew before (ps)
 ============  =====  ===========  =================  ================  =================  =============  ================
 tt_027C_1v80  0      kit dfxbp_1  in_a15 Q_N         0.000             none               ideal sources  not on the path
-tt_027C_1v80  1      xnor2_1      flip_a15 Y, Y_N    0.130             0.346              +216.2         not on the path
-tt_027C_1v80  2      and2_1       pre_g15 X, X_N     0.241             0.466              +225.6         +220.6
-tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.350             0.645              +295.2         +280.6
-tt_027C_1v80  4      ao21_1       dot_g15_12 X, X_N  0.463             0.822              +359.7         +353.0
-tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.593             1.014              +421.5         +429.9
-tt_027C_1v80  6      ao21_1       top_le X, X_N      0.712             1.180              +468.6         +460.3
-tt_027C_1v80  7      d2s_1        d2s_gt X           none              1.277              single rail    single rail
-ss_125C_1v60  0      kit dfxbp_1  in_a15 Q_N         none              0.000              ideal sources  not on the path
-ss_125C_1v60  1      xnor2_1      flip_a15 Y, Y_N    0.220             0.593              +372.4         not on the path
-ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.414             0.771              +357.1         +340.1
-ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.601             1.040              +439.1         +403.0
-ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.790             1.304              +514.4         +484.3
-ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.001             1.562              +561.3         +570.5
-ss_125C_1v60  6      ao21_1       top_le X, X_N      1.207             1.782              +575.0         +610.3
-ss_125C_1v60  7      d2s_1        d2s_gt X           none              1.921              single rail    single rail
+tt_027C_1v80  1      xnor2_1      flip_a15 Y, Y_N    0.134             0.348              +213.8         not on the path
+tt_027C_1v80  2      and2_1       pre_g15 X, X_N     0.244             0.468              +223.3         +220.6
+tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.353             0.647              +293.9         +280.6
+tt_027C_1v80  4      ao21_1       dot_g15_12 X, X_N  0.460             0.823              +363.1         +353.0
+tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.582             1.015              +433.8         +429.9
+tt_027C_1v80  6      ao21_1       top_le X, X_N      0.700             1.166              +466.0         +460.3
+tt_027C_1v80  7      d2s_1        d2s_gt X           none              1.263              single rail    single rail
+ss_125C_1v60  0      kit dfxbp_1  in_a15 Q_N         0.000             none               ideal sources  not on the path
+ss_125C_1v60  1      xnor2_1      flip_a15 Y, Y_N    0.226             0.572              +346.2         not on the path
+ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.417             0.754              +337.6         +340.1
+ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.605             1.025              +420.4         +403.0
+ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.795             1.289              +494.1         +484.3
+ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.006             1.574              +568.1         +570.5
+ss_125C_1v60  6      ao21_1       top_le X, X_N      1.212             1.794              +581.8         +610.3
+ss_125C_1v60  7      d2s_1        d2s_gt X           none              1.932              single rail    single rail
 ============  =====  ===========  =================  ================  =================  =============  ================
 
 The record ``block/rail_skew_before.json``, made before the cores were resized, holds the table below.
@@ -123,7 +126,7 @@ The synthesised (kit cells) path has no dual-rail stage, so it has no rail skew 
 =========
 
 The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the
-extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit 5a6d2bd).
+extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit 0614ffc).
 Every output was checked against the reference model in the same run.
 
 =======================  ==========================
