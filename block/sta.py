@@ -344,23 +344,29 @@ def edge_script(block, corner, points, report):
     return "\n".join(setup + [f"report_checks -path_delay max {' '.join(words)} {FIELDS} > {tcl_path(report)}"]) + "\n"
 
 
-def edge_path(block, corner, points, folder=OUT):
-    """The TimingPath that OpenSTA gives through exactly the (pin, edge) points, clock pin first."""
+def run_sta(name, write_script, folder):
+    """Run OpenSTA on the script that write_script(report) gives; the report's path, with no warning."""
     if shutil.which("sta") is None:
         raise StaError("sta is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    name = f"{block}_{corner}_edges"
     report, tcl, log = folder / f"{name}.rpt", folder / f"{name}.tcl", folder / f"{name}.log"
     report.unlink(missing_ok=True)
-    tcl.write_text(edge_script(block, corner, points, report))
+    tcl.write_text(write_script(report))
 
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl_path(tcl)],
+                          cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise StaError(f"sta failed on {name}, see {shown(log)}:\n{(done.stdout + done.stderr).strip()}")
     complaints = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(Warning|Error)", line)]
     if complaints:
         raise StaError(f"sta warned on {name}, see {shown(log)}:\n" + "\n".join(complaints))
+    return report
+
+
+def edge_path(block, corner, points, folder=OUT):
+    """The TimingPath that OpenSTA gives through exactly the (pin, edge) points, clock pin first."""
+    report = run_sta(f"{block}_{corner}_edges", lambda report: edge_script(block, corner, points, report), folder)
     return checked_edges(read_paths(report), points, shown(report))
 
 
@@ -376,23 +382,7 @@ def checked_edges(paths, points, source):
 
 def run(block, corner, folder=OUT):
     """Time one block at one corner; the reports stay in folder."""
-    if shutil.which("sta") is None:
-        raise StaError("sta is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    name = f"{block}_{corner}"
-    report, tcl, log = folder / f"{name}.rpt", folder / f"{name}.tcl", folder / f"{name}.log"
-    report.unlink(missing_ok=True)
-    tcl.write_text(script(block, corner, report))
-
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl_path(tcl)],
-                          cwd=ROOT, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StaError(f"sta failed on {name}, see {shown(log)}:\n{(done.stdout + done.stderr).strip()}")
-    complaints = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(Warning|Error)", line)]
-    if complaints:
-        raise StaError(f"sta warned on {name}, see {shown(log)}:\n" + "\n".join(complaints))
-
+    report = run_sta(f"{block}_{corner}", lambda report: script(block, corner, report), folder)
     paths = read_paths(report)
     registered = [path for path in paths if path.register_to_register]
     if not registered:
