@@ -39,12 +39,21 @@ endmodule
 """
 
 
+def simulator_of(netlist):
+    return Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+
+
+def simulated(folder, text):
+    """The netlist of a Verilog text and its simulator."""
+    path = folder / "case.v"
+    path.write_text(text)
+    netlist = read_netlist(path)
+    return netlist, simulator_of(netlist)
+
+
 @pytest.fixture
 def tiny(tmp_path):
-    path = tmp_path / "tiny.v"
-    path.write_text(TINY)
-    netlist = read_netlist(path)
-    return netlist, Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+    return simulated(tmp_path, TINY)
 
 
 # ra/Q -> inv n -> xnor2 x (B from rb) -> and2 y (B from rc) -> and2 z (B = !ra/Q) -> ry/D
@@ -69,10 +78,7 @@ SYNTH = ROOT / "build" / "block" / "synth" / "results" / "sky130hd" / "oprix_cmp
 
 @pytest.fixture
 def chain(tmp_path):
-    path = tmp_path / "chain.v"
-    path.write_text(CHAIN)
-    netlist = read_netlist(path)
-    return netlist, Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+    return simulated(tmp_path, CHAIN)
 
 
 def edges_of(simulator, before, after, nets):
@@ -283,7 +289,7 @@ def test_synth_path_edges_follow_the_logic(tmp_path):
     sta_result = json.loads((ROOT / "build" / "block" / "sta.json").read_text())
     stages = pathsim.critical_path(sta_result, "synth", "ss_125C_1v60")
     netlist = read_netlist(SYNTH / "6_final.v")
-    simulator = Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+    simulator = simulator_of(netlist)
     path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[1:]]
     before, after, as_sta = sensitise(simulator, stages[1].instance, path)
     first, second = simulator.run(before), simulator.run(after)
@@ -334,7 +340,7 @@ def load_path(text=None):
     if text is not None:
         path = text
     netlist = read_netlist(path)
-    return netlist, Simulator(netlist, load_cells({cell for cell, _pins in netlist.instances.values()}))
+    return netlist, simulator_of(netlist)
 
 
 def plan(netlist, simulator, and2_pin="X", and2_edge="rise"):
