@@ -41,6 +41,27 @@ class Rect:
         return (overlap_x >= 0 and overlap_y > 0) or (overlap_x > 0 and overlap_y >= 0)
 
 
+class Buckets:
+    """Rectangles of one layer and their nets, filed in square buckets for spacing queries."""
+
+    def __init__(self):
+        self.buckets = defaultdict(list)
+
+    def add(self, net, rect):
+        for bx in range(rect.x1 // BUCKET, rect.x2 // BUCKET + 1):
+            for by in range(rect.y1 // BUCKET, rect.y2 // BUCKET + 1):
+                self.buckets[(bx, by)].append((net, rect))
+
+    def clear(self, rect, net, space):
+        """True when no rectangle of another net comes closer to rect than space."""
+        for bx in range((rect.x1 - space) // BUCKET, (rect.x2 + space) // BUCKET + 1):
+            for by in range((rect.y1 - space) // BUCKET, (rect.y2 + space) // BUCKET + 1):
+                for owner, other in self.buckets.get((bx, by), ()):
+                    if owner != net and rect.gap(other) < space:
+                        return False
+        return True
+
+
 @dataclass
 class Shape:
     key: tuple
@@ -102,10 +123,11 @@ class Router:
                 for bx in range(r.x1 // BUCKET, r.x2 // BUCKET + 1):
                     for by in range(r.y1 // BUCKET, r.y2 // BUCKET + 1):
                         for other, other_rect in grid[(bx, by)]:
-                            if other not in seen:
+                            if other > n and other not in seen:
                                 seen.add(other)
                                 if r.gap(other_rect) < space:
                                     self.clash[n].append(other)
+                                    self.clash[other].append(n)
         for n in range(count):
             self.clash[n] = sorted(set(self.clash[n]))
         self.barred = [set() for _ in range(count)]
@@ -228,10 +250,10 @@ class Router:
         for n, shape in enumerate(self.shapes):
             if shape.fixed:
                 owner.setdefault(n, shape.fixed)
-        by_layer = defaultdict(list)
+        by_layer = defaultdict(Buckets)
         for n, net in owner.items():
             for layer, rect in self.shapes[n].rects.items():
-                by_layer[layer].append((net, rect))
+                by_layer[layer].add(net, rect)
         clashes = set()
         self.fills = defaultdict(list)
         for n, net in owner.items():
@@ -260,12 +282,12 @@ class Router:
                 return False
             keep_out = self.problem.keep_out.get(layer, ())
             for option in fill_options(first, second, self.problem.width[layer]):
-                if all(rect.gap(other) >= space for rect in option
-                       for owner, other in by_layer[layer] if owner != net) and \
+                if all(by_layer[layer].clear(rect, net, space) for rect in option) and \
                         all(rect.gap(obstacle) >= distance and not _overlaps(rect, obstacle)
                             for rect in option for obstacle, distance in keep_out):
                     self.fills[net].append((layer, option))
-                    by_layer[layer].extend((net, rect) for rect in option)
+                    for rect in option:
+                        by_layer[layer].add(net, rect)
                     break
             else:
                 return False
