@@ -95,7 +95,17 @@ build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC)
 build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py char/versus_kit_doc.py $(CHARSRC)
 	$(PYTHON) benches/versus_kit.py
 
-# Glitch of held outputs against the lag between rails, outside make all
+# The flip decks are committed. Their windows come from the settle runs, which
+# take about two minutes on eight cores and run outside CI.
+.PHONY: flip-settle flip-decks
+
+flip-settle: $(NETLISTS)
+	$(PYTHON) benches/flip.py --settle --jobs $(JOBS)
+	$(PYTHON) benches/flip.py
+
+flip-decks:
+	$(PYTHON) benches/flip.py
+
 #------------------------------------------------------------------------------
 # Kit cells at the CI corners (outside CI: 12 to 50 minutes on two cores)
 #------------------------------------------------------------------------------
@@ -119,6 +129,7 @@ build/kitlib/kit_cells__$(1).lib: $(KITLIBCELLS:%=build/kitchar/$(1)/%.json) cha
 endef
 $(foreach corner,$(KITCORNERS),$(eval $(call kit_corner_rules,$(corner))))
 
+# Glitch of held outputs against the lag between rails, outside make all
 .PHONY: hazard
 
 hazard: build/bench/hazard.json
@@ -241,9 +252,13 @@ report: build/doc/block_report.rst
 # Energy study, outside CI
 #------------------------------------------------------------------------------
 
-.PHONY: study
+.PHONY: study cycle-record
 
 study: build/block/study.json
+
+# The committed record of the one-cycle run that tests/test_study.py reads
+cycle-record: build/block/extract/dcvsl.spice
+	$(PYTHON) block/study.py --cycle-only
 
 build/block/study.json: build/block/extract/dcvsl.spice build/block/extract/synth.spice block/study.py block/pathsim.py block/reference.py $(CHARSRC)
 	$(PYTHON) block/study.py --jobs $(JOBS)

@@ -342,7 +342,7 @@ def flip_deck(cell, logic, variants, corner, models):
         for pin in rails:
             true = pin.removesuffix("_N")
             levels = [held[true] if pin == true else 1 - held[true] for held, _ in sequence]
-            lines.append(flip.source(f"v{prefix}_{pin.lower()}", f"{prefix}_{pin.lower()}", levels, ramp))
+            lines.append(flip.source(f"v{prefix}_{pin.lower()}", f"{prefix}_{pin.lower()}", levels, ramp, flip.LONG_WINDOW_NS))
         ports = []
         for port in subckt_order(netlist, name):
             if port.upper() in supplies:
@@ -360,12 +360,12 @@ def flip_deck(cell, logic, variants, corner, models):
             for output in logic.outputs:
                 expected = value if output == logic.output else 1 - value
                 checks.append((j, f"{prefix}_{output.lower()}", k, expected))
-    end = len(sequence) * flip.WINDOW_NS
+    end = len(sequence) * flip.LONG_WINDOW_NS
     control = [f"tran 5p {end:g}n"]
     control += [f"let fails_{j} = 0" for j in range(len(variants))]
     control += [f"let worst_{j} = 0" for j in range(len(variants))]
     for n, (j, net, k, expected) in enumerate(checks):
-        start, stop = k * flip.WINDOW_NS, (k + 1) * flip.WINDOW_NS
+        start, stop = k * flip.LONG_WINDOW_NS, (k + 1) * flip.LONG_WINDOW_NS
         middle = start + flip.EDGE_AT_NS + ramp / 2
         test = (f"level_{n} gt {flip.HIGH * vdd:g} and before_{n} lt {vdd / 2:g}" if expected
                 else f"level_{n} lt {flip.LOW * vdd:g} and before_{n} gt {vdd / 2:g}")
@@ -403,6 +403,8 @@ def run_flip(cell, batch, corner_name, folder, seed=None, netlist=None):
     if seed is not None:
         corner = replace(corner, process=corner.process + "_mm")
     text = flip_deck(cell, logic, variants, corner, kit_file("models"))
+    if seed is not None:
+        text = flip.seeded(text, seed)
     log = run_ngspice(text, folder, RUN_MINUTES, seed)
     found = read_lines(log, "F", len(variants))
     return [(int(found[j]["fails"]), found[j]["delay_ps"]) for j in range(len(variants))]

@@ -112,12 +112,12 @@ of section 2.1, not of any layout. The findings are listed below.
        measures then fail, and a failed measure voids the run, which
        signoff counts as a crash rather than a catch.
      - serious
-     - Each flip is decided from the settled level at the end of a 10 ns
-       window, the crossing measures are listed in ``may_fail``, and the
-       fault is named ``spec:flip_fails``. A flip also needs the output on
-       the other side of half the supply before the edge, because after a
-       failed flip the output may already sit at its next level, where the
-       crossing measure would fail.
+     - Each flip is decided from the settled level at the end of its
+       window, the crossing measures run only for outputs that flipped,
+       and the fault is named ``spec:flip_fails``. A flip also needs the
+       output on the other side of half the supply before the edge,
+       because after a failed flip the output may already sit at its next
+       level, where the crossing measure would fail.
      - The fault ``and2_keep_pfet_wide`` (four fingers of the fn pull-up of
        and2_1), and ``tests/test_flip.py``, which runs the bench on the
        widened schematic at fs 1.60 V -40 C and expects ``fails`` of at

@@ -1,7 +1,9 @@
 #==============================================================================
-# test_flip.py : flip bench deck, judgement and a wide pull-up
+# test_flip.py : flip decks, windows, judgement and runner
 #==============================================================================
 
+import json
+import math
 import os
 import re
 import subprocess
@@ -16,10 +18,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 import flip
-from kit import kit_file
+from characterise import Corner
 from logic import CellLogic, load_library
 
 AND2 = "oprix_dcvsl__and2_1"
+D2S = "oprix_dcvsl__d2s_1"
+FS_COLD = Corner("fs_n40C_1v60", "fs", 1.60, -40.0)
+TYPICAL = Corner("tt_027C_1v80", "tt", 1.80, 27.0)
 
 
 def ngspice(text, folder):
@@ -27,7 +32,7 @@ def ngspice(text, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    figures = dict(re.findall(r"^(fails|delay_max_ps) = (\S+)$", done.stdout, re.M))
+    figures = dict(re.findall(r"^(fails|delay_max_ps|settle_max_ps) = (\S+)$", done.stdout, re.M))
     return done, {name: float(value) for name, value in figures.items()}
 
 
@@ -35,33 +40,41 @@ def ngspice(text, folder):
 # Judgement
 #------------------------------------------------------------------------------
 
+WINDOW = 3.0
+
+
 def judged(crossings, tmp_path):
-    """A deck of ideal outputs that rise through half the supply at the given times (ns), or stay low for None."""
+    """A deck of ideal outputs that rise through the supply in 0.2 ns, centred at the given times (ns),
+    or stay low for None, or sit high for "high"."""
     lines = ["* judgement", "vvpwr vpwr 0 1.8"]
     checks = []
     for n, at in enumerate(crossings):
         points = {None: "0 0 10n 0", "high": "0 1 10n 1"}.get(at) or f"0 0 {at - 0.1:g}n 0 {at + 0.1:g}n 1"
         lines.append(f"vout{n} out{n} 0 pwl({points})")
-        checks.append(("cell", f"out{n}", 0, 1))
-    control, _ = flip.judgement(checks, flip.SLEW_NS / 0.6)
-    lines += [".control", "tran 5p 10n", *control, ".endc", ".end"]
+        checks.append((f"out{n}", 0, 1))
+    control = flip.judgement(checks, flip.ramp_ns(), WINDOW)
+    lines += [".control", f"tran 5p {WINDOW:g}n", *control, ".endc", ".end"]
     done, figures = ngspice("\n".join(lines) + "\n", tmp_path)
     assert done.returncode == 0, done.stdout[-2000:]
     return figures
 
 
+MIDDLE = flip.EDGE_AT_NS + flip.SLEW_NS / 0.6 / 2
+
+
 @pytest.mark.parametrize("crossings", [(1.0, 2.0), (2.0, 1.0)])
-def test_longest_delay_is_kept_in_either_order(crossings, tmp_path):
-    middle = flip.EDGE_AT_NS + flip.SLEW_NS / 0.6 / 2
+def test_longest_delay_and_settle_are_kept_in_either_order(crossings, tmp_path):
     figures = judged(crossings, tmp_path)
     assert figures["fails"] == 0
-    assert figures["delay_max_ps"] == pytest.approx((2.0 - middle) * 1e3, abs=5)
+    assert figures["delay_max_ps"] == pytest.approx((2.0 - MIDDLE) * 1e3, abs=5)
+    # The ramp passes 0.95 of the supply 0.09 ns after its middle
+    assert figures["settle_max_ps"] == pytest.approx((2.09 - MIDDLE) * 1e3, abs=5)
 
 
 def test_output_that_never_flips_is_counted_and_left_out_of_the_delay(tmp_path):
     figures = judged((1.0, None), tmp_path)
     assert figures["fails"] == 1
-    assert figures["delay_max_ps"] == pytest.approx((1.0 - flip.EDGE_AT_NS - flip.SLEW_NS / 1.2) * 1e3, abs=5)
+    assert figures["delay_max_ps"] == pytest.approx((1.0 - MIDDLE) * 1e3, abs=5)
 
 
 def test_output_already_at_its_new_level_is_counted_without_a_failed_measure(tmp_path):
@@ -69,25 +82,115 @@ def test_output_already_at_its_new_level_is_counted_without_a_failed_measure(tmp
     assert figures["fails"] == 1
 
 
+def test_output_that_settles_only_after_the_window_is_a_fail(tmp_path):
+    # Half the supply inside the window, 0.95 of it only after the window's end
+    figures = judged((1.0, WINDOW - 0.05), tmp_path)
+    assert figures["fails"] == 1
+    assert figures["delay_max_ps"] == pytest.approx((1.0 - MIDDLE) * 1e3, abs=5)
+
+
 #------------------------------------------------------------------------------
-# Deck
+# Windows
 #------------------------------------------------------------------------------
 
-def test_committed_deck_is_current():
-    text, _ = flip.deck(load_library())
-    assert (ROOT / "benches" / "flip.sp").read_text() == text
+def test_window_holds_the_edge_and_twice_the_settle_time():
+    # 1000 ps needs 0.2 + 0.4167 + 2.0 = 2.617 ns, so 3.0 ns
+    assert flip.window_for(1000) == 3.0
+    assert flip.window_for(941) == 2.5
+    assert flip.window_for(942) == 3.0
 
 
-def test_configuration_lists_every_crossing():
-    _, may_fail = flip.deck(load_library())
+@pytest.mark.parametrize("settle", [0, -5, float("nan"), float("inf"), "900"])
+def test_no_window_without_a_settle_time(settle):
+    with pytest.raises(flip.FlipError, match="gives no window"):
+        flip.window_for(settle)
+
+
+def window_of(text):
+    match = re.search(r"^\* written by benches/flip\.py: ([\d.]+) ns windows", text, re.M)
+    assert match, "the deck names no window"
+    return float(match.group(1))
+
+
+def test_each_window_exceeds_the_slowest_settled_flip_by_the_margin():
+    settle = flip.load_settle()
+    for cell in load_library():
+        window = window_of(flip.deck_path(cell).read_text())
+        assert window - flip.EDGE_AT_NS - flip.ramp_ns() / 2 >= flip.MARGIN * settle[cell] * 1e-3, cell
+        assert window == flip.window_for(settle[cell])
+
+
+def test_settle_record_is_current():
+    record = json.loads(flip.SETTLE.read_text())
+    assert record["generator"] == "benches/flip.py"
+    assert record["command"] == "python3 benches/flip.py --settle"
+    assert record["sources_sha256"] == flip.sources_digest(), \
+        "the cells changed since the settle runs; rerun python3 benches/flip.py --settle"
+    assert (record["window_ns"], record["slew_ns"], record["load_ff"]) == \
+        (flip.LONG_WINDOW_NS, flip.SLEW_NS, pytest.approx(flip.LOAD_F * 1e15))
+    assert (record["samples"], record["first_seed"]) == (flip.SAMPLES, flip.FIRST_SEED)
+    assert sorted(record["cells"]) == sorted(load_library())
+
+
+def test_settle_record_took_mismatch_at_the_slowest_corner():
+    record = json.loads(flip.SETTLE.read_text())
+    for cell, entry in record["cells"].items():
+        slowest = max(entry["nominal_ps"], key=entry["nominal_ps"].get)
+        assert entry["slowest_corner"] == slowest
+        assert set(entry["mismatch_ps"]) == {slowest, *flip.MISMATCH}
+        assert entry["slowest_ps"] == max([*entry["nominal_ps"].values(), *entry["mismatch_ps"].values()])
+
+
+def test_missing_settle_record_fails(tmp_path):
+    with pytest.raises(flip.FlipError, match="no settle record"):
+        flip.load_settle(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", ["{", '{"cells": {"x": {}}}', '{"cells": {"x": {"slowest_ps": "fast"}}}',
+                                  '{"cells": {"x": {"slowest_ps": -3}}}', "[]"])
+def test_garbled_settle_record_fails(text, tmp_path):
+    path = tmp_path / "settle.json"
+    path.write_text(text)
+    with pytest.raises(flip.FlipError):
+        flip.load_settle(path)
+
+
+def test_cell_missing_from_the_record_fails(tmp_path):
+    with pytest.raises(flip.FlipError, match=f"no {AND2}"):
+        flip.write_decks({AND2: load_library()[AND2]}, {}, tmp_path)
+
+
+#------------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------------
+
+def test_committed_decks_are_current():
+    settle = flip.load_settle()
+    library = load_library()
+    for cell, logic in library.items():
+        text, _ = flip.deck(cell, logic, flip.window_for(settle[cell]))
+        assert flip.deck_path(cell).read_text() == text, f"{cell}: rerun python3 benches/flip.py"
+    assert sorted(path.stem for path in flip.DECKS.glob("*.sp")) == sorted(library)
+
+
+def test_deck_length_follows_its_own_windows():
+    logic = load_library()[D2S]
+    text, count = flip.deck(D2S, logic, 2.5)
+    assert count == 2
+    assert re.search(r"^tran 1p 7.5n 0 20p$", text, re.M)
+
+
+def test_configuration_runs_every_deck_as_one_command_bench():
     config = tomllib.loads((ROOT / "signoff" / "oprix.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "flip")
-    assert bench["may_fail"] == may_fail
+    assert bench["command"] == "python3 benches/flip.py --signoff"
+    assert sorted(bench["cell"]) == sorted(load_library())
+    assert "deck" not in bench
 
 
 def test_cell_without_schematic_fails():
-    with pytest.raises(ValueError, match="no schematic"):
-        flip.deck({"nokit_cell": CellLogic("nokit_cell", ["A"], "X", "A")})
+    with pytest.raises(flip.FlipError, match="no schematic"):
+        flip.deck("nokit_cell", CellLogic("nokit_cell", ["A"], "X", "A"), 3.0)
 
 
 def test_every_flip_from_every_held_state():
@@ -97,27 +200,107 @@ def test_every_flip_from_every_held_state():
 
 
 #------------------------------------------------------------------------------
-# Wide pull-up
+# Figures and totals
 #------------------------------------------------------------------------------
 
-def schematic_flip(tmp_path, widen):
-    cdl = (ROOT / "cells" / "and2" / f"{AND2}.cdl").read_text()
+def test_figures_are_read():
+    assert flip.read_figures("fails = 0\ndelay_max_ps = 512.5\nsettle_max_ps = 600\n") == \
+        {"fails": 0, "delay_max_ps": 512.5, "settle_max_ps": 600}
+
+
+@pytest.mark.parametrize("log, error", [("fails = 0\ndelay_max_ps = 1\n", "no settle_max_ps"),
+                                        ("", "no fails"),
+                                        ("fails = 0\nfails = 1\ndelay_max_ps = 1\nsettle_max_ps = 1\n", "twice"),
+                                        ("fails = x\ndelay_max_ps = 1\nsettle_max_ps = 1\n", "no number")])
+def test_missing_or_garbled_figures_fail(log, error):
+    with pytest.raises(flip.FlipError, match=error):
+        flip.read_figures(log)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_totals_sum_the_fails_and_keep_the_longest_delay(order):
+    runs = [{"fails": 0, "delay_max_ps": 500.0, "settle_max_ps": 1}, {"fails": 2, "delay_max_ps": 700.0, "settle_max_ps": 1}]
+    results = {f"cell{k}": runs[k] for k in order}
+    assert flip.totals(results) == {"fails": 2, "delay_max_ps": 700.0}
+
+
+def test_no_cell_run_fails():
+    with pytest.raises(flip.FlipError, match="no cell"):
+        flip.totals({})
+
+
+def test_runner_without_signoff_settings_fails(tmp_path):
+    with pytest.raises(flip.FlipError, match="SIGNOFF_HEADER is not set"):
+        flip.signoff_bench([D2S], {})
+    files = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_DIR": tmp_path}
+    with pytest.raises(flip.FlipError, match="is no file"):
+        flip.signoff_bench([D2S], files)
+
+
+def test_runner_without_a_deck_fails(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environ = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_DIR": tmp_path}
+    with pytest.raises(flip.FlipError, match="no flip deck"):
+        flip.signoff_bench([D2S], environ, folder=tmp_path / "decks")
+
+
+#------------------------------------------------------------------------------
+# Schematic runs
+#------------------------------------------------------------------------------
+
+def schematic_run(tmp_path, cell, corner, widen=False, window=3.0, seed=None):
+    family = cell.removeprefix("oprix_dcvsl__").rsplit("_", 1)[0]
+    cdl = (ROOT / "cells" / family / f"{cell}.cdl").read_text()
     if widen:
         cdl, count = re.subn(r"^(XPF .* l=0\.15)$", r"\1 m=4", cdl, flags=re.M)
         assert count == 1
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cell.cdl").write_text(cdl)
-    text, _ = flip.deck({AND2: load_library()[AND2]})
-    head = [text.splitlines()[0], f'.lib "{kit_file("models")}" fs', '.include "cell.cdl"', ".param vdd=1.6", ".temp -40"]
-    return ngspice("\n".join(head + text.splitlines()[1:]) + "\n", tmp_path)
+    body, _ = flip.deck(cell, load_library()[cell], window)
+    return flip.run_deck(body, flip.corner_header(corner, mismatch=seed is not None), tmp_path / "cell.cdl",
+                         tmp_path / "run", seed)
 
 
 def test_wide_pull_up_fails_to_flip_and_the_run_completes(tmp_path):
-    done, figures = schematic_flip(tmp_path, widen=True)
-    assert done.returncode == 0, done.stdout[-2000:]
-    assert figures["fails"] >= 1
+    assert schematic_run(tmp_path, AND2, FS_COLD, widen=True)["fails"] >= 1
 
 
 def test_drawn_pull_up_flips(tmp_path):
-    done, figures = schematic_flip(tmp_path, widen=False)
-    assert done.returncode == 0, done.stdout[-2000:]
-    assert figures["fails"] == 0
+    assert schematic_run(tmp_path, AND2, FS_COLD)["fails"] == 0
+
+
+def test_seed_option_follows_the_title():
+    assert flip.seeded("* title\nr1 a 0 1\n", 7) == "* title\n.option seed=7\nr1 a 0 1\n"
+
+
+def test_mismatch_draws_repeat_with_the_seed(tmp_path):
+    runs = {name: schematic_run(tmp_path / name, D2S, FS_COLD, seed=seed)
+            for name, seed in (("first", 3), ("again", 3), ("other", 4))}
+    assert runs["first"] == runs["again"]
+    assert runs["first"]["settle_max_ps"] != runs["other"]["settle_max_ps"]
+
+
+def test_step_cap_moves_the_delay_by_under_a_picosecond(tmp_path, monkeypatch):
+    # The decks cap the step at 20 ps; a 5 ps cap is the second simulation
+    capped = schematic_run(tmp_path / "20", D2S, TYPICAL)
+    monkeypatch.setattr(flip, "MAX_STEP_PS", 5)
+    fine = schematic_run(tmp_path / "5", D2S, TYPICAL)
+    assert capped["fails"] == fine["fails"] == 0
+    assert capped["delay_max_ps"] == pytest.approx(fine["delay_max_ps"], abs=1.0)
+    assert capped["settle_max_ps"] == pytest.approx(fine["settle_max_ps"], abs=2.0)
+
+
+def test_runner_prints_the_totals(tmp_path, capsys):
+    body_folder = tmp_path / "decks"
+    body_folder.mkdir()
+    body, _ = flip.deck(D2S, load_library()[D2S], 3.0)
+    flip.deck_path(D2S, body_folder).write_text(body)
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(flip.corner_header(TYPICAL)) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "d2s" / f"{D2S}.cdl").read_text())
+    results = flip.signoff_bench([D2S], {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path},
+                                 folder=body_folder)
+    assert results[D2S]["fails"] == 0
+    assert 100 < results[D2S]["delay_max_ps"] < flip.window_for(results[D2S]["settle_max_ps"]) * 1e3
