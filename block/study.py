@@ -27,7 +27,14 @@ from reference import compare
 RESULT        = BUILD / "study.json"
 RUNS          = BUILD / "study"
 CYCLE         = RUNS / "cycle.json"
+RECORD        = HERE / "cycle_energy.json"
 CHARACTERISE  = ROOT / "char" / "characterise.py"
+
+# What the one-cycle record depends on: the cells, the block and its flow, and the code that simulates it
+RECORD_SOURCES = ("cells/*/oprix_dcvsl__*.cdl", "cells/*/layout.py", "layout/*.py", "layout/*.tcl", "layout/rules.toml",
+                  "lef/oprix_dcvsl__*.lef", "lib/oprix_dcvsl__*.lib", "lib/kit_cells__*.lib", "block/generate.py",
+                  "block/dcvsl.mk", "block/oprix_cmp16.sdc", "block/extract.py", "block/extract.tcl",
+                  "block/pathsim.py", "block/study.py", "char/characterise.py")
 BLOCKS        = ("dcvsl", "synth")
 CORNER        = "tt_027C_1v80"
 BITS          = 16
@@ -332,8 +339,62 @@ def toggles(simulator, before, after):
     return first, second
 
 
-def cycle_energy(block="dcvsl", seed=SEED, build=BUILD, extracted=OUT, runs=RUNS, cache=CYCLE):
-    """Hand-calculated and simulated energy of the edge that clocks in the second seeded vector after the first."""
+def record_digest(root=ROOT):
+    digest = hashlib.sha256()
+    for pattern in RECORD_SOURCES:
+        paths = sorted(Path(root).glob(pattern))
+        if not paths:
+            raise StudyError(f"no file matches {pattern}, a source of the one-cycle record")
+        for path in paths:
+            digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def read_record(path=RECORD, root=ROOT):
+    """The ngspice values of the committed one-cycle run, which must be as new as its sources."""
+    try:
+        record = json.loads(Path(path).read_text())
+        values, elapsed, digest = record["values"], float(record["ngspice_s"]), record["sources_sha256"]
+        values = {name: float(value) for name, value in values.items()}
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no one-cycle record; python3 block/study.py --cycle-only writes it") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise StudyError(f"{path}: cannot read the one-cycle record: {error!r}") from None
+    if digest != record_digest(root):
+        raise StudyError(f"{path}: stale, its sources changed since the run; python3 block/study.py --cycle-only renews it")
+    return values, elapsed
+
+
+def write_record(cycle, path=RECORD):
+    record = {"generator": "block/study.py", "command": "python3 block/study.py --cycle-only",
+              "sources_sha256": record_digest(), "block": "dcvsl", "corner": CORNER, "seed": SEED,
+              "ngspice_s": cycle["ngspice_s"], "values": cycle["values"]}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def cached_run(text, spice, cache, folder):
+    """ngspice values of the deck, from the build's cache while the deck, the netlist and the code are unchanged."""
+    key = hashlib.sha256()
+    for part in (text.encode(), spice.read_bytes(), Path(__file__).read_bytes(), CHARACTERISE.read_bytes()):
+        key.update(part)
+    key = key.hexdigest()
+    try:
+        found = json.loads(cache.read_text())
+    except (FileNotFoundError, json.JSONDecodeError):
+        found = {}
+    if found.get("key") == key:
+        return found["values"], found["ngspice_s"], True
+    values, elapsed = simulate(text, folder)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "ngspice_s": round(elapsed, 1), "values": values}, indent=1) + "\n")
+    return values, elapsed, False
+
+
+def cycle_energy(block="dcvsl", seed=SEED, build=BUILD, extracted=OUT, runs=RUNS, cache=CYCLE, record=None):
+    """Hand-calculated and simulated energy of the edge that clocks in the second seeded vector after the first.
+
+    With a record, the ngspice values come from that committed run in place of a new one.
+    """
     spice, _labels, nodes = extracted_files(block, extracted)
     corner = corner_named()
     try:
@@ -360,23 +421,13 @@ def cycle_energy(block="dcvsl", seed=SEED, build=BUILD, extracted=OUT, runs=RUNS
     text = deck(f"{block} one-cycle energy at {corner.name}", spice.resolve(), nodes, corner, [before, after], [change],
                 CHECK_FIRST_EDGE_NS, start + PERIOD_NS + RAMP_NS, windows, samples)
 
-    # A cached run counts only when the deck, the netlist and the code that ran it are unchanged
-    key = hashlib.sha256()
-    for part in (text.encode(), spice.read_bytes(), Path(__file__).read_bytes(), CHARACTERISE.read_bytes()):
-        key.update(part)
-    key = key.hexdigest()
-    try:
-        found = json.loads(cache.read_text())
-    except (FileNotFoundError, json.JSONDecodeError):
-        found = {}
-    if found.get("key") == key:
-        values, elapsed, cached = found["values"], found["ngspice_s"], True
+    if record is not None:
+        values, elapsed = read_record(record)
+        cached = True
     else:
-        values, elapsed = simulate(text, runs / f"cycle_{block}")
-        cached = False
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps({"key": key, "ngspice_s": round(elapsed, 1), "values": values}, indent=1) + "\n")
-
+        values, elapsed, cached = cached_run(text, spice, cache, runs / f"cycle_{block}")
+    if missing := [name for name in ("toggle", "hold", *probes) if name not in values]:
+        raise StudyError(f"{block}: the one-cycle run gave no {', '.join(missing[:8])}")
     wrong = [net for name, net in probes.items() if (values[name] > corner.vdd / 2) != second[net]]
     if wrong:
         raise StudyError(f"{block}: ngspice and the netlist evaluator differ on {', '.join(wrong[:8])}")
@@ -389,6 +440,7 @@ def cycle_energy(block="dcvsl", seed=SEED, build=BUILD, extracted=OUT, runs=RUNS
         "capacitance_ff": sum(capacitance[node_of(nodes, net)] for net in rising) * 1e15,
         "ngspice_s":      elapsed,
         "cached":         cached,
+        "values":         values,
     }
 
 
@@ -403,8 +455,12 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=RESULT)
+    parser.add_argument("--cycle-only", action="store_true",
+                        help=f"run only the one-cycle check and renew {RECORD.relative_to(ROOT)}")
     args = parser.parse_args(argv)
     found, failed = {}, False
+    if args.cycle_only:
+        args.blocks = []
 
     # Each run is one ngspice process on one thread
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -423,11 +479,15 @@ def main(argv=None):
             cycle = check.result()
             print(f"one-cycle check on dcvsl: hand {cycle['hand_pj']:.3f} pJ, ngspice {cycle['ngspice_pj']:.3f} pJ "
                   f"({cycle['rising_nets']} rising nets, ngspice ran {cycle['ngspice_s']:.0f} s)")
+            write_record(cycle)
+            print(f"wrote {RECORD.relative_to(ROOT)}")
         except StudyError as error:
             print(f"study.py: one-cycle check: {error}", file=sys.stderr)
             failed = True
     if failed:
         return 1
+    if args.cycle_only:
+        return 0
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps(found, indent=2) + "\n")
     return 0

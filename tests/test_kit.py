@@ -3,6 +3,7 @@
 #==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -60,13 +61,18 @@ def test_make_lef_names_unknown_kit(tmp_path):
     # Flags of an outer make would leak into this one, so drop them
     env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
-    gds = subprocess.run(["make", "gds"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    # Every family's script is on the GDS list; one cell is drawn for the LEF rule
+    plan = subprocess.run(["make", "-n", "gds"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert plan.returncode == 0, plan.stderr
+    scripts = sorted(set(re.findall(r"cells/(\w+)/layout\.py build/gds", plan.stdout)))
+    assert scripts == sorted({path.parent.name for path in ROOT.glob("cells/*/oprix_dcvsl__*.cdl")})
+    gds = subprocess.run(["make", "build/gds/oprix_dcvsl__d2s_1.gds"], cwd=tmp_path, env=env, capture_output=True,
+                         text=True)
     assert gds.returncode == 0, gds.stderr
-    drawn = sorted(path.name for path in (tmp_path / "build" / "gds").iterdir())
-    assert drawn == sorted(path.with_suffix(".gds").name for path in ROOT.glob("cells/*/oprix_dcvsl__*.cdl"))
 
     # make echoes the recipe with the kit name in it, so look for the message on stderr only
-    lef = subprocess.run(["make", "lef", "PDK=nokit"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    lef = subprocess.run(["make", "build/lef/oprix_dcvsl__d2s_1.lef", "PDK=nokit"], cwd=tmp_path, env=env,
+                         capture_output=True, text=True)
     assert lef.returncode != 0
     assert "nokit" in lef.stderr
     assert not list((tmp_path / "build" / "lef").glob("*.lef"))

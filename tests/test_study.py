@@ -2,6 +2,7 @@
 # test_study.py : energy arithmetic and the one-cycle check
 #==============================================================================
 
+import json
 import sys
 from pathlib import Path
 
@@ -94,19 +95,67 @@ def test_missing_netlist(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# One-cycle record
+#------------------------------------------------------------------------------
+
+def test_cycle_record_is_current():
+    record = json.loads(study.RECORD.read_text())
+    assert record["generator"] == "block/study.py"
+    assert record["command"] == "python3 block/study.py --cycle-only"
+    assert record["sources_sha256"] == study.record_digest(), \
+        "the block or its cells changed since the one-cycle run; rerun python3 block/study.py --cycle-only"
+
+
+def test_missing_cycle_record_fails(tmp_path):
+    with pytest.raises(StudyError, match="no one-cycle record"):
+        study.read_record(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"values": {}}', '{"values": {"toggle": "x"}, "ngspice_s": 1, "sources_sha256": ""}'])
+def test_garbled_cycle_record_fails(text, tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text(text)
+    with pytest.raises(StudyError, match="cannot read"):
+        study.read_record(path)
+
+
+def test_stale_cycle_record_fails(tmp_path):
+    record = json.loads(study.RECORD.read_text())
+    record["sources_sha256"] = "0" * 64
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(StudyError, match="stale"):
+        study.read_record(path)
+
+
+def test_record_sources_follow_a_changed_source(tmp_path):
+    for pattern in study.RECORD_SOURCES:
+        for path in ROOT.glob(pattern):
+            copy = tmp_path / path.relative_to(ROOT)
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            copy.write_bytes(path.read_bytes())
+    before = study.record_digest(tmp_path)
+    (tmp_path / "block" / "dcvsl.mk").write_text("# changed\n")
+    assert study.record_digest(tmp_path) != before
+    (tmp_path / "block" / "dcvsl.mk").unlink()
+    with pytest.raises(StudyError, match="no file matches block/dcvsl.mk"):
+        study.record_digest(tmp_path)
+
+
+#------------------------------------------------------------------------------
 # Hand calculation against ngspice
 #------------------------------------------------------------------------------
 
 # A listed miss (signoff/pending, brief:test:study_hand_calculation): C VDD^2 over the nets that the
-# gate-level evaluator sees toggling gives 0.80 pJ against 5.16 pJ in ngspice, because the cells'
-# internal nodes, device capacitance and short-circuit current are left out. Strict, so a pass fails
-# the run and the row must go.
+# gate-level evaluator sees toggling gives 0.76 pJ against 5.25 pJ in the recorded ngspice run,
+# because the cells' internal nodes, device capacitance and short-circuit current are left out.
+# Strict, so a pass fails the run and the row must go.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: the hand model leaves out the cells' internal energy")
 def test_hand_calculation_matches_ngspice():
-    # Within 40 %, so that a factor of 2 in either figure fails. The cached
-    # ngspice result is used only when the deck, the extraction and the code
-    # that ran it are unchanged; otherwise ngspice runs for several minutes.
-    cycle = study.cycle_energy("dcvsl")
+    # Within 40 %, so that a factor of 2 in either figure fails. The ngspice side is the
+    # committed record of a run of several minutes, which test_cycle_record_is_current
+    # holds to its sources.
+    cycle = study.cycle_energy("dcvsl", record=study.RECORD)
     assert cycle["rising_nets"] > 0
     assert cycle["hand_pj"] == pytest.approx(cycle["ngspice_pj"], rel=0.4, abs=0)
