@@ -24,7 +24,7 @@ make        # every view under build/: GDS, LEF, netlists, Liberty, Verilog, dat
 make test   # pytest, the hvtp keep-out check, the Icarus runs, then signoff run on signoff/kit_cells.toml and signoff/oprix.toml
 ```
 
-`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty, Verilog, datasheets and kit comparison into `lef/`, `lib/`, `verilog/` and `doc/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints each step's time against its budget and prints `signoff/pending`.
+`make test` fails when sign-off ends in FAIL or ERROR. `make views` copies the built LEF, Liberty, Verilog, datasheets and kit comparison into `lef/`, `lib/`, `verilog/` and `doc/`, which are committed; CI never runs it, so a source change committed without its views fails sign-off's rebuilt check. `make` runs two jobs at once (`JOBS=N` sets the count). CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs both commands, prints the component table of section 10 and prints `signoff/pending`.
 
 ## 3 Tools
 
@@ -66,11 +66,13 @@ Block energy must be taken from ngspice, never from Liberty, because a power too
 
 `block/sta.py` times both routed blocks in OpenSTA with their routed parasitics at tt_027C_1v80 and ss_125C_1v60. The kit ships no Liberty at 27 C or 125 C, so its cells are timed from the committed `lib/kit_cells__CORNER.lib` (section 8). `block/extract.py` extracts each routed GDS with Magic, cells flattened, and `block/pathsim.py` simulates each STA critical path in ngspice with a sensitising vector found from the routed netlist. `block/report.py` writes `doc/block_report.rst` (`make report`), and `make study` adds the energy per comparison of 32 seeded random vectors, outside CI.
 
+`tests/test_study.py` holds a hand calculation (C VDD^2 of the nets that rise) against ngspice for one clock cycle of the DCVSL block. The ngspice run takes about four minutes, so the test reads its values from `block/cycle_energy.json`, which `make cycle-record` (`python3 block/study.py --cycle-only`) writes. The record names its generator, its command and a sha256 digest of its sources (the cells, the layout code, the committed LEF and Liberty, the block's flow settings and the simulating code), and the test fails when they have changed since.
+
 The report also gives the rail skew at each dual-rail stage of the DCVSL critical path: the time by which the falling rail of a pair crosses half the supply after the rising one. `block/rail_skew_before.json`, written by `block/pathsim.py --record`, holds the skew of the cells before the core resizing, and the report sets it beside the present run.
 
 ## 7 Core sizing and hazards
 
-`benches/sizing.py` (`make sizing`, outside CI) sizes the core of each cell on its schematic. It sweeps the keeper pfets, the narrow nfets of the pull-down networks and the output pfet, scores each point by its slowest edge and its largest rise-fall difference at 122.5 ps and 7.07 fF at tt, times the area, and runs the best points through the flip bench at the four sign-off corners and through 30 mismatch samples (the kit's `_mm` models) at fs_n40C_1v60 and sf_125C_1v60. The sweep starts from the committed CDL. `make sizing-confirm` runs the committed sizes on the extracted layout, and `python3 benches/sizing.py --doc RUN --hazard build/bench/hazard.json --hazard-run RUN` writes `doc/sizing.rst`. Sign-off repeats the mismatch part in its `flip_fails_mismatch` row, 30 seeded samples at each of the two corners.
+`benches/sizing.py` (`make sizing`, outside CI) sizes the core of each cell on its schematic. It sweeps the keeper pfets, the narrow nfets of the pull-down networks and the output pfet, scores each point by its slowest edge and its largest rise-fall difference at 122.5 ps and 7.07 fF at tt, times the area, and runs the best points through the flip bench at the four sign-off corners and through 30 mismatch samples (the kit's `_mm` models) at fs_n40C_1v60 and sf_125C_1v60. The sweep starts from the committed CDL. `make sizing-confirm` runs the committed sizes on the extracted layout, and `python3 benches/sizing.py --doc RUN --hazard build/bench/hazard.json --hazard-run RUN` writes `doc/sizing.rst`. Sign-off repeats the mismatch part in its `flip_fails_mismatch` row, 30 seeded samples at each of the two corners. A mismatch run sets its seed as the netlist's `.option seed`, as sign-off does. The sweeps behind `doc/sizing.rst` set only ngspice's `rndseed`, under which the draws of the `_mm` models did not repeat from run to run, so those mismatch results cannot be reproduced sample by sample.
 
 `benches/hazard.py` (`make hazard`, outside CI) measures the glitch on an output rail that should hold when one input rises and another falls and the falling rails lag the rising ones by 0 to 500 ps. and2_1, ao21_1 and xnor2_1 each glitch past 10% of the supply at the lag of the routed block, and d2s_1 has one input pair and no such case (`doc/sizing.rst`).
 
@@ -83,3 +85,18 @@ The kit ships Liberty at tt_025C_1v80 and ss_100C_1v60, but the library is signe
 The function of each cell and its table grids come from the kit's tt_025C_1v80 Liberty. Each grid gains the middle of its last slew and load interval, where the tables bend most. A combinational arc is simulated in every state of the other inputs that lets the input through, with only the measured output loaded, and each table entry is the slowest state's delay with that state's transition. Its internal energy is the whole event's, less the CV^2 of a rising output. An input's own energy comes from edges that move no output, averaged over such states. Leakage is one operating point with every input state as its own copy of the cell, at gmin 1e-15.
 
 The registers (dfxtp_1, dfxbp_1) store a level with a first clock pulse, and the measured clock edge comes once the outputs have settled under their load. Setup and hold are found by bisection, all 36 searches of a cell together in one ngspice run a step, as the offset of D's 50% from the clock's at which clock-to-output grows by 10% over its value far from the edge. The clock arcs' energy leaves out the clock pin's own, which is shared by the outputs. No minimum pulse width is given.
+
+## 9 Flip bench
+
+The flip bench checks that every output changes against its cross-coupled pull-up. From each held input state, every input pair whose change moves the output is switched once, in a window of its own, with a 0.5 ns input transition and 20 fF on each output rail. A flip passes when the output stood on the far side of half the supply before the edge and lies beyond 0.05 or 0.95 of the supply at the end of its window. An output that flips late or never adds one to `fails`, and the run still completes. `delay_max_ps` is the longest delay, input 50% to output 50%, of the outputs that flipped.
+
+Each cell has its own deck, `benches/flip/CELL.sp`, written by `python3 benches/flip.py` (`make flip-decks`). The deck's length is its number of windows times its window, so a cell adds only its own deck. A window holds the input edge at 0.2 ns, half the input ramp and twice the cell's slowest settle time, rounded up to 0.5 ns. The settle time runs from the input's 50% to the output's last crossing of 0.05 or 0.95 of the supply. `python3 benches/flip.py --settle` (`make flip-settle`, about a minute on eight cores) measures it in 10 ns windows at the four sign-off corners and the thirteen corners of the PVT grid, then in 30 mismatch samples (seeds 1 to 30, as sign-off draws them) at the slowest of those corners and at fs_n40C_1v60 and sf_125C_1v60. It writes `benches/flip_settle.json`, which names a sha256 digest of the cells' sources, and `tests/test_flip.py` fails when they have changed since. Every deck caps the time step at 20 ps, and `tests/test_flip.py` holds the delay of d2s_1 at tt to that of a 5 ps cap within 1 ps.
+
+Sign-off runs the decks through one command bench, `flip` (`python3 benches/flip.py --signoff`), at every corner and mismatch sample. It runs each cell's deck on the netlist and models that sign-off gives, one after another on one thread, and prints the sum of `fails` and the longest `delay_max_ps`. The windows of the present record are given below. Before, one deck held every cell in 10 ns windows, 170 ns long, with a 5 ps step cap.
+
+| cell | windows | slowest settle (ps) | where | window (ns) | deck (ns) |
+|---|---|---|---|---|---|
+| `oprix_dcvsl__and2_1` | 7 | 1075.9 | ss_125C_1v60, mismatch | 3 | 21 |
+| `oprix_dcvsl__ao21_1` | 17 | 1145.0 | ss_125C_1v60, mismatch | 3 | 51 |
+| `oprix_dcvsl__xnor2_1` | 14 | 1075.0 | ss_125C_1v60, mismatch | 3 | 42 |
+| `oprix_dcvsl__d2s_1` | 3 | 765.4 | ss_n40C_1v60, mismatch | 2.5 | 7.5 |
