@@ -3,7 +3,6 @@
 #==============================================================================
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -61,11 +60,12 @@ def test_make_lef_names_unknown_kit(tmp_path):
     # Flags of an outer make would leak into this one, so drop them
     env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
-    # Every family's script is on the GDS list; one cell is drawn for the LEF rule
-    plan = subprocess.run(["make", "-n", "gds"], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert plan.returncode == 0, plan.stderr
-    scripts = sorted(set(re.findall(r"cells/(\w+)/layout\.py build/gds", plan.stdout)))
-    assert scripts == sorted({path.parent.name for path in ROOT.glob("cells/*/oprix_dcvsl__*.cdl")})
+    # Every cell is on the GDS list; one cell is drawn for the LEF rule
+    listed = subprocess.run(["make", "--eval", "gds-list: ; @echo $(GDS)", "gds-list"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    assert listed.returncode == 0, listed.stderr
+    assert sorted(Path(name).name for name in listed.stdout.split()) == \
+        sorted(path.with_suffix(".gds").name for path in ROOT.glob("cells/*/oprix_dcvsl__*.cdl"))
     gds = subprocess.run(["make", "build/gds/oprix_dcvsl__d2s_1.gds"], cwd=tmp_path, env=env, capture_output=True,
                          text=True)
     assert gds.returncode == 0, gds.stderr
