@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import Cell, load_rules
-from place import RAILS, candidates, fingers_of
+from draw import RULES, Cell, load_rules
+from place import RAILS, PlaceError, SplitError, candidates, fingers_of
 from route import Problem, Rect, RouteError, Router, Shape
 
 DEVICE = re.compile(r"^X(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
@@ -78,21 +78,30 @@ def read_cdl(path):
 class Frame:
     def __init__(self, rules):
         r = self.rules = rules
+
+        # A gate is centred on its column, so its length must be an even number of grid
+        # steps. A cut of an odd number of steps sits one step off centre, and clearances
+        # about it count its larger half.
+        if r.gate_length % (2 * r.grid):
+            raise LayoutError(f"gate_length = {r.gate_length} nm is an odd number of {r.grid} nm grid steps; "
+                              f"every gate is drawn centred on a grid column")
         half = r.gate_length // 2
+        cut = r.half(r.licon_size)
         self.half_gate = half
-        self.pad_half = r.licon_size // 2 + r.poly_around_licon
+        self.pad_half = cut + r.poly_around_licon
         self.pad_bottom = r.gate_licon_y - r.poly_around_licon_end
         self.pad_top = r.gate_licon_y + r.licon_size + r.poly_around_licon_end
-        self.drain = half + r.licon_gate_space + r.licon_size // 2
-        self.end = r.licon_size // 2 + r.diff_around_licon
+        self.drain = half + r.licon_gate_space + cut
+        self.end = cut + r.diff_around_licon
         self.contacted = 2 * self.drain
         self.uncontacted = r.gate_length + r.poly_space
         self.stepped = r.gate_length + r.diff_past_gate + r.poly_diff_space
         # A break leaves room for poly to come down from the bar between the strips, and
         # for its gate contact to clear the li of the far strip's end contact.
-        descent = self.end + r.poly_diff_space + r.poly_width // 2
+        wire = r.half(r.poly_width)
+        descent = self.end + r.poly_diff_space + wire
         self.broken = 2 * self.drain + max(2 * self.end + r.diff_space,
-                                           descent + r.poly_width // 2 + r.poly_diff_space + self.end,
+                                           descent + wire + r.poly_diff_space + self.end,
                                            descent + r.li_width + r.li_space)
         self.both_pads = 2 * self.pad_half + r.poly_space
         self.one_pad = self.pad_half + r.poly_space + half
@@ -101,32 +110,41 @@ class Frame:
         strip_bottom = r.row_height - r.hvtp_width
         self.strip = (strip_bottom, r.row_height)
         self.ptop = strip_bottom - r.pgate_hvtp_space
-        self.pbottom = max(r.nwell_bottom + r.nwell_around_pdiff, r.psdm_bottom + r.implant_around_diff,
-                           r.gate_licon_y + r.licon_size + r.poly_licon_pdiff)
+        self.pbottom, self.pbottom_by = max(
+            (r.nwell_bottom + r.nwell_around_pdiff, "nwell_bottom + nwell_around_pdiff"),
+            (r.psdm_bottom + r.implant_around_diff, "psdm_bottom + implant_around_diff"),
+            (r.gate_licon_y + r.licon_size + r.poly_licon_pdiff, "gate_licon_y + licon_size + poly_licon_pdiff"))
         self.nbottom = r.ndiff_bottom
-        self.ntop = min(r.nwell_bottom - r.ndiff_nwell_space, r.nsdm_top - r.implant_around_diff,
-                        r.gate_licon_y - r.poly_licon_ndiff)
+        self.ntop, self.ntop_by = min(
+            (r.nwell_bottom - r.ndiff_nwell_space, "nwell_bottom - ndiff_nwell_space"),
+            (r.nsdm_top - r.implant_around_diff, "nsdm_top - implant_around_diff"),
+            (r.gate_licon_y - r.poly_licon_ndiff, "gate_licon_y - poly_licon_ndiff"))
         self.split_max = self.ptop - (self.pad_top + r.poly_space + r.poly_past_diff)
-        self.bar = (self.ptop + r.poly_diff_space, self.ptop + r.poly_diff_space + r.poly_width)
+        self.split_by = ("row_height - hvtp_width - pgate_hvtp_space - (gate_licon_y + licon_size "
+                         "+ poly_around_licon_end + poly_space + poly_past_diff)")
+        self.bar = (self.ptop + r.poly_diff_space, self.ptop + r.poly_diff_space + 2 * wire)
         if self.bar[1] > r.row_height - r.poly_edge:
-            raise LayoutError(f"the poly bar at {self.bar[1]} nm crosses the row edge")
+            raise LayoutError(f"the poly bar at {self.bar[1]} nm crosses the row edge at row_height - poly_edge")
         if r.rail_mcon_pitch < r.mcon_size + r.mcon_space:
-            raise LayoutError("rail contacts closer than ct.2")
-        if r.met1_rail < max(r.met1_width, r.mcon_size + 2 * r.met1_around_mcon):
-            raise LayoutError("the met1 rail cannot hold its contacts")
+            raise LayoutError("rail_mcon_pitch is below mcon_size + mcon_space (ct.2)")
+        if 2 * r.half(r.met1_rail) < max(r.met1_width, 2 * r.half(r.mcon_size) + 2 * r.met1_around_mcon):
+            raise LayoutError("met1_rail cannot hold its contacts within met1_around_mcon")
 
     def span(self, step):
         finger = step.finger
         if finger.width < self.rules.diff_width:
-            raise LayoutError(f"{finger.name} is narrower than difftap.1")
+            raise LayoutError(f"{finger.name} is narrower than diff_width (difftap.1)")
         if finger.row == "n":
             top = self.nbottom + finger.width
             if top > self.ntop:
-                raise LayoutError(f"{finger.name} is {finger.width} nm wide; the nMOS row holds {self.ntop - self.nbottom}")
+                raise LayoutError(f"{finger.name} is {finger.width} nm wide; the nMOS row holds "
+                                  f"{self.ntop - self.nbottom} nm from ndiff_bottom to {self.ntop_by}")
             return self.nbottom, top
         bottom = self.ptop - finger.width
         if bottom < self.pbottom:
-            raise LayoutError(f"{finger.name} is {finger.width} nm wide; the pMOS row holds {self.ptop - self.pbottom}")
+            raise LayoutError(f"{finger.name} is {finger.width} nm wide; the pMOS row holds "
+                              f"{self.ptop - self.pbottom} nm from {self.pbottom_by} to "
+                              f"row_height - hvtp_width - pgate_hvtp_space")
         return bottom, self.ptop
 
 
@@ -309,9 +327,10 @@ def solve(placement, frame, ports, slack=0):
 def _drain(row, net, x, span, frame, end, contacted, steps):
     r = frame.rules
     margin = r.diff_around_licon_end if end else r.diff_around_licon
-    low = span[0] + margin + r.licon_size // 2
-    high = span[1] - margin - r.licon_size // 2
-    band = r.npc_around_licon + r.npc_diff_licon_space + r.licon_size // 2
+    cut = r.half(r.licon_size)
+    low = span[0] + margin + cut
+    high = span[1] - margin - cut
+    band = r.npc_around_licon + r.npc_diff_licon_space + cut
     if row == "n":
         high = min(high, r.gate_licon_y - band)
     else:
@@ -340,7 +359,7 @@ def pieces(plan, frame):
     half = frame.half_gate
     columns = plan.placement.columns
     gates, stubs, diffusion = {}, {}, []
-    band = r.gate_licon_y + r.licon_size // 2
+    band = r.gate_licon_y + r.half(r.licon_size)
     low = r.ndiff_bottom - r.poly_past_diff
     top = frame.ptop + r.poly_past_diff
     for k, column in enumerate(columns):
@@ -389,9 +408,9 @@ def _diffusion(plan, frame, row, strip):
         yield Rect(left, bottom, right, top)
 
 
-def routing_problem(plan, frame):
+def routing_problem(plan, frame, met1=True):
     r = frame.rules
-    half, space = r.li_width // 2, r.li_space
+    half, space = r.half(r.li_width), r.li_space
     width = plan.width
     columns = plan.placement.columns
     pin_xs = list(range(r.track_x_offset, width, r.track_x_pitch))
@@ -401,8 +420,8 @@ def routing_problem(plan, frame):
     shapes, links, groups = [], [], {}
 
     # Poly grid: the band, the bar above the pMOS row, and the field between
-    poly_half = r.poly_width // 2
-    band = r.gate_licon_y + r.licon_size // 2
+    poly_half = r.half(r.poly_width)
+    band = r.gate_licon_y + r.half(r.licon_size)
     bar = frame.ptop + r.poly_diff_space + poly_half
     poly_xs = set(plan.xs)
     for drain in plan.drains:
@@ -412,8 +431,7 @@ def routing_problem(plan, frame):
         for one, two in zip(strips, strips[1:]):
             poly_xs.add(_grid((plan.xs[one[-1]] + plan.xs[two[0]]) // 2, r.grid))
     poly_xs = sorted(x for x in poly_xs if r.poly_edge + frame.pad_half <= x <= width - r.poly_edge - frame.pad_half)
-    poly_ys = sorted({band, bar} | set(range(band, bar, r.poly_width // 2))
-                     | set(range(band, r.ndiff_bottom, -(r.poly_width // 2))))
+    poly_ys = sorted({band, bar} | set(range(band, bar, poly_half)) | set(range(band, r.ndiff_bottom, -poly_half)))
     poly_nodes = {}
     for x in poly_xs:
         for y in poly_ys:
@@ -424,9 +442,10 @@ def routing_problem(plan, frame):
             shapes.append(poly_nodes[(x, y)])
     _grid_edges(poly_nodes, poly_xs, poly_ys, shapes, links, "poly", 2.0 / r.poly_width)
 
-    # li grid
+    # li grid, holding the pin tracks as well
     step = half
-    ys = list(range(step, r.row_height - step + 1, step))
+    ys = sorted(set(range(step, r.row_height - step + 1, step))
+                | {y for y in pin_ys if step <= y <= r.row_height - step})
     xs = set(plan.xs) | set(pin_xs) | set(poly_xs)
     for drain in plan.drains:
         if drain.contacted:
@@ -471,8 +490,9 @@ def routing_problem(plan, frame):
                 links.append((key, node.key))
 
     # Rails
-    rails = {"VGND": Rect(0, -r.li_rail // 2, width, r.li_rail // 2),
-             "VPWR": Rect(0, r.row_height - r.li_rail // 2, width, r.row_height + r.li_rail // 2)}
+    rail = r.half(r.li_rail)
+    rails = {"VGND": Rect(0, -rail, width, rail),
+             "VPWR": Rect(0, r.row_height - rail, width, r.row_height + rail)}
     for net, rect in rails.items():
         key = ("rail", net)
         shapes.append(Shape(key, {"li": rect}, fixed=net, cost=0.0))
@@ -480,16 +500,20 @@ def routing_problem(plan, frame):
             if rect.touches(node.rects["li"]):
                 links.append((key, node.key))
 
-    # met1 costs far more than li1 and poly, so it carries only what they cannot close
+    # met1 costs far more than li1 and poly, so it carries only what they cannot close.
     # The wire is as narrow as m1.1 allows, so that it spares the via landings of the
-    # pins on the met1 tracks above and below.
-    met1_half = r.mcon_size // 2 + r.met1_around_mcon
-    met1_reach = r.mcon_size // 2 + r.met1_around_mcon_end
-    wire = r.met1_width // 2
+    # pins on the met1 tracks above and below. A met1-free drawing is offered no met1
+    # but the rails.
+    cut = r.half(r.mcon_size)
+    met1_half = cut + r.met1_around_mcon
+    met1_reach = cut + r.met1_around_mcon_end
+    wire = r.half(r.met1_width)
+    rail_half = r.half(r.met1_rail)
     met1_nodes = {}
-    for y in pin_ys:
+    met1_ys = pin_ys if met1 else []
+    for y in met1_ys:
         rect_y = (y - met1_half, y + met1_half)
-        if rect_y[0] < r.met1_rail // 2 + r.met1_space or rect_y[1] > r.row_height - r.met1_rail // 2 - r.met1_space:
+        if rect_y[0] < rail_half + r.met1_space or rect_y[1] > r.row_height - rail_half - r.met1_space:
             continue
         for x in xs:
             met1_nodes[(x, y)] = Shape(("met1", x, y), {"met1": Rect(x - wire, y - wire, x + wire, y + wire)}, cost=40.0)
@@ -497,8 +521,7 @@ def routing_problem(plan, frame):
             if (x, y) in li_nodes:
                 key = ("mcon", x, y)
                 shapes.append(Shape(key, {"met1": Rect(x - met1_reach, rect_y[0], x + met1_reach, rect_y[1]),
-                                          "mcon": Rect(x - r.mcon_size // 2, y - r.mcon_size // 2,
-                                                       x + r.mcon_size // 2, y + r.mcon_size // 2)}, cost=60.0))
+                                          "mcon": Rect(*r.square(x, y, r.mcon_size))}, cost=60.0))
                 links.append((key, li_nodes[(x, y)].key))
                 links.append((key, met1_nodes[(x, y)].key))
     for (x, y), node in list(met1_nodes.items()):
@@ -511,11 +534,11 @@ def routing_problem(plan, frame):
             links.append((node.key, key))
             links.append((key, other.key))
     for net, y in (("VGND", 0), ("VPWR", r.row_height)):
-        shapes.append(Shape(("rail", net, "met1"), {"met1": Rect(0, y - r.met1_rail // 2, width, y + r.met1_rail // 2)},
+        shapes.append(Shape(("rail", net, "met1"), {"met1": Rect(0, y - rail_half, width, y + rail_half)},
                             fixed=net, cost=0.0))
 
     # Diffusion contacts
-    reach = r.licon_size // 2 + r.li_around_licon_end
+    reach = r.half(r.licon_size) + r.li_around_licon_end
     for number, drain in enumerate(plan.drains):
         if not drain.contacted:
             continue
@@ -536,9 +559,9 @@ def routing_problem(plan, frame):
         if net in groups:
             groups[net].append([("rail", net)])
 
-    # Via landings of the pins, each holding room for the met1 of the router's via above
-    via_halves = ((r.mcon_size // 2 + r.met1_around_mcon_end, r.mcon_size // 2 + r.met1_around_mcon),
-                  (r.mcon_size // 2 + r.met1_around_mcon, r.mcon_size // 2 + r.met1_around_mcon_end))
+    # Via landings of the pins, each holding room for the met1 of the router's via above.
+    # The room is kept in a met1-free drawing as well, and is never drawn.
+    via_halves = ((met1_reach, met1_half), (met1_half, met1_reach))
     for net in plan.ports:
         if net in RAILS.values() or net in ("VPB", "VNB"):
             continue
@@ -568,6 +591,14 @@ def routing_problem(plan, frame):
             kept.append(shape)
     names = {shape.key for shape in kept}
     links = [(a, b) for a, b in links if a in names and b in names]
+    for net, net_groups in groups.items():
+        for group in net_groups:
+            if any(key in names for key in group):
+                continue
+            if not group or group[0][0] == "access":
+                raise LayoutError(f"port {net} has no via landing on the pin tracks inside the cell "
+                                  f"(track_x_offset, track_x_pitch, track_y_offset, track_y_pitch)")
+            raise LayoutError(f"{net}: every terminal of {group[0]} lies too near the cell side")
     groups = {net: [[key for key in group if key in names] for group in net_groups] for net, net_groups in groups.items()}
     width_of = {"li": r.li_width, "poly": r.poly_width, "met1": r.met1_width}
     keep_out = {"poly": [(rect, r.poly_diff_space) for rect in found.diffusion]}
@@ -593,8 +624,8 @@ def _overlaps(a, b):
     return min(a.x2, b.x2) > max(a.x1, b.x1) and min(a.y2, b.y2) > max(a.y1, b.y1)
 
 
-def route(plan, frame):
-    problem, found = routing_problem(plan, frame)
+def route(plan, frame, met1=True):
+    problem, found = routing_problem(plan, frame, met1)
     router = Router(problem)
     used, fills = router.route()
     by_key = {shape.key: shape for shape in problem.shapes}
@@ -721,12 +752,14 @@ def draw(name, plan, frame, routed, ports):
         for rect in rects:
             cell.rect("poly", rect.x1, rect.y1, rect.x2, rect.y2)
     for x in routed.vias:
-        cell.rect("licon", x - r.licon_size // 2, r.gate_licon_y, x + r.licon_size // 2, r.gate_licon_y + r.licon_size)
+        left, right = r.edges(x, r.licon_size)
+        cell.rect("licon", left, r.gate_licon_y, right, r.gate_licon_y + r.licon_size)
     cell.npc_band()
 
     # Diffusion contacts under the routed li
     regions = {net: _region(rects) for net, rects in routed.li.items()}
-    reach = r.licon_size // 2 + r.li_around_licon_end
+    reach = r.half(r.licon_size) + r.li_around_licon_end
+    half = r.half(r.li_width)
     pitch = r.licon_size + r.licon_space
     for number, drain in enumerate(plan.drains):
         if not drain.contacted:
@@ -738,13 +771,12 @@ def draw(name, plan, frame, routed, ports):
         start, way = routed_ys[0]
         placed = [start]
         for y in list(range(start + pitch, drain.high + 1, pitch)) + list(range(start - pitch, drain.low - 1, -pitch)):
-            box = db.Region(db.Box(drain.x - r.li_width // 2, y - reach, drain.x + r.li_width // 2, y + reach))
-            sideways = db.Region(db.Box(drain.x - reach, y - r.li_width // 2, drain.x + reach, y + r.li_width // 2))
+            box = db.Region(db.Box(drain.x - half, y - reach, drain.x + half, y + reach))
+            sideways = db.Region(db.Box(drain.x - reach, y - half, drain.x + reach, y + half))
             if (box - region).is_empty() or (sideways - region).is_empty():
                 placed.append(y)
         for y in placed:
-            cell.rect("licon", drain.x - r.licon_size // 2, y - r.licon_size // 2, drain.x + r.licon_size // 2,
-                      y + r.licon_size // 2)
+            cell.rect("licon", *r.square(drain.x, y, r.licon_size))
 
     # li, met1 and pins
     for net, rects in routed.li.items():
@@ -764,7 +796,6 @@ def draw(name, plan, frame, routed, ports):
         point = routed.landings.get(net)
         if point is None:
             raise LayoutError(f"port {net} holds no via landing on the routing grid")
-        half = r.li_width // 2
         cell.pin(net, db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half))
     cell.ports = ports
     return cell
@@ -774,39 +805,50 @@ def draw(name, plan, frame, routed, ports):
 # Cell
 #------------------------------------------------------------------------------
 
-def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False):
+def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False, rules=RULES, met1=True):
     """Place, route and draw one cell from its CDL, and write its GDS.
 
     A preferred order may hold "slack", nm added to every column pitch to give the
-    router room. Where the router cannot finish, the slack grows by fixed steps, so a
+    router room, and "met1": False, which routes the cell without met1 beyond the
+    rails. Where the router cannot finish, the slack grows by fixed steps, so a
     changed schematic or rule table still gives a cell to check.
     """
-    rules = load_rules()
+    rules = load_rules(rules)
     frame = Frame(rules)
     ports, devices = read_cdl(cdl)
     for device in devices.values():
         if device.length != rules.gate_length:
             raise LayoutError(f"{name}: X{device.name} has l = {device.length} nm, and every gate is drawn "
-                              f"{rules.gate_length} nm long")
+                              f"{rules.gate_length} nm long (gate_length)")
     fingers = fingers_of(devices)
     slack = 0
     if preferred is not None:
         preferred = dict(preferred)
         slack = preferred.pop("slack", 0)
-    failures = []
+        own = preferred.pop("met1", True)
+        if type(own) is not bool:
+            raise LayoutError(f"{name}: the order's met1 must be true or false, not {own!r}")
+        met1 = met1 and own
+    failures, misfits = [], []
     for extra in range(0, SLACK_STEPS * SLACK_STEP + 1, SLACK_STEP):
         plans = []
-        for placement in candidates(fingers, frame.split_max, preferred):
-            try:
-                plans.append(solve(placement, frame, ports, slack + extra))
-            except LayoutError:
-                continue
+        try:
+            for placement in candidates(fingers, frame.split_max, preferred):
+                try:
+                    plans.append(solve(placement, frame, ports, slack + extra))
+                except LayoutError as error:
+                    misfits.append(str(error))
+        except SplitError as error:
+            raise LayoutError(f"{name}: {error}, which is {frame.split_by}") from None
+        except PlaceError as error:
+            raise LayoutError(f"{name}: {error}") from None
         if not plans:
-            raise LayoutError(f"{name}: no placement fits the row")
+            reason = f": {misfits[0]}" if misfits else ""
+            raise LayoutError(f"{name}: no placement fits the row{reason}")
         plans.sort(key=lambda plan: (plan.sites, plan.spread))
         for plan in plans[:attempts]:
             try:
-                routed = route(plan, frame)
+                routed = route(plan, frame, met1)
             except (RouteError, LayoutError) as error:
                 failures.append(f"slack {slack + extra} nm: {error}")
                 continue

@@ -54,6 +54,24 @@ class Rules:
                 return values[name]
         raise AttributeError(name)
 
+    # Halves of a size on the grid
+
+    def half(self, size):
+        """Half of size rounded up to the grid; a shape drawn this far each side of a grid
+        point is on the grid and at least size wide."""
+        return -(-size // (2 * self.grid)) * self.grid
+
+    def edges(self, centre, size):
+        """Both edges of a shape exactly size wide about centre, on the grid. A size of an
+        odd number of grid steps puts the extra step on the high side."""
+        low = size // 2 - size // 2 % self.grid
+        return centre - low, centre - low + size
+
+    def square(self, x, y, size):
+        left, right = self.edges(x, size)
+        bottom, top = self.edges(y, size)
+        return left, bottom, right, top
+
 
 def load_rules(path=RULES):
     path = Path(path)
@@ -83,6 +101,8 @@ def load_rules(path=RULES):
                 value = _number(where, entry.get("value"))
                 getattr(rules, section)[name] = _checked(where, name, section, value)
     grid = rules.template["grid"]
+    if grid <= 0:
+        raise RuleError(f"{path}: template.grid = {grid / 1000:g} must be above zero")
     for section in ("rule", "template"):
         for name, value in getattr(rules, section).items():
             if name not in AREAS and value % grid:
@@ -158,13 +178,14 @@ class Cell:
 
     def template(self, strip):
         r, w, h = self.rules, self.width, self.height
+        first = r.half(r.rail_mcon_pitch)
         for y, net in ((0, "VGND"), (h, "VPWR")):
-            self.rect("met1", 0, y - r.met1_rail // 2, w, y + r.met1_rail // 2)
-            self.rect("li", 0, y - r.li_rail // 2, w, y + r.li_rail // 2)
-            for x in range(r.rail_mcon_pitch // 2, w, r.rail_mcon_pitch):
-                self.rect("mcon", x - r.mcon_size // 2, y - r.mcon_size // 2, x + r.mcon_size // 2, y + r.mcon_size // 2)
-            self.rect("met1_pin", 0, y - r.met1_rail // 2, w, y + r.met1_rail // 2)
-            self.label("met1_label", net, r.rail_mcon_pitch // 2, y)
+            self.rect("met1", 0, y - r.half(r.met1_rail), w, y + r.half(r.met1_rail))
+            self.rect("li", 0, y - r.half(r.li_rail), w, y + r.half(r.li_rail))
+            for x in range(first, w, r.rail_mcon_pitch):
+                self.rect("mcon", *r.square(x, y, r.mcon_size))
+            self.rect("met1_pin", 0, y - r.half(r.met1_rail), w, y + r.half(r.met1_rail))
+            self.label("met1_label", net, first, y)
         self.rect("nwell", -r.nwell_overhang, r.nwell_bottom, w + r.nwell_overhang, r.nwell_top)
         self.rect("nsdm", 0, r.nsdm_bottom, w, r.nsdm_top)
         self.rect("psdm", 0, r.psdm_bottom, w, r.psdm_top)
@@ -173,25 +194,24 @@ class Cell:
         self.rect("hvtp", 0, strip[0], w, strip[1])
         self.rect("standardc", 0, 0, w, h)
         self.rect("boundary", 0, 0, w, h)
-        self.rect("nwell_pin", r.rail_mcon_pitch // 2 - r.mcon_size // 2, h - r.mcon_size // 2,
-                  r.rail_mcon_pitch // 2 + r.mcon_size // 2, h + r.mcon_size // 2)
-        self.label("nwell_label", "VPB", r.rail_mcon_pitch // 2, h)
-        self.rect("pwell_pin", r.rail_mcon_pitch // 2 - r.mcon_size // 2, -r.mcon_size // 2,
-                  r.rail_mcon_pitch // 2 + r.mcon_size // 2, r.mcon_size // 2)
-        self.label("pwell_label", "VNB", r.rail_mcon_pitch // 2, 0)
+        self.rect("nwell_pin", *r.square(first, h, r.mcon_size))
+        self.label("nwell_label", "VPB", first, h)
+        self.rect("pwell_pin", *r.square(first, 0, r.mcon_size))
+        self.label("pwell_label", "VNB", first, 0)
 
     # Devices
 
     def poly(self, x, y1, y2):
-        half = self.rules.gate_length // 2
-        return self.rect("poly", x - half, y1, x + half, y2)
+        left, right = self.rules.edges(x, self.rules.gate_length)
+        return self.rect("poly", left, y1, right, y2)
 
     def gate_pad(self, x):
         """A poly contact in the band between the rows; returns the li pad over it."""
         r = self.rules
         y = r.gate_licon_y
-        half = r.licon_size // 2
-        self.rect("licon", x - half, y, x + half, y + r.licon_size)
+        half = r.half(r.licon_size)
+        left, right = r.edges(x, r.licon_size)
+        self.rect("licon", left, y, right, y + r.licon_size)
         self.rect("poly", x - half - r.poly_around_licon, y - r.poly_around_licon_end,
                   x + half + r.poly_around_licon, y + r.licon_size + r.poly_around_licon_end)
         return self.rect("li", x - half, y - r.li_around_licon_end, x + half, y + r.licon_size + r.li_around_licon_end)

@@ -17,6 +17,10 @@ class PlaceError(ValueError):
     pass
 
 
+class SplitError(PlaceError):
+    """A pMOS finger too wide to stand above another net's gate contact."""
+
+
 #------------------------------------------------------------------------------
 # Fingers
 #------------------------------------------------------------------------------
@@ -389,8 +393,8 @@ def check_order(rows, preferred, split_max):
         strips[row] = row_strips
     for k, column in enumerate(columns):
         if column.n and column.p and column.kind == "split" and column.p.finger.width > split_max:
-            raise PlaceError(f"column {k}: {column.p.finger.name} is too wide to share a column with "
-                             f"{column.n.finger.name}")
+            raise SplitError(f"column {k}: {column.p.finger.name} is too wide to share a column with "
+                             f"{column.n.finger.name}; a split column holds a pMOS finger of at most {split_max} nm")
     return Placement(columns, strips)
 
 

@@ -102,6 +102,9 @@ class Router:
         self.index = {key: n for n, key in enumerate(self.keys)}
         if len(self.index) != len(self.keys):
             raise RouteError("two shapes share a key")
+        for net, groups in problem.groups.items():
+            if any(not group for group in groups):
+                raise RouteError(f"{net}: a terminal group holds no shape")
         self.links = [[] for _ in self.keys]
         for a, b in problem.links:
             self.links[self.index[a]].append(self.index[b])

@@ -102,3 +102,9 @@ def test_repeated_keys_fail():
     shapes, links = grid([170], [170])
     with pytest.raises(RouteError, match="share a key"):
         Router(problem(shapes + shapes[:1], links, {}))
+
+
+def test_empty_terminal_group_fails():
+    shapes, links = grid([170, 510], [170])
+    with pytest.raises(RouteError, match="a: a terminal group holds no shape"):
+        Router(problem(shapes, links, {"a": [[("li", 170, 170)], []]}))

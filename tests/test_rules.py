@@ -117,6 +117,20 @@ def test_value_at_limit_passes(tmp_path, value, nm):
     assert load_rules(table(tmp_path, "poly_space ", poly_space(value))).poly_space == nm
 
 
+def grid(value):
+    return f'grid           = {{ value = {value}, rule = "x.1b manufacturing grid" }}'
+
+
+@pytest.mark.parametrize("value", ["0", "-0.005"])
+def test_grid_at_or_below_zero_fails(tmp_path, value):
+    with pytest.raises(RuleError, match=r"template\.grid = -?0(\.005)? must be above zero"):
+        load_rules(table(tmp_path, "grid ", grid(value)))
+
+
+def test_finest_grid_passes(tmp_path):
+    assert load_rules(table(tmp_path, "grid ", grid("0.001"))).grid == 1
+
+
 def test_gds_layer_past_limit_fails(tmp_path):
     with pytest.raises(RuleError, match="each 0 to 255"):
         load_rules(table(tmp_path, "nwell ", nwell(256)))
@@ -124,6 +138,23 @@ def test_gds_layer_past_limit_fails(tmp_path):
 
 def test_gds_layer_at_limit_passes(tmp_path):
     assert load_rules(table(tmp_path, "nwell ", nwell(255))).layer["nwell"] == (255, 20)
+
+
+#------------------------------------------------------------------------------
+# Halves on the grid
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("size, half, edges", [
+    (150, 75, (-75, 75)),
+    (145, 75, (-70, 75)),
+    (155, 80, (-75, 80)),
+    (170, 85, (-85, 85)),
+])
+def test_halves_stay_on_the_grid(size, half, edges):
+    rules = load_rules()
+    assert rules.half(size) == half
+    assert rules.edges(0, size) == edges
+    assert rules.edges(1000, size) == (1000 + edges[0], 1000 + edges[1])
 
 
 #------------------------------------------------------------------------------
