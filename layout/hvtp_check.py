@@ -13,6 +13,7 @@ import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+from draw import RuleError, load_rules
 from kit import KitError, kit_file
 
 ROOT      = HERE.parent
@@ -22,8 +23,6 @@ LAYERS    = ("nwell", "diff", "poly", "psdm", "nsdm", "hvtp", "boundary", "stand
 
 # nm on a 1 nm database unit
 DBU       = 0.001
-ROW       = 2720
-SITE      = 460
 
 # The keep-out is the kit's hvtp.4 and is never read from the rule table, so
 # that a rule-table entry lowered below it is caught.
@@ -49,23 +48,26 @@ class CheckError(Exception):
     pass
 
 
+@dataclass
+class Template:
+    row: int     # row height, nm
+    site: int    # site width, nm
+
+
 #------------------------------------------------------------------------------
 # Inputs
 #------------------------------------------------------------------------------
 
-def layer_table(path=RULES):
+def rule_table(path=RULES):
+    """Layers, row height and site width from the rule table."""
     try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"{path}: {error}") from None
-    layers = {}
-    for name in LAYERS:
-        entry = table.get("layer", {}).get(name)
-        gds = entry.get("gds") if isinstance(entry, dict) else None
-        if not (isinstance(gds, list) and len(gds) == 2 and all(type(number) is int for number in gds)):
-            raise CheckError(f"{path}: layer.{name} needs gds = [layer, datatype]")
-        layers[name] = tuple(gds)
-    return layers
+        rules = load_rules(path)
+    except RuleError as error:
+        raise CheckError(str(error)) from None
+    template = Template(rules.template["row_height"], rules.template["site_width"])
+    if template.row <= 0 or template.site <= 0:
+        raise CheckError(f"{path}: template.row_height and template.site_width must be above zero")
+    return {name: rules.layer[name] for name in LAYERS}, template
 
 
 def library_list(path=CONFIG):
@@ -133,7 +135,13 @@ def gap(first, second):
     return min(reach(first.p1, second), reach(first.p2, second), reach(second.p1, first), reach(second.p2, first))
 
 
-def library_cell(folder, name, layers):
+def on_sites(path, name, width, template):
+    if width % template.site:
+        raise CheckError(f"{path}: {name} is {width / 1000} um wide, not a whole number of "
+                         f"{template.site / 1000} um sites")
+
+
+def library_cell(folder, name, layers, template):
     path = folder / f"{name}.gds"
     layout = open_gds(path)
     cell = layout.cell(name)
@@ -144,8 +152,10 @@ def library_cell(folder, name, layers):
     if boundary.is_empty():
         raise CheckError(f"{path}: {name} has no prBoundary on {layers['boundary'][0]}/{layers['boundary'][1]}")
     box = boundary.bbox()
-    if box.left != 0 or box.bottom != 0 or box.height() != ROW:
-        raise CheckError(f"{path}: the prBoundary of {name} is {box}, not one {ROW / 1000} um row from the origin")
+    if box.left != 0 or box.bottom != 0 or box.height() != template.row:
+        raise CheckError(f"{path}: the prBoundary of {name} is {box}, not one {template.row / 1000} um row "
+                         f"from the origin")
+    on_sites(path, name, box.width(), template)
 
     def region(layer):
         return drawn(layout, cell, layers[layer])
@@ -158,7 +168,7 @@ def library_cell(folder, name, layers):
     return Cell(name, box.width(), hvtp, polygons, [clearance(polygon, hvtp) for polygon in polygons])
 
 
-def kit_cells(path, layers):
+def kit_cells(path, layers, template):
     layout = open_gds(path)
     cells = []
     for name in KIT_CELLS:
@@ -171,7 +181,9 @@ def kit_cells(path, layers):
         hvtp = drawn(layout, cell, layers["hvtp"]).merged()
         if area.is_empty() or hvtp.is_empty():
             raise CheckError(f"{path}: {name} lacks its standard-cell area or its hvtp")
-        cells.append(Cell(name, area.bbox().width(), hvtp, [], []))
+        width = area.bbox().width()
+        on_sites(path, name, width, template)
+        cells.append(Cell(name, width, hvtp, [], []))
     return cells
 
 
@@ -185,45 +197,50 @@ class Placed:
     trans: db.Trans
 
 
-def place(cell, orientation, x=0, y=0):
+def place(cell, orientation, row, x=0, y=0):
     turns, mirror, across, up = ORIENTATIONS[orientation]
-    return Placed(cell, db.Trans(x, y) * db.Trans(turns, mirror, across * cell.width, up * ROW))
+    return Placed(cell, db.Trans(x, y) * db.Trans(turns, mirror, across * cell.width, up * row))
 
 
-def offsets(lower, upper):
+def offsets(lower, upper, site):
     """Site positions of an upper cell that overlap or touch the lower one."""
-    return [step * SITE for step in range(-(upper.width // SITE), lower.width // SITE + 1)]
+    return [step * site for step in range(-(upper.width // site), lower.width // site + 1)]
 
 
 def at(x):
     return f"x = {x / 1000:.2f}"
 
 
-def families(cells, kit):
-    row = [(f"{a.name} {fa} | {b.name} {fb}", [place(a, fa), place(b, fb, a.width)])
-           for a in cells for b in cells for fa, fb in ROW_FLIPS]
+def families(cells, kit, template):
+    row, site = template.row, template.site
+
+    def put(cell, orientation, x=0, y=0):
+        return place(cell, orientation, row, x, y)
+
+    pairs = [(f"{a.name} {fa} | {b.name} {fb}", [put(a, fa), put(b, fb, a.width)])
+             for a in cells for b in cells for fa, fb in ROW_FLIPS]
 
     rails = []
     for a in cells:
         for b in cells:
             for fa in LOWER:
                 for fb in UPPER:
-                    for x in offsets(a, b):
-                        rails.append((f"{a.name} {fa} under {b.name} {fb} at {at(x)}", [place(a, fa), place(b, fb, x, ROW)]))
-                        rails.append((f"{a.name} {fa} over {b.name} {fb} at {at(x)}", [place(a, fa), place(b, fb, x, -ROW)]))
+                    for x in offsets(a, b, site):
+                        rails.append((f"{a.name} {fa} under {b.name} {fb} at {at(x)}", [put(a, fa), put(b, fb, x, row)]))
+                        rails.append((f"{a.name} {fa} over {b.name} {fb} at {at(x)}", [put(a, fa), put(b, fb, x, -row)]))
 
     beside, above = [], []
     for cell in cells:
         for other in kit:
             for fc, fk in ROW_FLIPS:
-                beside.append((f"{other.name} {fk} | {cell.name} {fc}", [place(other, fk), place(cell, fc, other.width)]))
-                beside.append((f"{cell.name} {fc} | {other.name} {fk}", [place(cell, fc), place(other, fk, cell.width)]))
+                beside.append((f"{other.name} {fk} | {cell.name} {fc}", [put(other, fk), put(cell, fc, other.width)]))
+                beside.append((f"{cell.name} {fc} | {other.name} {fk}", [put(cell, fc), put(other, fk, cell.width)]))
             for fc in LOWER:
                 for fk in UPPER:
-                    for x in offsets(cell, other):
-                        above.append((f"{cell.name} {fc} under {other.name} {fk} at {at(x)}", [place(cell, fc), place(other, fk, x, ROW)]))
+                    for x in offsets(cell, other, site):
+                        above.append((f"{cell.name} {fc} under {other.name} {fk} at {at(x)}", [put(cell, fc), put(other, fk, x, row)]))
 
-    return [("row pairs", row), ("shared rails", rails), ("kit beside", beside), ("kit above", above)]
+    return [("row pairs", pairs), ("shared rails", rails), ("kit beside", beside), ("kit above", above)]
 
 
 def crowded(placements):
@@ -272,14 +289,14 @@ def summary(title, count, unit, lines, inherited=False):
     return f"{title:<14}{count:>6} {unit:<14}{verdict}"
 
 
-def check(cells, kit):
+def check(cells, kit, template):
     output, total = [], 0
 
     alone = [describe(cell.name, cell, gate, own) for cell in cells for gate, own in zip(cell.gates, cell.own) if own is not None]
     output += [summary("cells alone", len(cells), "cells", alone), *alone]
     total += len(alone)
 
-    for title, arrangements in families(cells, kit):
+    for title, arrangements in families(cells, kit, template):
         lines = [describe(where, *found) for where, placements in arrangements for found in crowded(placements)]
         output += [summary(title, len(arrangements), "arrangements", lines, bool(alone)), *lines]
         total += len(lines)
@@ -301,19 +318,20 @@ def main(argv=None):
                                                  "alone, abutted and beside kit cells. Positions are in each gate's own cell.")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds (default build/gds)")
     parser.add_argument("--kit", type=Path, help="kit standard-cell GDS (default from PDK_ROOT)")
+    parser.add_argument("--rules", type=Path, default=RULES, help="rule table (default layout/rules.toml)")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check (default every cell of signoff/oprix.toml)")
     args = parser.parse_args(argv)
 
     try:
-        layers = layer_table()
+        layers, template = rule_table(args.rules)
         names = args.cells or library_list()
-        cells = [library_cell(args.gds, name, layers) for name in names]
-        kit = kit_cells(args.kit or kit_file("gds"), layers)
+        cells = [library_cell(args.gds, name, layers, template) for name in names]
+        kit = kit_cells(args.kit or kit_file("gds"), layers, template)
     except (CheckError, KitError) as error:
         print(f"hvtp_check: {error}", file=sys.stderr)
         return 2
 
-    output, total = check(cells, kit)
+    output, total = check(cells, kit, template)
     print("\n".join(output))
     return 1 if total else 0
 

@@ -3,6 +3,7 @@
 #==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -328,9 +329,74 @@ def test_missing_kit_file_fails(tmp_path):
 def test_layer_table_without_hvtp_fails(tmp_path):
     layout = tmp_path / "layout"
     layout.mkdir()
-    for name in ("hvtp_check.py", "kit.py"):
+    for name in ("hvtp_check.py", "kit.py", "draw.py"):
         shutil.copy(ROOT / "layout" / name, layout)
     lines = (ROOT / "layout" / "rules.toml").read_text().splitlines()
     (layout / "rules.toml").write_text("\n".join(line for line in lines if not line.startswith("hvtp ")) + "\n")
     write_cell(tmp_path, "edge", pfets=[(900, FAR)])
     refused(run("--gds", tmp_path, "--kit", write_kit(tmp_path), "edge", script=layout / "hvtp_check.py"), "layer.hvtp")
+
+
+#------------------------------------------------------------------------------
+# Row height and site width from the rule table
+#------------------------------------------------------------------------------
+
+def rule_table(folder, **values):
+    """A copy of layout/rules.toml with some template values changed, or left out where None."""
+    lines, found = [], set()
+    for line in (ROOT / "layout" / "rules.toml").read_text().splitlines():
+        name = line.split("=")[0].strip()
+        if name in values:
+            found.add(name)
+            if values[name] is None:
+                continue
+            line = re.sub(r"value = [-0-9.]+", f"value = {values[name]}", line)
+        lines.append(line)
+    assert found == set(values), f"{sorted(set(values) - found)} not in layout/rules.toml"
+    path = folder / "rules.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("site, rails, above", [(None, 104, 120), ("0.69", 72, 84)])
+def test_site_width_sets_the_offsets(tmp_path, site, rails, above):
+    # A 2.76 um cell over itself and over the 1.38 um kit cells, in two flips below and two above
+    write_cell(tmp_path, "edge", pfets=[(900, below(180))])
+    options = [] if site is None else ["--rules", rule_table(tmp_path, site_width=site)]
+    result = check(tmp_path, *options, "edge")
+    clean(result)
+    assert family(result, "shared rails").split()[2] == str(rails)
+    assert family(result, "kit above").split()[2] == str(above)
+
+
+@pytest.mark.parametrize("site, message", [
+    ("0.5",  "edge is 2.76 um wide, not a whole number of 0.5 um sites"),
+    ("0.92", "sky130_fd_sc_hd__inv_1 is 1.38 um wide, not a whole number of 0.92 um sites"),
+])
+def test_site_width_off_the_cell_fails(tmp_path, site, message):
+    write_cell(tmp_path, "edge", pfets=[(900, below(180))])
+    refused(check(tmp_path, "--rules", rule_table(tmp_path, site_width=site), "edge"), message)
+
+
+def test_row_height_from_the_table(tmp_path):
+    write_cell(tmp_path, "edge", pfets=[(900, below(180))])
+    write_cell(tmp_path, "tall", pfets=[(900, below(180))], boundary=(0, 0, WIDTH, 2750))
+    table = rule_table(tmp_path, row_height="2.75")
+    refused(check(tmp_path, "--rules", table, "edge"), "not one 2.75 um row")
+    clean(check(tmp_path, "--rules", table, "tall"))
+    refused(check(tmp_path, "tall"), "not one 2.72 um row")
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"site_width": None}, "entry template.site_width is missing"),
+    ({"row_height": None}, "entry template.row_height is missing"),
+    ({"site_width": "0.0"}, "must be above zero"),
+])
+def test_broken_template_fails(tmp_path, values, message):
+    write_cell(tmp_path, "edge", pfets=[(900, below(180))])
+    refused(check(tmp_path, "--rules", rule_table(tmp_path, **values), "edge"), message)
+
+
+def test_missing_rule_table_fails(tmp_path):
+    write_cell(tmp_path, "edge", pfets=[(900, below(180))])
+    refused(check(tmp_path, "--rules", tmp_path / "none.toml", "edge"), "none.toml: no such rule table")
