@@ -31,10 +31,6 @@ WIDTH    = 100          # of a paragraph line, which never breaks before a unit
 UNITS    = {"C", "V", "um", "um2", "ns", "ps", "pF", "fF", "fJ", "nA", "%"}
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
-
-# write_liberty.arc puts half of each pair event on every output group of a
-# related pin, also on the single group of a single-rail cell
-SHARES   = 2
 HEADING  = re.compile(r"^(\d+)\s+(.*\S)\s*$")
 SUPPLY_PINS = {"primary_power": ("power", "primary supply"), "primary_ground": ("ground", "primary ground"),
                "nwell": ("bias", "n-well bias"), "pwell": ("bias", "p-well bias")}
@@ -173,7 +169,7 @@ def event_energies(group, path, cell, logic):
                         raise DatasheetError(f"{shown(path)}: {where}: {len(groups)} groups where one is needed")
                     total += table_point(one_table(groups[0], f"{moves}_power", path, where), path,
                                          f"{where} {moves}_power")
-                by_rail[rail][edge] = total * SHARES / len(logic.outputs)
+                by_rail[rail][edge] = total
         if by_rail[pair] != by_rail[pair + "_N"]:
             raise DatasheetError(f"{shown(path)}: {cell}: the internal_power groups related to {pair} and "
                                  f"{pair}_N give different events ({by_rail[pair]} and {by_rail[pair + '_N']})")
@@ -561,9 +557,9 @@ def render(facts):
                        f"load is therefore excluded. The figures are taken at the point of section "
                        f"{delay_section} from the internal_power tables of {MAKE_LIB.format(corner=both)}.")
     if logic.single:
-        lines += paragraph(f"The Liberty puts half of each event in the internal_power group of {logic.output} "
-                           f"that names the input rail, so each figure is twice the rise_power or fall_power value "
-                           f"of the group related to the true rail.")
+        lines += paragraph(f"The Liberty puts the whole of each event in the internal_power group of {logic.output} "
+                           f"that names the input rail, so each figure is the rise_power or fall_power value of the "
+                           f"group related to the true rail.")
     else:
         lines += paragraph(f"The Liberty shares each event equally between the internal_power groups of "
                            f"{logic.output} and {logic.output_n} that name the same input rail, so each figure is "

@@ -162,7 +162,9 @@ def slowest(found, output, s, l):
     return chosen
 
 
-def arc(events, rail, inputs, output, size):
+def arc(events, rail, inputs, output, size, groups):
+    """Timing and power of one output from one input rail; groups is the number of output groups that name
+    this rail and share each event's internal energy."""
     tables = {kind: [[None] * size[1] for _ in range(size[0])] for kind in TIMING_TABLES + POWER_TABLES}
     for edge in EDGES:
         found = candidates(events, rail, inputs, output, edge)
@@ -174,7 +176,7 @@ def arc(events, rail, inputs, output, size):
                     event = slowest(found, output, s, l)
                     tables[f"cell_{edge}"][s][l] = rounded(event["delay_ns"][output][s][l])
                     tables[f"{edge}_transition"][s][l] = rounded(event["transition_ns"][output][s][l])
-                    tables[f"{edge}_power"][s][l] = rounded(event["energy_pj"][s][l] / 2)
+                    tables[f"{edge}_power"][s][l] = rounded(event["energy_pj"][s][l] / groups)
                 except (LibertyError, TypeError) as error:
                     raise LibertyError(f"{output} {edge} from {rail}, slew {s + 1}, load {l + 1}: {error}") from None
     return {"related_pin": rail, "timing_sense": timing_sense(events, rail, inputs, output),
@@ -225,12 +227,13 @@ def cell_model(logic, data, area):
             pins.append({"name": pin, "capacitance": rounded((both["rise"] + both["fall"]) / 2),
                          "rise_capacitance": rounded(both["rise"]), "fall_capacitance": rounded(both["fall"])})
 
-        # Output pins
+        # Output pins, each event's energy shared by every output
         axes = {"index_1": [rounded(value) for value in data["slews_ns"]],
                 "index_2": [rounded(value) for value in data["loads_pf"]]}
+        functions = logic.rails()
         outputs = []
-        for output, function in logic.rails().items():
-            arcs = [axes | arc(data["events"], rail, inputs, output, size) for rail in rails]
+        for output, function in functions.items():
+            arcs = [axes | arc(data["events"], rail, inputs, output, size, len(functions)) for rail in rails]
             outputs.append({"name": output, "function": function, "arcs": arcs})
     except (KeyError, TypeError, IndexError) as error:
         raise LibertyError(f"{name}: the characterisation lacks {error}") from None

@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "char"))
+import write_liberty
 from kit import kit_file
 from logic import load_library
 
@@ -25,8 +26,6 @@ DECK = ROOT / "tests" / "cases" / "and2_energy.sp"
 VDD = 1.8
 SLEW_AT, LOAD_AT = 2, 3
 CORNER = "tt_027C_1v80"
-SINGLE = pytest.mark.xfail(strict=True, reason="write_liberty.py halves the event energy on the single output "
-                                               "group of a single-rail cell, so one pin's groups hold half an event")
 
 
 #------------------------------------------------------------------------------
@@ -79,16 +78,23 @@ def test_pin_energy_matches_one_event(tmp_path):
     assert abs(stated / event - 1) < 0.1, f"Liberty gives {stated:.5g} pJ for one A rise; ngspice {event:.5g} pJ"
 
 
-def test_one_pins_groups_hold_one_characterised_event():
+# The groups are held to the characterisation in build/char, so the Liberty under
+# test is the one that char/write_liberty.py writes from it, not the committed copy.
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lib") / f"oprix_dcvsl__{CORNER}.lib"
+    write_liberty.build(CORNER, ROOT / "build" / "char", ROOT / "build" / "lef", out)
+    return parse_liberty(out.read_text())
+
+
+def test_one_pins_groups_hold_one_characterised_event(written):
     cells = load_library()
-    library = parse_liberty(LIBRARY.read_text())
     for name in ("oprix_dcvsl__and2_1", "oprix_dcvsl__ao21_1", "oprix_dcvsl__xnor2_1"):
-        check_pin_groups(library, cells[name])
+        check_pin_groups(written, cells[name])
 
 
-@SINGLE
-def test_one_pins_groups_hold_one_characterised_event_of_d2s():
-    check_pin_groups(parse_liberty(LIBRARY.read_text()), load_library()["oprix_dcvsl__d2s_1"])
+def test_one_pins_groups_hold_one_characterised_event_of_d2s(written):
+    check_pin_groups(written, load_library()["oprix_dcvsl__d2s_1"])
 
 
 def check_pin_groups(library, logic):

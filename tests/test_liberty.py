@@ -85,6 +85,11 @@ def and2():
 
 
 @pytest.fixture
+def d2s():
+    return load_library()["oprix_dcvsl__d2s_1"]
+
+
+@pytest.fixture
 def small(tmp_path, and2):
     """A correctly written one-cell library and its model."""
     model = library_model(CORNER, [(and2, characterisation(and2), 6.9 * 2.72)])
@@ -117,7 +122,7 @@ def test_slowest_chosen_per_point():
     early["delay_ns"]["X"][0][0] = 0.5
     fall = event("A", "fall", {"X": "fall", "X_N": "rise"}, 0.1)
     for order in ([early, late, fall], [late, early, fall]):
-        built = arc(order, "A", ["A", "B"], "X", (7, 7))
+        built = arc(order, "A", ["A", "B"], "X", (7, 7), 2)
         assert built["timing"]["cell_rise"][0][0] == 0.5
         assert built["timing"]["rise_transition"][0][0] == 0.01
         assert built["power"]["rise_power"][0][0] == 0.01
@@ -156,6 +161,35 @@ def test_rise_power_is_half_the_event_energy(and2):
         for c in range(7):
             assert built["power"]["rise_power"][s][c] == rounded(rising["energy_pj"][s][c] / 2)
             assert built["timing"]["cell_rise"][s][c] == rounded(rising["delay_ns"]["X"][s][c])
+
+
+def test_single_rail_power_is_the_whole_event_energy(d2s):
+    data = characterisation(d2s)
+    model = library_model(CORNER, [(d2s, data, 13.763)])
+    assert [output["name"] for output in model["cells"][0]["outputs"]] == ["X"]
+    arcs = {item["related_pin"]: item for item in model["cells"][0]["outputs"][0]["arcs"]}
+    # X follows A, so each edge of the pair A, A_N gives the same edge of X
+    for edge in ("rise", "fall"):
+        event = next(item for item in data["events"] if item["pin"] == "A" and item["edge"] == edge)
+        for rail in ("A", "A_N"):
+            for s in range(7):
+                for c in range(7):
+                    assert arcs[rail]["power"][f"{edge}_power"][s][c] == rounded(event["energy_pj"][s][c])
+
+
+@pytest.mark.parametrize("name", ["oprix_dcvsl__and2_1", "oprix_dcvsl__d2s_1"])
+def test_groups_of_one_rail_hold_one_event(name):
+    logic = load_library()[name]
+    data = characterisation(logic)
+    cell = library_model(CORNER, [(logic, data, 10.0)])["cells"][0]
+    pair = logic.inputs[0]
+    for edge in ("rise", "fall"):
+        event = next(item for item in data["events"] if item["pin"] == pair and item["edge"] == edge)
+        stated = 0.0
+        for output in cell["outputs"]:
+            moves = event["outputs"][output["name"]]
+            stated += next(item for item in output["arcs"] if item["related_pin"] == pair)["power"][f"{moves}_power"][3][3]
+        assert stated == pytest.approx(event["energy_pj"][3][3], rel=1e-6)
 
 
 def test_unmeasured_point_fails(and2):

@@ -128,8 +128,8 @@ the output rail that rises into its load. The energy stored in the load is there
 figures are taken at the point of section 7 from the internal_power tables of characterisation at
 tt_027C_1v80 and at ss_125C_1v60 (``make lib``).
 
-The Liberty puts half of each event in the internal_power group of X that names the input rail, so
-each figure is twice the rise_power or fall_power value of the group related to the true rail.
+The Liberty puts the whole of each event in the internal_power group of X that names the input rail,
+so each figure is the rise_power or fall_power value of the group related to the true rail.
 
 =====  ============  =================  =================
 Input  Output edges  tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
