@@ -275,3 +275,14 @@ sizing:
 
 sizing-confirm: $(NETLISTS) $(LEF)
 	$(PYTHON) benches/sizing.py --confirm --jobs $(JOBS)
+
+#------------------------------------------------------------------------------
+# Chains of each cell driving its own kind, outside CI
+#------------------------------------------------------------------------------
+
+.PHONY: chain
+
+# Six stages a cell at the routed block's median and largest rail loads, on the
+# netlists, STA path and parasitics already built, which it does not remake
+chain:
+	$(PYTHON) benches/chain.py --jobs $(JOBS)

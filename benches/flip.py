@@ -89,6 +89,17 @@ def windows(logic):
     return sequence
 
 
+def expected_levels(logic, sequence):
+    """(window, output, level it must settle at) for every window that flips a pair."""
+    found = []
+    for k, (held, pin) in enumerate(sequence):
+        if pin is None:
+            continue
+        value = logic.value(held)
+        found += [(k, output, value if output == logic.output else 1 - value) for output in logic.outputs]
+    return found
+
+
 #------------------------------------------------------------------------------
 # Windows
 #------------------------------------------------------------------------------
@@ -163,14 +174,7 @@ def deck(cell, logic, window_ns):
         lines += [f"c{node} {node} 0 {LOAD_F:g}", f"b{node}_share {node}_share 0 v=v({node})/v(vpwr)"]
     lines.append(f"xdut {' '.join(port.lower() for port in order)} {cell}")
 
-    checks = []
-    for k, (held, pin) in enumerate(sequence):
-        if pin is None:
-            continue
-        value = logic.value(held)
-        for output in logic.outputs:
-            expected = value if output == logic.output else 1 - value
-            checks.append((f"{output.lower()}_share", k, expected))
+    checks = [(f"{output.lower()}_share", k, expected) for k, output, expected in expected_levels(logic, sequence)]
     end = len(sequence) * window_ns
     lines += ["", ".control", f"tran 1p {end:g}n 0 {MAX_STEP_PS}p", *judgement(checks, ramp, window_ns),
               ".endc", ".end"]

@@ -353,13 +353,8 @@ def flip_deck(cell, logic, variants, corner, models):
                 raise SizingError(f"{netlist}: {name} has an unknown port {port}")
         lines += [f"c{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 {flip.LOAD_F:g}" for pin in logic.outputs]
         lines.append(f"x{prefix} {' '.join(ports)} {name}")
-        for k, (held, pin) in enumerate(sequence):
-            if pin is None:
-                continue
-            value = logic.value(held)
-            for output in logic.outputs:
-                expected = value if output == logic.output else 1 - value
-                checks.append((j, f"{prefix}_{output.lower()}", k, expected))
+        checks += [(j, f"{prefix}_{output.lower()}", k, expected)
+                   for k, output, expected in flip.expected_levels(logic, sequence)]
     end = len(sequence) * flip.LONG_WINDOW_NS
     control = [f"tran 5p {end:g}n"]
     control += [f"let fails_{j} = 0" for j in range(len(variants))]
@@ -574,7 +569,8 @@ def table(header, rows):
 
 def render(results, run, hazard=None, hazard_run=None):
     """doc/sizing.rst from the sweep records of every cell and, where given, the hazard bench."""
-    out = ["..", "   sizing.rst : written by benches/sizing.py --doc from the sweep records; do not edit", "",
+    out = ["..", "   sizing.rst : written by benches/sizing.py --doc from the sweep records, and its chain section",
+           "   by benches/chain.py --doc; do not edit", "",
            "#############", "Core sizing", "#############", ""]
     out += ["The core of every cell was sized by a sweep of three widths: the cross-coupled keeper pfets, the",
             "narrow (parallel) nfets of the pull-down networks and the two fingers of the output pfet. Series",
@@ -682,6 +678,16 @@ def holding(held, chosen, committed, runs):
     return f"The committed schematic holds {point_text(held)}, which is not the chosen point."
 
 
+def write_doc(text, path=DOC):
+    """The document as rendered, with the chain section that benches/chain.py wrote kept as it stands."""
+    from chain import ChainError, kept_section
+    path = Path(path)
+    try:
+        path.write_text(kept_section(text, path.read_text() if path.is_file() else ""))
+    except ChainError as error:
+        raise SizingError(str(error)) from None
+
+
 def hazard_text(result):
     import hazard
     return hazard.rst_table(result)
@@ -715,7 +721,7 @@ def main(argv=None):
                 if not path.is_file() or not args.hazard_run:
                     raise SizingError(f"{path}: no hazard result, or no run named for it")
                 hazard = json.loads(path.read_text())
-            DOC.write_text(render(records, args.doc, hazard, args.hazard_run))
+            write_doc(render(records, args.doc, hazard, args.hazard_run))
             return
         for cell in cells:
             path = out / f"{cell}.json"

@@ -1,5 +1,6 @@
 ..
-   sizing.rst : written by benches/sizing.py --doc from the sweep records; do not edit
+   sizing.rst : written by benches/sizing.py --doc from the sweep records, and its chain section
+   by benches/chain.py --doc; do not edit
 
 #############
 Core sizing
@@ -290,3 +291,110 @@ Every case that glitches passes 10% of the supply at a lag of 155 ps or less, wh
 the routed block's critical path lag by up to 469 ps at tt_027C_1v80 and 575 ps at ss_125C_1v60
 (section 3 of ``doc/block_report.rst``), so and2_1, ao21_1 and xnor2_1 all glitch in the block.
 The registered outputs are still right, because every glitch settles inside the clock period.
+
+.. chain results start
+
+6 Chains of a cell driving its own kind
+=======================================
+
+In a DCVSL chain the rising rail of each input pair starts the next stage, and the falling rail only
+releases the opposite network. A single-cell figure at the datasheet slew and load therefore ranks
+output stages the wrong way. ``benches/chain.py`` (``make chain``) joins 6 stages of each dual-rail
+cell, each driving the next through the input pair that the routed comparator's critical path uses,
+with one more cell as the last stage's load. The other inputs hold a state that lets the path
+through, and every such state is run. Both rails of the first stage's input switch together, as
+straight ramps of 122.5 ps (20% to 80%). Each rail of each stage carries a routed net capacitance of
+the comparator. The arrival is the later rail's 50% crossing less the first input's, and the skew is
+the falling rail's 50% crossing less the rising rail's. These figures come from the runs ``make
+chain JOBS=1`` and ``python3 benches/chain.py --variants --jobs 1 --search-jobs 1 --search-cores 7
+--layout-commit HEAD``, both on this checkout's build of commit 6c0207a.
+
+The d2s_1 cell has a single-rail output and cannot drive its own kind, so it has no chain.
+
+The loads below are the total capacitances, wire and coupling, of the 138 nets that a dual-rail
+Oprix output drives in ``build/block/dcvsl/results/sky130hd/oprix_cmp16/base/6_final.spef``, which
+holds no pin capacitance (PIN_CAP NONE). The pin of the next stage is that of the real cell.
+
+=======  ================  =========
+load     capacitance (fF)  net
+=======  ================  =========
+median   1.838             -
+largest  5.374             ``p15_8``
+=======  ================  =========
+
+The table below gives the later rail's arrival and the skew at the last stage (ps), for a rising and
+a falling true rail at the first input, on the extracted netlists of the committed cells.
+
+=======  =====  ==========  ============  =======  ==========  =========  ==========  =========
+cell     input  others      corner        load     rise later  rise skew  fall later  fall skew
+=======  =====  ==========  ============  =======  ==========  =========  ==========  =========
+and2_1   A      B=1         tt_027C_1v80  median   913.1       215.8      884.8       182.8
+and2_1   A      B=1         tt_027C_1v80  largest  1041.2      153.5      1021.6      138.6
+ao21_1   B1     A1=0, A2=0  tt_027C_1v80  median   1148.0      457.1      873.6       240.3
+ao21_1   B1     A1=0, A2=0  tt_027C_1v80  largest  1257.2      373.7      993.1       184.8
+ao21_1   B1     A1=0, A2=1  tt_027C_1v80  median   1060.4      369.6      944.9       214.0
+ao21_1   B1     A1=0, A2=1  tt_027C_1v80  largest  1174.6      293.1      1077.8      166.2
+ao21_1   B1     A1=1, A2=0  tt_027C_1v80  median   1081.5      337.5      1049.0      318.4
+ao21_1   B1     A1=1, A2=0  tt_027C_1v80  largest  1204.0      260.3      1168.4      254.1
+xnor2_1  A      B=0         tt_027C_1v80  median   1176.6      412.9      1172.9      420.1
+xnor2_1  A      B=0         tt_027C_1v80  largest  1294.9      344.4      1290.7      351.1
+xnor2_1  A      B=1         tt_027C_1v80  median   1182.2      420.0      1170.7      416.7
+xnor2_1  A      B=1         tt_027C_1v80  largest  1299.1      350.8      1287.7      347.5
+and2_1   A      B=1         ss_125C_1v60  median   1446.6      286.1      1429.0      243.1
+and2_1   A      B=1         ss_125C_1v60  largest  1674.0      226.4      1669.6      207.9
+ao21_1   B1     A1=0, A2=0  ss_125C_1v60  median   1744.6      574.3      1325.2      311.9
+ao21_1   B1     A1=0, A2=0  ss_125C_1v60  largest  1920.4      443.2      1523.0      252.1
+ao21_1   B1     A1=0, A2=1  ss_125C_1v60  median   1621.7      452.0      1524.7      289.7
+ao21_1   B1     A1=0, A2=1  ss_125C_1v60  largest  1823.2      352.2      1755.5      242.0
+ao21_1   B1     A1=1, A2=0  ss_125C_1v60  median   1687.9      428.7      1638.7      404.3
+ao21_1   B1     A1=1, A2=0  ss_125C_1v60  largest  1919.0      336.4      1846.7      324.1
+xnor2_1  A      B=0         ss_125C_1v60  median   1824.1      526.5      1813.9      538.7
+xnor2_1  A      B=0         ss_125C_1v60  largest  2024.8      431.1      2012.1      441.1
+xnor2_1  A      B=1         ss_125C_1v60  median   1834.9      539.7      1815.4      538.5
+xnor2_1  A      B=1         ss_125C_1v60  largest  2032.0      441.4      2012.0      439.8
+=======  =====  ==========  ============  =======  ==========  =========  ==========  =========
+
+Two output stages were drawn beside the committed one for and2_1 and ao21_1, from copies of the
+cells' CDL with the changed widths. One has a single 0.675 um pfet finger on each output. The other
+has two 0.65 um nfet fingers on each output, the pull-down of the kit's drive-2 inverter, because
+the later rail is the falling one and one finger of the nMOS row holds no more than 0.65 um. The
+committed stage was drawn again by the same code, so that all three compare alike. Each was drawn by
+``layout/dcvsl.py`` (the committed column order for today's stage, the best of ``layout/search.py``
+for the others, layout code of commit 6c0207a) and extracted by ``signoff extract`` with a
+throw-away configuration.
+
+The table below gives the later rail's arrival at the last stage (ps), the slower of the two input
+edges and of the side states, with its skew (ps) in brackets. Widths are output nfet / output pfet,
+in um, and the last column counts the points at which the stage arrives earlier than today's.
+
+======  ====================  =====  ===================  ====================  ===================  ====================  =======
+cell    output stage          sites  tt_027C_1v80 median  tt_027C_1v80 largest  ss_125C_1v60 median  ss_125C_1v60 largest  earlier
+======  ====================  =====  ===================  ====================  ===================  ====================  =======
+and2_1  0.65 / 2 x 0.675      12     913.1 (215.8)        1041.2 (153.5)        1446.6 (286.1)       1674.0 (226.4)        -
+and2_1  0.65 / 1 x 0.675      10     902.4 (86.5)         1205.3 (62.7)         1504.0 (131.1)       1971.7 (109.3)        1 of 4
+and2_1  2 x 0.65 / 2 x 0.675  11     927.3 (146.7)        1083.0 (116.9)        1529.8 (222.3)       1779.9 (190.7)        0 of 4
+ao21_1  0.65 / 2 x 0.675      14     1148.0 (457.1)       1257.2 (373.7)        1744.6 (574.3)       1920.4 (443.2)        -
+ao21_1  0.65 / 1 x 0.675      13     1033.9 (136.8)       1330.2 (105.2)        1717.1 (212.8)       2178.9 (174.3)        2 of 4
+ao21_1  2 x 0.65 / 2 x 0.675  14     1137.7 (373.6)       1226.5 (269.8)        1759.6 (457.9)       1985.9 (281.2)        2 of 4
+======  ====================  =====  ===================  ====================  ===================  ====================  =======
+
+No drawn alternative arrives earlier than today's stage at every corner and load, so the cells keep
+today's output stage.
+
+The first stage of and2_1 at tt_027C_1v80 and the median load is the event that the Liberty
+describes, since both rails of its input switch together. Its delays are set below beside those of
+``lib/oprix_dcvsl__tt_027C_1v80.lib``, interpolated at the input slew measured at the pin and at the
+load of the rail, which is the net capacitance and the charge into the next stage's pin over the
+supply. They must agree within 5%, which a swapped edge (a difference of 47% or more here) or a
+factor of two cannot.
+
+=====  ======  ====  =========  =========  ==========  ============  ==============
+input  output  edge  slew (ps)  load (fF)  chain (ps)  Liberty (ps)  difference (%)
+=====  ======  ====  =========  =========  ==========  ============  ==============
+rise   X       rise  122.5      3.076      142.6       145.3         -1.85
+rise   X_N     fall  122.5      2.780      278.9       278.8         +0.02
+fall   X       fall  122.5      3.076      268.2       267.9         +0.12
+fall   X_N     rise  122.5      2.780      144.3       145.6         -0.86
+=====  ======  ====  =========  =========  ==========  ============  ==============
+
+.. chain results end
