@@ -9,8 +9,9 @@ began, and that review is recorded in *Design review of the architecture*.
 Its findings R1 to R10 and M1 to M4 come first. The findings of the project
 itself follow, from drawing the cells and building the blocks (P1 to P7) and from a second
 review of the plan (S1 and S2). The review of the changed plan after the first
-cells (D1 to D7) comes last. Section numbers in the tables refer to the
-architecture.
+cells (D1 to D7) and the third round on the output stage, the cross-coupling
+and the CI budget (F1 to F3) come last. Section numbers in the tables refer to
+the architecture.
 
 At present the library holds the four central cells, ``ao21_1``,
 ``and2_1``, ``xnor2_1`` and ``d2s_1``. Their layout is placed and routed by
@@ -20,8 +21,8 @@ Verilog at tt_027C_1v80 and ss_125C_1v60. ``signoff run signoff/oprix.toml``
 runs every check on them and on the routed comparator, and the flip bench
 meets its rows at the four sign-off corners. The synthesised block is routed
 too, and both blocks' critical paths are timed in STA and simulated in
-ngspice. The PVT grid, the kit-cell characterisation and the flip-flop are
-not built. A row whose covering test or run does not exist yet says "not
+ngspice. The kit cells of both blocks are characterised outside CI and
+signed off in CI. The PVT grid and the flip-flop are not built. A row whose covering test or run does not exist yet says "not
 built yet" and names its row in the pending list.
 
 
@@ -87,13 +88,15 @@ of section 2.1, not of any layout. The findings are listed below.
        fast at heavy load).
      - serious
      - The kit cells that either block uses are characterised at
-       tt_027C_1v80, ss_125C_1v60 and tt_025C_1v80 and signed off by
-       ``signoff/kit_cells.toml``. Until then each report names the kit
-       corner it used. In the plan (architecture section 5.2), not built
-       yet.
-     - The kit-cell characterisation is not built yet. ``block/sta.py``
-       names the kit corner of every STA run, and the block report says
-       which kit files timed the kit cells.
+       tt_027C_1v80, ss_125C_1v60 and tt_025C_1v80 by ``make kit-lib``
+       (``char/kit_cells.py`` and ``char/kit_liberty.py``) into the
+       committed ``lib/kit_cells__CORNER.lib``, and ``block/sta.py`` times
+       the kit cells of both blocks from those files at the CI corners.
+     - ``signoff run signoff/kit_cells.toml`` (run by ``make test``), whose
+       arcs check simulates every table again and whose reference check
+       holds the tt_025C_1v80 tables to the kit's own, and
+       ``tests/test_kit_cells.py``, which fails when the characteriser's
+       sources changed since the files were written.
    * - R5
      - While ``make`` wrote views straight into the committed folders, the
        rebuilt check compared each new file with itself. An nfet widened in
@@ -384,7 +387,8 @@ below.
      - ``make kit-lib`` outside CI, committed Liberty with the hash of its
        characteriser in the header, and ``signoff/kit_cells.toml`` to sign
        the files off in CI (architecture section 5.2).
-     - Not built yet, listed as ``brief:models:kit_cells``.
+     - ``signoff run signoff/kit_cells.toml`` in CI, and the staleness test
+       of ``tests/test_kit_cells.py``. ``.ci/run`` prints its time.
    * - D4
      - With the Python code installed as a package, a fault planted in
        sign-off's copy of the project would run the original code, so a
@@ -423,3 +427,79 @@ below.
        the pin access table in ``doc/cells_vs_kit.rst``. The met1 left in
        the combinational cells is listed as ``brief:layout:met1``.
 
+
+5  Third round: output stage, cross-coupling and CI budget
+==========================================================
+
+After the column placer and the core sizing, three changes to the plan were
+reviewed: an output inverter with one pfet finger, gate contacts beside the
+gates with no met1, and a smaller CI budget per cell. Two were withdrawn. The
+findings are recorded in section 4 of *Design review of the architecture*,
+and the project's account of them is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - In a chain of DCVSL stages the rising rail of each input pair starts
+       the next stage, so a weaker output pull-up slows every later stage.
+       Schematic chains of six and2_1 stages put the later rail at 715 ps at
+       tt with two 0.675 um pfet fingers and at 825 ps or more with one,
+       while a single-cell figure at 7.07 fF ranks the one-finger stage
+       first.
+     - serious
+     - The output stage keeps its 0.65 um nfet and two 0.675 um pfet
+       fingers, and an output width changes only where a chain at the
+       routed loads shows a gain (architecture section 2.1).
+     - ``make chain`` (``benches/chain.py``, ``tests/test_chain.py``) runs
+       six stages of each dual-rail cell at the median and largest routed
+       net of the comparator, at tt_027C_1v80 and ss_125C_1v60, and
+       section 6 of ``doc/sizing.rst`` gives its figures. Drawn and
+       extracted, the one-finger stage arrives later at the largest load at
+       both corners (and2_1 by 16% to 18%, ao21_1 by 6% to 13%) but earlier
+       at the median load for ao21_1 (114 ps at tt, 28 ps at ss) and for
+       and2_1 at tt (11 ps). No alternative is earlier at every point, so
+       the cells keep their stage, and F1 holds on the layout at the
+       largest load only.
+   * - F2
+     - With one flip deck for every cell, the deck's length followed the
+       cell with the most 10 ns windows, and ``tran 5p`` capped its step.
+       decode_1 alone would have added about 30 minutes to CI.
+     - serious
+     - One flip deck per cell under the one ``flip`` bench, each window the
+       input edge, half the ramp and twice the cell's slowest settle time
+       under mismatch, a 20 ps step cap, committed records for the long
+       runs that tests read, and a CI table of fixed and per-cell parts
+       (architecture section 9.5).
+     - ``tests/test_flip.py`` (every window exceeds the recorded settle
+       time by the margin, an output that settles after its window fails,
+       the settle record is current), ``tests/test_study.py`` (the
+       one-cycle record is current), and the component table that
+       ``.ci/run`` prints through ``.ci/budget.py``
+       (``tests/test_budget.py``), with its clean-clone figures in section
+       10 of the README.
+   * - F3
+     - The gate contact band holds one row of poly pads 0.48 um apart, and
+       the li1 track above the pMOS row is cut by every VPWR strap, so the
+       cross-coupling of fn and cn cannot always close in li1 and poly. A
+       met1-free and2_1 routed at 14 sites against 12 with met1.
+     - serious
+     - The cross-coupling of a combinational cell may use met1 where a
+       met1-free drawing is wider, as an obstruction that leaves every
+       pin's access point free. The area goals stay as goals (architecture
+       sections 2.2 and 3.3).
+     - ``layout/search.py --no-met1`` with the drawing option ``met1`` of
+       ``layout/dcvsl.py`` (``tests/test_met1.py``). Its narrowest
+       met1-free drawings were and2_1 at 18 sites against 12, ao21_1 at 21
+       against 14 and d2s_1 at 10 against 7, and no met1-free xnor2_1
+       routed in 180 orders up to 25 sites against 16. The searches were
+       bounded by a count of orders, and they found no met1-free and2_1 at
+       the review's 14 sites. Every cell keeps met1, listed as
+       ``brief:layout:met1``, and the lef check, the routed block and
+       ``tests/test_access.py`` cover the obstructions and pin access.

@@ -42,19 +42,19 @@ The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `s
 
 ## 4 Layout
 
-`layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes, and every entry is read by the drawing code. `layout/draw.py` holds the rule loader and the row template, `layout/place.py` the column placer, `layout/route.py` the router, and `layout/dcvsl.py` puts a cell together from its CDL. Device sizes are read from the CDL, so the schematic and the layout share them.
+`layout/rules.toml` is the one rule table. Each entry names the kit rule it encodes, and every entry is read by the drawing code. `layout/draw.py` holds the rule loader and the row template, `layout/place.py` the column placer, `layout/route.py` the router, and `layout/dcvsl.py` puts a cell together from its CDL. Device sizes are read from the CDL, so the schematic and the layout share them. A width or size is halved upwards onto the 5 nm grid, so a wire of an odd number of grid steps is drawn one step wider than its entry, and a changed entry gives either a drawn cell or an error that names it (`tests/test_rule_probe.py` lowers entries by one grid step).
 
 The placer puts every nfet finger in the lower row and every pfet finger in the upper row, in diffusion strips whose neighbours share a net (Euler paths of each row's diffusion graph), and pairs the gates of the two rows into columns. Where both gates of a column carry one net, one poly runs the full height. Otherwise the poly is split in the gate contact band, and the pMOS finger must be narrow enough to sit above the nMOS gate contact. Column pitches follow from the rule table, so a change of a spacing entry moves the geometry.
 
-The router joins the nets on li1 and poly, with gate contacts in the band as the vias between them. A poly bar above the pMOS row joins pMOS gates of one net. The cross-coupling of fn and cn cannot always be closed in li1 and poly at this density, so the router may use met1 at a high cost, and Magic writes those straps as obstructions in the LEF. Every signal pin holds a via landing of the kit's L1M1 via at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, kept clear of the cell's own met1. Shapes of one net that come closer than their spacing rule are joined, and the result is checked for width, spacing and area before it is written.
+The router joins the nets on li1 and poly, with gate contacts in the band as the vias between them. A poly bar above the pMOS row joins pMOS gates of one net. The cross-coupling of fn and cn cannot always be closed in li1 and poly at this density, so the router may use met1 at a high cost, and Magic writes those straps as obstructions in the LEF. `build(..., met1=False)`, or `"met1": False` in an order, offers the router no met1 but the rails. No cell drew as narrow that way: `layout/search.py --no-met1` found and2_1 at 18 sites against 12, ao21_1 at 21 against 14, d2s_1 at 10 against 7, and no routed xnor2_1 in 180 orders up to 25 sites, so every cell keeps its straps. Every signal pin holds a via landing of the kit's L1M1 via at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, kept clear of the cell's own met1. Shapes of one net that come closer than their spacing rule are joined, and the result is checked for width, spacing and area before it is written.
 
-Each family in `cells/` has its CDL netlists and a `layout.py` that holds the column order of each cell, which the placer checks against the CDL before it draws. `python3 layout/search.py CDL` searches the orders of a cell, narrowest first, routes the most promising in parallel and prints the best order in the form that `layout.py` takes.
+Each family in `cells/` has its CDL netlists and a `layout.py` that holds the column order of each cell, which the placer checks against the CDL before it draws. `python3 layout/search.py CDL` searches the orders of a cell, narrowest first, routes the most promising in parallel and prints the best order in the form that `layout.py` takes. `--no-met1` searches without met1, `--slack` widens every column pitch, and `--tries` bounds the orders routed.
 
-Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet. Its pMOS fingers hang from a line 0.18 um (hvtp.4) below the strip. The sign-off DRC deck does not check that keep-out, so `layout/hvtp_check.py` (`make hvtp-check`, part of `make test`) checks it on every cell, on every pair of cells side by side or across a shared rail, and beside kit cells. `layout/access.py FILE.lef` counts the via landings of every signal pin and the met1 obstruction area of a LEF.
+Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use standard-threshold pfets, so each draws a 0.38 um hvtp strip along its upper edge to keep hvtp.1 and hvtp.2 where rows of mixed cells meet. Its pMOS fingers hang from a line 0.18 um (hvtp.4) below the strip. The sign-off DRC deck does not check that keep-out, so `layout/hvtp_check.py` (`make hvtp-check`, part of `make test`) checks it on every cell, on every pair of cells side by side or across a shared rail, and beside kit cells, with the row height and site width of the rule table. `layout/access.py FILE.lef` counts the via landings of every signal pin and the met1 obstruction area of a LEF. It reads RECT, POLYGON, PATH and VIA shapes, the last from the via definitions of the same LEF or of the kit's technology LEF.
 
 ## 5 Characterisation
 
-`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
+`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. The single-rail d2s_1 has one output group, which carries the whole event. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
 
 Block energy must be taken from ngspice, never from Liberty, because a power tool that toggles both rails of an input counts each event twice.
 
@@ -73,6 +73,8 @@ The report also gives the rail skew at each dual-rail stage of the DCVSL critica
 ## 7 Core sizing and hazards
 
 `benches/sizing.py` (`make sizing`, outside CI) sizes the core of each cell on its schematic. It sweeps the keeper pfets, the narrow nfets of the pull-down networks and the output pfet, scores each point by its slowest edge and its largest rise-fall difference at 122.5 ps and 7.07 fF at tt, times the area, and runs the best points through the flip bench at the four sign-off corners and through 30 mismatch samples (the kit's `_mm` models) at fs_n40C_1v60 and sf_125C_1v60. The sweep starts from the committed CDL. `make sizing-confirm` runs the committed sizes on the extracted layout, and `python3 benches/sizing.py --doc RUN --hazard build/bench/hazard.json --hazard-run RUN` writes `doc/sizing.rst`. Sign-off repeats the mismatch part in its `flip_fails_mismatch` row, 30 seeded samples at each of the two corners. A mismatch run sets its seed as the netlist's `.option seed`, as sign-off does. The sweeps behind `doc/sizing.rst` set only ngspice's `rndseed`, under which the draws of the `_mm` models did not repeat from run to run, so those mismatch results cannot be reproduced sample by sample.
+
+`benches/chain.py` (`make chain`, outside CI, about two minutes on one core) judges an output stage the way the comparator uses it. It joins six stages of each dual-rail cell through the input pair of the routed block's critical path, with the median (1.84 fF) and the largest (5.37 fF) routed net of the block on each rail, at tt_027C_1v80 and ss_125C_1v60, and gives the later rail's arrival and the rail skew at every stage. `--variants` draws and extracts other output stages of and2_1 and ao21_1 and runs them too, and `--doc RUN` writes section 6 of `doc/sizing.rst`. Neither a single 0.675 um output pfet nor two 0.65 um output nfets arrived earlier at every corner and load, so the cells keep their stage.
 
 `benches/hazard.py` (`make hazard`, outside CI) measures the glitch on an output rail that should hold when one input rises and another falls and the falling rails lag the rising ones by 0 to 500 ps. and2_1, ao21_1 and xnor2_1 each glitch past 10% of the supply at the lag of the routed block, and d2s_1 has one input pair and no such case (`doc/sizing.rst`).
 
