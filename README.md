@@ -102,3 +102,31 @@ Sign-off runs the decks through one command bench, `flip` (`python3 benches/flip
 | `oprix_dcvsl__ao21_1` | 17 | 1145.0 | ss_125C_1v60, mismatch | 3 | 51 |
 | `oprix_dcvsl__xnor2_1` | 14 | 1075.0 | ss_125C_1v60, mismatch | 3 | 42 |
 | `oprix_dcvsl__d2s_1` | 3 | 765.4 | ss_n40C_1v60, mismatch | 2.5 | 7.5 |
+
+## 10 CI budget
+
+`.ci/run` prints a table of its components, each split into a fixed part and a part that grows with the number of cells, and projects the total at eleven cells. `.ci/budget.py` makes it from the run itself: the step times of `.ci/run`, the times that `make test` prints, the check times in the report of `signoff run signoff/oprix.toml`, and the run times that the `flip` and `versus_kit` benches print in each of their runs. signoff runs its checks side by side, so the check times add up to more than its wall time, and each check's parts are scaled by the wall time over that sum. The spec check's time is shared between its two benches by their run times. Layout, characterisation, the hvtp check, the flip and kit comparison benches, arcs, logic and the per-cell drawn checks count per cell, and the rest is fixed.
+
+The table below was printed by `.ci/run` on a clean clone of commit 739d800 with an empty HOME on two cores (`taskset -c 0,1`), which took 24.2 min in all. The before column is the clean-clone run of commit 1b1c910 on two cores, which took 44.8 min, and for the first four rows a second clean-clone run of that commit, which took 47.4 min.
+
+| component | before (s) | after (s) | fixed (s) | per cell (s) | budget (min) |
+|---|---|---|---|---|---|
+| install, GDS, LEF and extraction | 77 | 28 | 2 | 6.5 | 3 |
+| characterisation and views | 160 | 120 | 0 | 30.0 | 14 |
+| place and route, block extraction | 281 | 225 | 225 | 0 | 8 |
+| STA and ngspice critical paths | 126 | 100 | 100 | 0 | 3 |
+| pytest | 471 | 157 | 157 | 0 | 3 |
+| Icarus runs and hvtp keep-out check | - | 5 | 3 | 0.5 | - |
+| signoff run of kit_cells.toml | 261 | 253 | 253 | 0 | 8 |
+| signoff run of the library (wall) | 1321 | 559 | 209 | 87.5 | 12 |
+| of which flip and mismatch runs | - | 145 | 0 | 22.9 | - |
+| of which kit comparison bench | - | 126 | 0 | 19.9 | - |
+| of which spec (both benches) | 611 | 271 | - | - | - |
+| of which arcs | 187 | 91 | 0 | 14.5 | - |
+| of which logic | 150 | 84 | 0 | 13.3 | - |
+| of which faults | 707 | 285 | 180 | 0 | - |
+| of which routed block | - | 45 | 28 | 0 | - |
+| of which drc, abutment, lvs, pex, lef, original, liberty, rebuilt | - | 107 | 0 | 16.9 | - |
+| make corners | not built | not built | - | - | 5 |
+
+The fixed part comes to 951 s against the 1320 s (22 min) of the plan, and the part per cell to 125 s against 180 s, which must also hold each cell's runs of the PVT grid once `make corners` exists. At eleven cells the projection is 2321 s (38.7 min) against 55 min. The signoff parts of the table are scaled by 0.63 (882 s of checks in 559 s of wall time). Faults count as fixed, although the two faults in the rule table redraw every cell.
