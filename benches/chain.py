@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 from characterise import (OPTIONS, TRANSIENT_OPTIONS, CharError, corner_models, load_corners, parse_log, run_ngspice,
                           subckt_ports)
+from datasheet import simple_table
 from kit import KitError, kit_file
 from logic import LogicError, load_library
 
@@ -204,13 +205,13 @@ def path_inputs(sta, corner, library, block=BLOCK):
     return found
 
 
-def read_sta(path=STA):
+def read_json(path, what, writer):
     try:
         return json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise ChainError(f"{shown(path)}: no STA results; python3 block/sta.py writes them") from None
+        raise ChainError(f"{shown(path)}: no {what}; {writer} writes them") from None
     except json.JSONDecodeError as error:
-        raise ChainError(f"{shown(path)}: cannot read the STA results: {error}") from None
+        raise ChainError(f"{shown(path)}: cannot read the {what}: {error}") from None
 
 
 #------------------------------------------------------------------------------
@@ -560,7 +561,7 @@ def load_setup(library, spef, sta_path):
     corners = load_corners()
     if unknown := [name for name in CORNERS if name not in corners]:
         raise ChainError(f"no corner {', '.join(unknown)} in the limits")
-    sta = read_sta(sta_path)
+    sta = read_json(sta_path, "STA results", "python3 block/sta.py")
     inputs = {name: path_inputs(sta, name, library) for name in CORNERS}
     loads = block_loads(spef, library)
     return {name: corners[name] for name in CORNERS}, inputs, loads
@@ -821,10 +822,7 @@ def print_liberty(comparison):
 #------------------------------------------------------------------------------
 
 def rst_table(header, rows):
-    widths = [max(len(str(row[k])) for row in [header, *rows]) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+    return "\n".join(simple_table(header, rows)).rstrip("\n")
 
 
 def last_row_cells(run):
@@ -1013,8 +1011,9 @@ def main(argv=None):
     try:
         library = load_library()
         if args.doc:
-            result = read_result(OUT)
-            variant_result = read_result(VARIANT_OUT) if VARIANT_OUT.is_file() else None
+            result = read_json(OUT, "chain results", "python3 benches/chain.py")
+            variant_result = (read_json(VARIANT_OUT, "variant results", "python3 benches/chain.py --variants")
+                              if VARIANT_OUT.is_file() else None)
             DOC.write_text(place_section(DOC.read_text(), section(result, variant_result, args.doc)))
             print(f"wrote the chain section of {shown(DOC)}")
             return
@@ -1058,14 +1057,6 @@ def check_cells(cells, library):
         if library[cell].single:
             raise ChainError(f"{cell} has a single-rail output, so it cannot drive its own kind")
 
-
-def read_result(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ChainError(f"{shown(path)}: no chain result; python3 benches/chain.py writes it") from None
-    except json.JSONDecodeError as error:
-        raise ChainError(f"{shown(path)}: cannot read the chain result: {error}") from None
 
 
 if __name__ == "__main__":
