@@ -251,23 +251,11 @@ def read_figures(log):
     return found
 
 
-def seeded(text, seed):
-    """The deck with the netlist's seed option after its title, which repeats the mismatch draws.
-
-    ngspice's rndseed variable alone left the agauss draws of the kit's _mm models different
-    from one run to the next.
-    """
-    title, _, rest = text.partition("\n")
-    return f"{title}\n.option seed={int(seed)}\n{rest}"
-
-
 def run_deck(body, header, netlist, folder, seed=None):
     """One cell's deck at one corner on one thread: {fails, delay_max_ps, settle_max_ps}."""
     title, rest = body.split("\n", 1)
     text = "\n".join([title, *header, f'.include "{Path(netlist).resolve()}"', rest])
-    if seed is not None:
-        text = seeded(text, seed)
-    return read_figures(run_ngspice(text, Path(folder), RUN_MINUTES))
+    return read_figures(run_ngspice(text, Path(folder), RUN_MINUTES, seed))
 
 
 def totals(results):

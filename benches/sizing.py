@@ -398,8 +398,6 @@ def run_flip(cell, batch, corner_name, folder, seed=None, netlist=None):
     if seed is not None:
         corner = replace(corner, process=corner.process + "_mm")
     text = flip_deck(cell, logic, variants, corner, kit_file("models"))
-    if seed is not None:
-        text = flip.seeded(text, seed)
     log = run_ngspice(text, folder, RUN_MINUTES, seed)
     found = read_lines(log, "F", len(variants))
     return [(int(found[j]["fails"]), found[j]["delay_ps"]) for j in range(len(variants))]

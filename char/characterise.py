@@ -256,10 +256,13 @@ def deck(cell, logic, corner, netlist, models, axes=None):
 def run_ngspice(text, folder, minutes=30, seed=None):
     """One ngspice run on one thread; a seed fixes the draws of the kit's mismatch models."""
     folder.mkdir(parents=True, exist_ok=True)
+    if seed is not None:
+        # The netlist's seed option after the title line; ngspice's rndseed variable alone
+        # left the agauss draws of the _mm models different from run to run
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.option seed={int(seed)}\n{rest}"
     (folder / "deck.sp").write_text(text)
     init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-    if seed is not None:
-        init += f"set rndseed={seed}\n"
     (folder / ".spiceinit").write_text(init)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:

@@ -323,8 +323,19 @@ def test_transient_options_follow_the_leakage_points(and2_deck):
 
 
 def test_run_ngspice_writes_the_seed_only_when_given(tmp_path):
-    deck = "* seed\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    deck = "* title\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
     run_ngspice(deck, tmp_path / "plain")
     run_ngspice(deck, tmp_path / "seeded", seed=7)
-    assert "rndseed" not in (tmp_path / "plain" / ".spiceinit").read_text()
-    assert "set rndseed=7\n" in (tmp_path / "seeded" / ".spiceinit").read_text()
+    assert (tmp_path / "plain" / "deck.sp").read_text() == deck
+    assert (tmp_path / "seeded" / "deck.sp").read_text() == deck.replace("* title\n", "* title\n.option seed=7\n")
+
+
+def test_seed_repeats_the_gaussian_draws(tmp_path):
+    deck = ("* draws\n.param x = agauss(0, 1, 1)\nr1 a 0 {1k * (1 + 0.1 * x)}\nv1 a 0 1\n.control\nop\n"
+            "let current = -i(v1)\necho \"current = $&current\"\nquit\n.endc\n.end\n")
+    current = {}
+    for name, seed in (("first", 7), ("again", 7), ("other", 8)):
+        log = run_ngspice(deck, tmp_path / name, seed=seed)
+        current[name] = float(re.search(r"^current = (\S+)$", log, re.M).group(1))
+    assert current["first"] == current["again"]
+    assert current["first"] != current["other"]

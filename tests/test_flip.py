@@ -270,10 +270,6 @@ def test_drawn_pull_up_flips(tmp_path):
     assert schematic_run(tmp_path, AND2, FS_COLD)["fails"] == 0
 
 
-def test_seed_option_follows_the_title():
-    assert flip.seeded("* title\nr1 a 0 1\n", 7) == "* title\n.option seed=7\nr1 a 0 1\n"
-
-
 def test_mismatch_draws_repeat_with_the_seed(tmp_path):
     runs = {name: schematic_run(tmp_path / name, D2S, FS_COLD, seed=seed)
             for name, seed in (("first", 3), ("again", 3), ("other", 4))}
