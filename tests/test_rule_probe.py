@@ -44,8 +44,9 @@ def changed(tmp_path, name, value):
     return path
 
 
-def drawn(tmp_path, name, value):
-    build(NAME, CDL, tmp_path / f"{NAME}.gds", committed_order(), rules=changed(tmp_path, name, value))
+def drawn(tmp_path, name, value, slack=0):
+    order = committed_order() | ({"slack": slack} if slack else {})
+    build(NAME, CDL, tmp_path / f"{NAME}.gds", order, rules=changed(tmp_path, name, value))
     layout = db.Layout()
     layout.read(str(tmp_path / f"{NAME}.gds"))
     return layout
@@ -65,13 +66,15 @@ def straps(layout):
 # Widths of an odd number of grid steps
 #------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, value, layer, nm", [
-    ("met1_width", 0.135, MET1, 135),
-    ("poly_width", 0.145, POLY, 145),
-    ("li_width",   0.165, LI,   165),
+# At li_width 0.165 the committed order routes only with 150 nm of slack, which build
+# reaches after about 30 s of failed rounds, so the case starts there.
+@pytest.mark.parametrize("name, value, layer, nm, slack", [
+    ("met1_width", 0.135, MET1, 135, 0),
+    ("poly_width", 0.145, POLY, 145, 0),
+    ("li_width",   0.165, LI,   165, 150),
 ])
-def test_odd_width_draws_at_least_as_wide(tmp_path, name, value, layer, nm):
-    layout = drawn(tmp_path, name, value)
+def test_odd_width_draws_at_least_as_wide(tmp_path, name, value, layer, nm, slack):
+    layout = drawn(tmp_path, name, value, slack)
     shapes = region(layout, layer)
     assert not shapes.is_empty()
     assert shapes.width_check(nm).is_empty(), f"{name}: a shape narrower than {nm} nm"
