@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= 2
 MAKEFLAGS += -j$(JOBS)
 
-FAMILIES := and2 ao21 d2s xnor2
+FAMILIES := and2 ao21 d2s saff xnor2
 CELLS    := $(foreach family,$(FAMILIES),$(basename $(notdir $(wildcard cells/$(family)/oprix_dcvsl__*.cdl))))
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
@@ -21,7 +21,9 @@ CHAR     := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 LIBS     := $(CORNERS:%=build/lib/oprix_dcvsl__%.lib)
 MODELS   := $(CELLS:%=build/verilog/%.v)
 CHARSRC  := char/characterise.py char/logic.py char/library.toml signoff/oprix.limits.toml layout/kit.py
-KITCELLS := and2_1 nand2_1 a21o_1 a21oi_1 xnor2_1 xor2_1 buf_1
+REGISTERS := $(filter $(CELLS),$(shell sed -n 's/^\[register\.\(.*\)\]$$/\1/p' char/library.toml))
+REGSRC   := char/register.py char/kit_cells.py
+KITCELLS := and2_1 nand2_1 a21o_1 a21oi_1 xnor2_1 xor2_1 buf_1 dfxbp_1
 KITNETS  := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 SHEETS   := $(CELLS:%=build/datasheets/%.rst)
 BLOCK    := build/block/dcvsl/results/sky130hd/oprix_cmp16/base
@@ -49,6 +51,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/kit.py
 	@mkdir -p build/lef
 	rc=$$($(PYTHON) layout/kit.py magicrc $(PDK)) && \
 	  GDS=$< CELL=$* OUT=$@ PORTS="$$(sed -n 's/^\.SUBCKT [^ ]* //Ip' cells/*/$*.cdl)" \
+	  OUTPUTS="$$(sed -n 's/^\*\.PININFO //p' cells/*/$*.cdl | tr ' ' '\n' | sed -n 's/:O$$//p')" \
 	  $(MAGIC) -dnull -noconsole -rcfile $$rc layout/lef.tcl > build/lef/$*.log 2>&1
 	@test -s $@ || { echo "no LEF written for $*, see build/lef/$*.log"; exit 1; }
 	sed -i '1i # $*.lef : written by Magic through layout/lef.tcl' $@
@@ -71,7 +74,10 @@ define corner_rules
 build/char/$(1)/%.json: build/extracted/%.spice $(CHARSRC)
 	$(PYTHON) char/characterise.py $$* $(1)
 
-build/lib/oprix_dcvsl__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(LEF) char/write_liberty.py char/lef.py char/templates/library.lib.j2
+$(REGISTERS:%=build/char/$(1)/%.json): build/char/$(1)/%.json: build/extracted/%.spice $(CHARSRC) $(REGSRC)
+	$(PYTHON) char/register.py $$* $(1)
+
+build/lib/oprix_dcvsl__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(LEF) char/write_liberty.py char/lef.py char/templates/library.lib.j2 char/register.py char/kit_liberty.py
 	$(PYTHON) char/write_liberty.py $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -80,7 +86,7 @@ lib: $(LIBS)
 
 verilog: $(MODELS)
 
-$(MODELS) &: build/lib/oprix_dcvsl__$(SLOW).lib char/verilog.py char/logic.py
+$(MODELS) &: build/lib/oprix_dcvsl__$(SLOW).lib char/verilog.py char/logic.py char/register.py
 	$(PYTHON) char/verilog.py
 
 #------------------------------------------------------------------------------
@@ -89,10 +95,10 @@ $(MODELS) &: build/lib/oprix_dcvsl__$(SLOW).lib char/verilog.py char/logic.py
 
 benches: build/bench/temperature.json build/bench/versus_kit.json
 
-build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC)
+build/bench/temperature.json: $(NETLISTS) benches/temperature.py $(CHARSRC) $(REGSRC)
 	$(PYTHON) benches/temperature.py --jobs $(JOBS)
 
-build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py char/versus_kit_doc.py $(CHARSRC)
+build/bench/versus_kit.json: $(NETLISTS) $(KITNETS) benches/versus_kit.py char/versus_kit_doc.py $(CHARSRC) $(REGSRC)
 	$(PYTHON) benches/versus_kit.py
 
 # The flip decks are committed. Their windows come from the settle runs, which
@@ -139,7 +145,7 @@ build/bench/hazard.json: $(NETLISTS) benches/hazard.py $(CHARSRC)
 
 datasheets: $(SHEETS)
 
-$(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py char/lef.py
+$(SHEETS) &: build/bench/temperature.json $(LIBS) $(LEF) $(CHAR) char/datasheet.py char/lef.py char/register.py
 	$(PYTHON) char/datasheet.py --lib build/lib --lef build/lef
 
 build/doc/cells_vs_kit.rst: build/bench/versus_kit.json $(LEF) char/versus_kit_doc.py char/lef.py layout/access.py

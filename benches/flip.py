@@ -20,6 +20,7 @@ from characterise import CharError, Corner, corner_models, load_corners, run_ngs
 from dcvsl import read_cdl
 from kit import KitError, kit_file
 from logic import LogicError, load_library
+from register import Register, load_registers
 
 DECKS = ROOT / "benches" / "flip"
 SETTLE = ROOT / "benches" / "flip_settle.json"
@@ -39,6 +40,12 @@ RUN_MINUTES = 30
 MARGIN = 2.0
 GRAIN_NS = 0.5
 LONG_WINDOW_NS = 10.0
+
+# A register's clock rises at the window's edge and falls two ramps before its end,
+# and D takes the next window's level in the last ramp, so the clock's fall and the
+# data edge come after every output has settled.
+REGISTER_TAIL = 2
+REGISTER_LEVELS = (0, 1, 0)
 
 # Settle runs: nominal at every corner below and the sign-off corners, then mismatch
 # samples at the slowest of them and at the two mismatch corners of sign-off.
@@ -100,6 +107,16 @@ def expected_levels(logic, sequence):
     return found
 
 
+def register_expected(register, levels=REGISTER_LEVELS):
+    """(window, output, level it must settle at) for every window after the first, which stores the start."""
+    found = []
+    for k in range(1, len(levels)):
+        if levels[k] == levels[k - 1]:
+            raise FlipError(f"{register.name}: window {k} stores the level it already holds")
+        found += [(k, register.output, levels[k]), (k, register.output_n, 1 - levels[k])]
+    return found
+
+
 #------------------------------------------------------------------------------
 # Windows
 #------------------------------------------------------------------------------
@@ -108,11 +125,14 @@ def ramp_ns():
     return SLEW_NS / 0.6
 
 
-def window_for(settle_ps):
-    """The window that holds the edge, half the ramp and MARGIN times the settle time, on the grain."""
+def window_for(settle_ps, register=False):
+    """The window that holds the edge, half the ramp and MARGIN times the settle time, on the grain.
+    A register's window also holds the clock's fall and the next data edge after that."""
     if not (isinstance(settle_ps, (int, float)) and math.isfinite(settle_ps) and settle_ps > 0):
         raise FlipError(f"a settle time of {settle_ps!r} ps gives no window")
     needed = EDGE_AT_NS + ramp_ns() / 2 + MARGIN * settle_ps * 1e-3
+    if register:
+        needed += REGISTER_TAIL * ramp_ns()
     return math.ceil(needed / GRAIN_NS - 1e-9) * GRAIN_NS
 
 
@@ -216,6 +236,59 @@ def judgement(checks, ramp, window_ns):
     return lines
 
 
+def register_deck(cell, register, window_ns, levels=REGISTER_LEVELS):
+    """The deck body of one register: each window clocks in the next level against the output latch."""
+    schematics = sorted(ROOT.glob(f"cells/*/{cell}.cdl"))
+    if not schematics:
+        raise FlipError(f"no schematic cells/*/{cell}.cdl for the flip bench")
+    order, _ = read_cdl(schematics[0])
+    ramp = ramp_ns()
+    if EDGE_AT_NS + ramp + 1e-9 > window_ns - REGISTER_TAIL * ramp:
+        raise FlipError(f"{cell}: a {window_ns:g} ns window leaves no high clock phase")
+    clock, data = [(0.0, 0)], [(0.0, levels[0])]
+    for k in range(len(levels)):
+        start, stop = k * window_ns, (k + 1) * window_ns
+        clock += [(start + EDGE_AT_NS, 0), (start + EDGE_AT_NS + ramp, 1),
+                  (stop - REGISTER_TAIL * ramp, 1), (stop - (REGISTER_TAIL - 1) * ramp, 0)]
+        if k + 1 < len(levels):
+            data += [(stop - ramp, levels[k]), (stop, levels[k + 1])]
+
+    def pwl(points):
+        return " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+
+    lines = [f"* flip: {cell}, each output against its output latch, from both held states",
+             f"* written by benches/flip.py: {window_ns:g} ns windows, {SLEW_NS:g} ns clock and data transition, "
+             f"{LOAD_F * 1e15:g} fF on each output", "",
+             "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+             f"v{register.clock.lower()} {register.clock.lower()} 0 pwl({pwl(clock)})",
+             f"v{register.data.lower()} {register.data.lower()} 0 pwl({pwl(data)})"]
+    for pin in register.outputs:
+        node = pin.lower()
+        lines += [f"c{node} {node} 0 {LOAD_F:g}", f"b{node}_share {node}_share 0 v=v({node})/v(vpwr)"]
+    lines.append(f"xdut {' '.join(port.lower() for port in order)} {cell}")
+
+    checks = [(f"{output.lower()}_share", k, expected) for k, output, expected in register_expected(register, levels)]
+    end = len(levels) * window_ns
+    lines += ["", ".control", f"tran 1p {end:g}n 0 {MAX_STEP_PS}p", *judgement(checks, ramp, window_ns),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(checks)
+
+
+def any_deck(cell, logic, window_ns):
+    if isinstance(logic, Register):
+        return register_deck(cell, logic, window_ns)
+    return deck(cell, logic, window_ns)
+
+
+def flip_cells():
+    """Every cell of the bench, combinational and registers, by name."""
+    cells = dict(load_library())
+    registers = load_registers()
+    if clash := sorted(set(cells) & set(registers)):
+        raise FlipError(f"{', '.join(clash)} stands in the cell table both as logic and as a register")
+    return cells | registers
+
+
 def deck_path(cell, folder=DECKS):
     return Path(folder) / f"{cell}.sp"
 
@@ -227,7 +300,7 @@ def write_decks(library, settle, folder=DECKS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for cell, logic in sorted(library.items()):
-        text, _ = deck(cell, logic, window_for(settle[cell]))
+        text, _ = any_deck(cell, logic, window_for(settle[cell], isinstance(logic, Register)))
         deck_path(cell, folder).write_text(text)
     return sorted(library)
 
@@ -296,7 +369,7 @@ def corner_header(corner, mismatch=False):
 def settle_runs(library, netlists, out, jobs):
     """Every cell's settle time at every corner, nominal and under mismatch, in long windows."""
     corners = load_corners() | {corner.name: corner for corner in GRID}
-    bodies = {cell: deck(cell, logic, LONG_WINDOW_NS)[0] for cell, logic in library.items()}
+    bodies = {cell: any_deck(cell, logic, LONG_WINDOW_NS)[0] for cell, logic in library.items()}
 
     def one(cell, corner, seed):
         name = corner.name if seed is None else f"{corner.name}_sample_{seed}"
@@ -356,7 +429,7 @@ def main(argv=None, environ=None):
         parser.error("--jobs takes a count of at least 1")
     environ = os.environ if environ is None else environ
     try:
-        library = load_library()
+        library = flip_cells()
         if args.signoff:
             started = time.monotonic()
             results = signoff_bench(sorted(library), environ)
@@ -372,8 +445,9 @@ def main(argv=None, environ=None):
             cells = settle_runs(library, args.netlists, RUNS, args.jobs)
             write_settle(cells, seconds=round(time.monotonic() - started))
             for cell, entry in cells.items():
+                register = isinstance(library[cell], Register)
                 print(f"{cell:22} slowest settle {entry['slowest_ps']:7.1f} ps (nominal worst at "
-                      f"{entry['slowest_corner']}), window {window_for(entry['slowest_ps']):g} ns")
+                      f"{entry['slowest_corner']}), window {window_for(entry['slowest_ps'], register):g} ns")
             print(f"wrote {SETTLE.relative_to(ROOT)}")
         else:
             for cell in write_decks(library, load_settle()):

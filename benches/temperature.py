@@ -11,8 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
+import kit_cells
+import register as registers
 from characterise import CharError, Corner, deck, grid, parse_log, reduce, run_ngspice
 from kit import KitError, kit_file
+from kit_cells import KitCellError
 from logic import LogicError, load_library
 
 FOLDER   = ROOT / "build" / "bench" / "temperature"
@@ -74,6 +77,26 @@ def measure(cell, condition, models):
     return cell, condition.name, slowest_edges(result, logic.outputs)
 
 
+def measure_register(cell, condition, models):
+    """Clock to each output edge at the datasheet point, through the register characteriser's runs."""
+    flop = registers.load_registers()[cell]
+    netlist = (NETLISTS / f"{cell}.spice").resolve()
+    folder = FOLDER / cell / condition.name
+    probe = registers.description(flop, [registers.PROBE_NS], axes=point())
+    runs = registers.settle_runs(probe)
+    settle = registers.settle_times(probe, condition, runs,
+                                    kit_cells.run_registers(probe, condition, netlist, models, runs, folder / "settle"))
+    described = registers.description(flop, settle, axes=point())
+    result = kit_cells._result(described, condition)
+    runs = registers.clock_runs(described, condition)
+    waves = kit_cells.run_registers(described, condition, netlist, models, runs, folder / "arcs")
+    kit_cells.reduce_clock(described, condition, runs, waves, result)
+    delays = {pin: {} for pin in flop.outputs}
+    for arc in result["arcs"]:
+        delays[arc["output"]][arc["edge"]] = float(arc["delay_ns"][0][0])
+    return cell, condition.name, delays
+
+
 #------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
@@ -86,12 +109,13 @@ def count(text):
 
 
 def run(jobs):
-    library = load_library()
+    library, flops = load_library(), registers.load_registers()
     models = kit_file("models")
-    tasks = [(cell, condition) for cell in library for condition in conditions()]
+    tasks = [(measure, cell, condition) for cell in library for condition in conditions()]
+    tasks += [(measure_register, cell, condition) for cell in flops for condition in conditions()]
     found = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure, cell, condition, models) for cell, condition in tasks]
+        futures = [pool.submit(task, cell, condition, models) for task, cell, condition in tasks]
         try:
             for future in as_completed(futures):
                 cell, name, delays = future.result()
@@ -101,7 +125,8 @@ def run(jobs):
             raise
 
     # Cells and conditions in their own order, not in the order the runs ended
-    return {cell: {condition.name: found[(cell, condition.name)] for condition in conditions()} for cell in library}
+    return {cell: {condition.name: found[(cell, condition.name)] for condition in conditions()}
+            for cell in [*library, *flops]}
 
 
 def report(results):
@@ -118,7 +143,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = run(args.jobs)
-    except (CharError, KitError, LogicError) as error:
+    except (CharError, KitCellError, KitError, LogicError) as error:
         sys.exit(f"temperature: {error}")
     RESULT.parent.mkdir(parents=True, exist_ok=True)
     RESULT.write_text(json.dumps(results, indent=1) + "\n")

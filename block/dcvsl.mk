@@ -16,6 +16,10 @@ export ADDITIONAL_GDS      = $(wildcard $(OPRIX)/build/gds/oprix_dcvsl__*.gds)
 export CORE_UTILIZATION    = 40
 export OR_SEED             = 1
 
+# CTS can place clkinv_1 as a dummy clock load, and lib/kit_cells has no timing
+# for it, so block/sta.py would see a black box. The platform's list is appended.
+export DONT_USE_CELLS      = sky130_fd_sc_hd__clkinv_1
+
 # I/O pins on the top and bottom edges only: on the right edge the router could not
 # separate the met3 pins from the power grid of the small synthesised die
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

@@ -54,8 +54,8 @@ def span(upper, lower):
 # Stand-ins for cells not built yet
 #------------------------------------------------------------------------------
 
-# The input register is asked for together with its splitter, as s2d_1 with
-# CLK and D, because the stand-in replaces both by one dfxbp_1.
+# The TC register is asked for together with its splitter, as s2d_1 with CLK
+# and D, because the stand-in replaces both by one dfxbp_1.
 def s2d_from_dfxbp(name, pins):
     rails = pins["X"]
     return [Instance("dfxbp_1", name, {"CLK": pins["CLK"], "D": pins["D"],
@@ -129,10 +129,10 @@ def comparator(bits):
     a = [pair(f"a{i}_q") for i in range(bits)]
     b = [pair(f"b{i}_q") for i in range(bits)]
     tc = pair("tc_q")
-    inputs = [Instance("s2d_1", f"in_{name}{i}", {"CLK": "CLK", "D": f"{name.upper()}[{i}]", "X": rails[i]})
+    inputs = [Instance("saff_1", f"in_{name}{i}", {"CLK": "CLK", "D": f"{name.upper()}[{i}]", "Q": rails[i]})
               for name, rails in (("a", a), ("b", b)) for i in range(bits)]
     inputs.append(Instance("s2d_1", "in_tc", {"CLK": "CLK", "D": "TC", "X": tc}))
-    sections.append(("input registers and splitters", inputs))
+    sections.append(("input registers", inputs))
 
     # sign flip of the most significant bit
     a_msb, b_msb = pair(f"a{msb}_s"), pair(f"b{msb}_s")

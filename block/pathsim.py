@@ -30,6 +30,8 @@ RESULT      = BUILD / "pathsim.json"
 RUNS        = BUILD / "pathsim"
 CORNERS     = ("tt_027C_1v80", "ss_125C_1v60")
 KIT_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+OWN_LIBERTY = ROOT / "build" / "lib" / "oprix_dcvsl__tt_027C_1v80.lib"
+OPRIX       = "oprix_dcvsl__"
 SEED        = 1
 COUNT       = 1 << 18
 START_NS    = 0.2
@@ -149,8 +151,18 @@ def liberty_cells(path, wanted):
     return cells
 
 
-def load_cells(used, liberty=KIT_LIBERTY):
+def load_cells(used, liberty=KIT_LIBERTY, own=OWN_LIBERTY):
+    """Functions of the used cells: Oprix logic from its table, Oprix registers from own Liberty, kit cells from liberty."""
     cells = oprix_cells()
+    registers = {name for name in used if name.startswith(OPRIX)} - set(cells)
+    if registers:
+        cells.update(liberty_cells(own, registers))
+    for cell in cells.values():
+        if cell.name in registers and cell.sequential:
+            true = [pin for pin, tree in cell.outputs.items() if tree is None and pin not in cell.inverted]
+            complement = [pin for pin, tree in cell.outputs.items() if tree is None and pin in cell.inverted]
+            if len(true) == len(complement) == 1:
+                cell.pairs = {pin: (true[0], complement[0]) for pin in true + complement}
     cells.update(liberty_cells(liberty, set(used) - set(cells)))
     missing = sorted(set(used) - set(cells))
     if missing:
@@ -391,6 +403,55 @@ def timed_as_simulated(block, corner, stages, first, netlist, settled, folder):
     return [stage(point._asdict()) for point in timed.points], agreeing
 
 
+def from_clock(simulator, cell):
+    """Whether a register of this cell is simulated from its clock pin rather than driven at its outputs."""
+    return cell.startswith(OPRIX) and simulator.cells[cell].sequential
+
+
+def launch_stages(netlist, simulator, stages, where):
+    """(first register output, start of the timed path) as indices of stages.
+
+    The path of an Oprix register starts at its clock pin, whose stage must come right before
+    the output; any other register's path starts at its output.
+    """
+    starts = [index for index, each in enumerate(stages)
+              if each.instance in simulator.registers and each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
+    if not starts:
+        raise PathError(f"{where} starts at no register output")
+    first = starts[0]
+    name = stages[first].instance
+    cell = netlist.instances[name][0]
+    if not from_clock(simulator, cell):
+        return first, first
+    clock = stages[first - 1] if first > 0 else None
+    if clock is None or clock.instance != name or netlist.instances[name][1].get(clock.pin) is None \
+            or clock.pin in simulator.cells[cell].outputs:
+        raise PathError(f"{where} gives no clock pin of {name} ({cell}) ahead of {name}/{stages[first].pin}")
+    return first, first - 1
+
+
+def data_inputs(simulator, name, level):
+    """{primary input: level} that brings the D pin of the register name to level, through buffers and inverters."""
+    netlist = simulator.netlist
+    net = netlist.instances[name][1].get("D")
+    if not net:
+        raise PathError(f"the register {name} has no D net")
+    for _ in range(len(netlist.instances) + 1):
+        if net in netlist.inputs:
+            return {net: bool(level)}
+        if net not in simulator.drivers:
+            raise PathError(f"{net}, ahead of {name}/D, has no driver")
+        driver, output = simulator.drivers[net]
+        cell, pins = netlist.instances[driver]
+        inputs = [pin for pin, other in pins.items() if other and pin not in simulator.cells[cell].outputs]
+        if simulator.cells[cell].sequential or len(inputs) != 1:
+            raise PathError(f"{name}/D is driven by {driver} ({cell}), not by a buffer or inverter from a primary input")
+        if not simulator.cells[cell].evaluate(driver, {inputs[0]: True})[output]:
+            level = not level
+        net = pins[inputs[0]]
+    raise PathError(f"the buffers ahead of {name}/D form a loop")
+
+
 #------------------------------------------------------------------------------
 # ngspice deck
 #------------------------------------------------------------------------------
@@ -425,17 +486,26 @@ def pwl(high, vdd, edge_at=None, ramp=None):
     return f"pwl(0 {level:g} {edge_at * 1e-9:.9g} {level:g} {(edge_at + ramp) * 1e-9:.9g} {other:g})"
 
 
-def deck(block, corner, spice, models, nodes, netlist, simulator, before, after, launch, probes, sta_delay):
+def deck(block, corner, spice, models, nodes, netlist, simulator, before, after, launch, probes, sta_delay, clocked=False):
     ramp = launch.slew_ns / 0.6
     end = START_NS + ramp + SPAN * sta_delay + TAIL_NS
     half = corner.vdd / 2
     lines = [f"* {block} critical path at {corner.name}", f'.lib "{models}" {corner.process}', f'.include "{spice}"',
              f".temp {corner.temp:g}", f".option {SETTINGS}",
              f"vpower {nodes.power} 0 {corner.vdd:g}", f"vground {nodes.ground} 0 0"]
-    lines += [f"vin_{nodes[net]} {nodes[net]} 0 0" for net in netlist.inputs]
+    levels = {net: False for net in netlist.inputs}
+    launched, clock, start = None, None, []
+    if clocked:
+        levels |= data_inputs(simulator, launch.instance, after[launch.instance])
+        launched, clock, start = clock_start(nodes, netlist, simulator, before, launch, corner.vdd, ramp)
+    lines += [f"vin_{nodes[net]} {nodes[net]} 0 {corner.vdd if level else 0:g}" for net, level in levels.items()
+              if nodes[net] != clock]
+    lines += start
 
     # Register outputs as ideal sources
     for name in simulator.registers:
+        if name == launched:
+            continue
         cell, pins = netlist.instances[name]
         for pin in simulator.cells[cell].outputs:
             if not pins.get(pin):
@@ -448,6 +518,26 @@ def deck(block, corner, spice, models, nodes, netlist, simulator, before, after,
     lines += [".control", f"tran 1e-12 {end * 1e-9:.9g} 0 {MAX_STEP_PS * 1e-12:g}", *measures(probes, half, end),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def clock_start(nodes, netlist, simulator, before, launch, vdd, ramp):
+    """(register, clock node, deck lines) that start the register at launch from its clock pin.
+
+    The clock edge is an ideal source on the clock pin's net, which overrides the clock tree, and
+    the stored value is an initial condition on the outputs, so that D can stay at the new value.
+    """
+    name = launch.instance
+    cell, pins = netlist.instances[name]
+    clock = nodes[pins[launch.pin]]
+    lines = [f"vclk_{clock} {clock} 0 {pwl(launch.edge == 'fall', vdd, START_NS, ramp)}"]
+    stored = []
+    for pin in simulator.cells[cell].outputs:
+        if pins.get(pin):
+            high = bool(before[name]) != (pin in simulator.cells[cell].inverted)
+            stored.append(f"v({nodes[pins[pin]]})={vdd if high else 0:g}")
+    if not stored:
+        raise PathError(f"{name} has no connected output to hold its stored value")
+    return name, clock, lines + [".ic " + " ".join(stored)]
 
 
 def measures(probes, half, end):
@@ -491,6 +581,7 @@ def measure(log, corner, probes):
 
 SOURCE = "launch register, both rails ideal sources"
 SINGLE = "single-rail output"
+CLOCK  = "clock pin of the launch register"
 
 
 def rail_skew(rise_ns, fall_ns):
@@ -498,18 +589,22 @@ def rail_skew(rise_ns, fall_ns):
     return round(1e3 * (fall_ns - rise_ns), 1)
 
 
-def rail_plan(netlist, simulator, outputs, first, second, start):
+def rail_plan(netlist, simulator, outputs, first, second, start, clocked=frozenset()):
     """One row a path output, and the partner rails to probe from probe number start on.
 
-    A row of a dual-rail output names both its pins and nets and which of them rises. Registers are
-    ideal sources in the deck and single-rail cells have one rail, so neither has a skew.
+    A row of a dual-rail output names both its pins and nets and which of them rises. Registers
+    other than those of clocked are ideal sources in the deck, and single-rail cells have one rail,
+    so neither has a skew. A register of clocked is simulated from its clock pin, whose row comes first.
     """
     rows, partners = [], []
     for index, each in enumerate(outputs):
         name, pins = netlist.instances[each.instance]
         cell = simulator.cells[name]
         row = {"stage": index, "pin": f"{each.instance}/{each.pin}", "cell": name, "edge": each.edge, "probe": index}
-        if each.instance in simulator.registers:
+        if each.instance in clocked and each.pin not in cell.outputs:
+            rows.append(row | {"pins": [each.pin], "note": CLOCK})
+            continue
+        if each.instance in simulator.registers and each.instance not in clocked:
             rows.append(row | {"pins": [each.pin], "note": SOURCE})
             continue
         if each.pin not in cell.pairs:
@@ -563,24 +658,22 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
     strangers = sorted({each.instance for each in stages} - set(netlist.instances))
     if strangers:
         raise PathError(f"the {block} path at {corner.name} names instances that 6_final.v lacks: {', '.join(strangers)}")
-    starts = [index for index, each in enumerate(stages)
-              if each.instance in simulator.registers and each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
-    if not starts:
-        raise PathError(f"the {block} path at {corner.name} starts at no register output")
-    launch, endpoint = stages[starts[0]], stages[-1]
+    first, origin = launch_stages(netlist, simulator, stages, f"the {block} path at {corner.name}")
+    launch, endpoint = stages[origin], stages[-1]
+    clocked = origin < first
     if launch.slew_ns is None:
         raise PathError(f"the STA path gives no slew at {launch.instance}/{launch.pin}")
     if endpoint.instance not in simulator.registers:
         raise PathError(f"the {block} path at {corner.name} ends at {endpoint.instance}/{endpoint.pin}, not at a register")
-    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[starts[0]:]]
+    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[first:]]
     worst_delay = endpoint.arrival_ns - launch.arrival_ns
-    worst = {f"{each.instance}/{each.pin}": (each.edge, each.arrival_ns - launch.arrival_ns) for each in stages[starts[0]:]}
+    worst = {f"{each.instance}/{each.pin}": (each.edge, each.arrival_ns - launch.arrival_ns) for each in stages[origin:]}
     before, after, as_sta = sensitise(simulator, launch.instance, path, seed, count)
     agreeing = len(path)
     if not as_sta:
-        stages, agreeing = timed_as_simulated(block, corner, stages, starts[0], netlist, simulator.run(after),
+        stages, agreeing = timed_as_simulated(block, corner, stages, first, netlist, simulator.run(after),
                                               runs / block / corner.name)
-        launch, endpoint = stages[starts[0]], stages[-1]
+        launch, endpoint = stages[origin], stages[-1]
         if launch.slew_ns is None:
             raise PathError(f"the STA path of the simulated edges gives no slew at {launch.instance}/{launch.pin}")
 
@@ -589,13 +682,17 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
         models = kit_file("models")
     except KitError as error:
         raise PathError(str(error)) from None
-    outputs = [each for each in stages[starts[0]:] if each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
+    outputs = [each for each in stages[first:] if each.pin in simulator.cells[netlist.instances[each.instance][0]].outputs]
+    if clocked:
+        outputs.insert(0, launch)
     outputs.append(endpoint)
     nodes = read_labels(labels)
     probes = [(nodes[netlist.instances[each.instance][1][each.pin]], each.edge) for each in outputs]
-    rows, partners = rail_plan(netlist, simulator, outputs[:-1], simulator.run(before), simulator.run(after), len(probes))
+    rows, partners = rail_plan(netlist, simulator, outputs[:-1], simulator.run(before), simulator.run(after), len(probes),
+                               {launch.instance} if clocked else set())
     probes += [(nodes[net], edge) for net, edge in partners]
-    text = deck(block, corner, spice.resolve(), models, nodes, netlist, simulator, before, after, launch, probes, sta_delay)
+    text = deck(block, corner, spice.resolve(), models, nodes, netlist, simulator, before, after, launch, probes, sta_delay,
+                clocked)
     started = time.monotonic()
     try:
         log = run_ngspice(text, runs / block / corner.name)
@@ -609,6 +706,7 @@ def simulate(block, corner, stages, seed=SEED, count=COUNT, build=BUILD, extract
         "launch":         f"{launch.instance}/{launch.pin}",
         "launch_edge":    launch.edge,
         "launch_slew_ns": launch.slew_ns,
+        "launch_from":    "clock pin" if clocked else "output, ideal sources",
         "endpoint":       f"{endpoint.instance}/{endpoint.pin}",
         "endpoint_edge":  endpoint.edge,
         "stages":         len(path),

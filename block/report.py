@@ -113,9 +113,11 @@ def short(cell):
 
 
 def skew_text(row):
-    if row["skew_ps"] is None:
-        return "ideal sources" if row["note"].startswith("launch") else "single rail"
-    return f"{row['skew_ps']:+.1f}"
+    if row["skew_ps"] is not None:
+        return f"{row['skew_ps']:+.1f}"
+    if row["note"].startswith("clock"):
+        return "clock pin"
+    return "ideal sources" if row["note"].startswith("launch") else "single rail"
 
 
 def skew_cells(row):
@@ -213,31 +215,37 @@ def document(sta, paths, area, study, revision, before):
                          f"{found['arrival_ns']:.3f}", f"{found['slack_ns']:+.3f}"])
     lines += table(["Block", "Corner", "Path", "Cells", "Delay (ns)", "Slack (ns)"], rows)
     lines += ["", "The same paths are simulated in ngspice on each block's layout, extracted by Magic with the cells",
-              "flattened and capacitance only (``block/pathsim.py``). The launching register's output is driven with",
-              "a vector that makes every net of the path switch, found by evaluating the routed netlist for seeded",
-              "random states of the other registers. STA does not evaluate the logic, so its worst path can join",
-              "edges that no vector gives together. Where it does, the vector whose edges agree with STA's at the",
-              "most nets is simulated, and OpenSTA times the same pins again through the simulated edges. The table",
-              "gives both STA figures, compares ngspice with the second, and counts the path nets whose edge is",
-              "STA's. Each delay runs from the launching register's output to the endpoint's D pin.", ""]
+              "flattened and capacitance only (``block/pathsim.py``). The launching register is switched with a",
+              "vector that makes every net of the path switch, found by evaluating the routed netlist for seeded",
+              "random states of the other registers. A launching saff_1 is simulated itself. Its clock pin is",
+              "driven with an edge of the STA slew, its stored value is set by an initial condition and its D pin is",
+              "held at the new value, so that its delay runs from the clock pin as in STA. A launching kit register",
+              "is not simulated. Its output rails are driven as ideal sources with the STA slew, and its delay runs",
+              "from that output. The rails of every other register are ideal sources. STA does not evaluate the",
+              "logic, so its worst path can join edges that no vector gives together. Where it does, the vector",
+              "whose edges agree with STA's at the most nets is simulated, and OpenSTA times the same pins again",
+              "through the simulated edges. The table gives the pin that each delay runs from, both STA figures",
+              "from that pin, ngspice compared with the second, and the count of path nets whose edge is STA's.", ""]
     rows = []
     for block in ("dcvsl", "synth"):
         for corner, found in paths[block].items():
             agreeing, nets = path_field(found, "nets_as_sta", block, corner)
-            rows.append([block, corner, f"{path_field(found, 'sta_worst_ns', block, corner):.3f}",
+            rows.append([block, corner, path_field(found, "launch", block, corner),
+                         f"{path_field(found, 'sta_worst_ns', block, corner):.3f}",
                          f"{found['sta_delay_ns']:.3f}", f"{found['spice_delay_ns']:.3f}",
                          f"{found['difference_pct']:+.1f}", f"{agreeing} of {nets}"])
-    lines += table(["Block", "Corner", "STA worst (ns)", "STA, simulated edges (ns)", "ngspice (ns)", "Difference (%)",
-                    "Nets on STA's edges"], rows)
+    lines += table(["Block", "Corner", "From", "STA worst (ns)", "STA, simulated edges (ns)", "ngspice (ns)",
+                    "Difference (%)", "Nets on STA's edges"], rows)
     lines += stage_section(paths)
     present, recorded = skew_tables(paths, before)
     lines += ["", "3  Rail skew", "============", "",
               "Every signal of the DCVSL block is a pair of rails, and in a chain the falling rail of a pair arrives",
               "later than the rising one. The ngspice run of section 2 also probes both rails of each stage's output",
-              "pair and takes each rail's last 50% crossing. A rail's delay runs from the launching register's output,",
-              "and the skew is the falling rail's crossing less the rising rail's, so it is positive when the falling",
-              "rail is late. The launching register's rails are ideal sources, and d2s_1 and kit cells drive a single",
-              "rail, so their rows give no skew.", ""]
+              "pair and takes each rail's last 50% crossing. A rail's delay runs from the pin that the path of section",
+              "2 starts at, and the skew is the falling rail's crossing less the rising rail's, so it is positive when",
+              "the falling rail is late. The clock pin of a launching saff_1 is a single rail, the rails of a launching",
+              "kit register are ideal sources, and d2s_1 and kit cells drive a single rail, so their rows give no",
+              "skew. The rails of a launching saff_1 are simulated and have a skew.", ""]
     lines += skew_section(present, recorded, before, revision)
     lines += ["4  Energy", "=========", ""]
     if study is None:

@@ -36,6 +36,9 @@ BLOCKS = {
 CORNERS = ("tt_027C_1v80", "ss_125C_1v60")
 KIT_LIBS = ROOT / "lib"
 
+# block: netlist handed to the flow, whose instances must all be routed
+GENERATED = {"dcvsl": BUILD / "oprix_cmp16.v"}
+
 
 class StaError(RuntimeError):
     pass
@@ -217,6 +220,19 @@ def netlist_masters(verilog):
     if not verilog.is_file():
         raise StaError(f"no netlist at {shown(verilog)}")
     return Counter(master for master, _ in INSTANCE.findall(verilog.read_text()) if master not in KEYWORDS)
+
+
+def dropped_instances(generated, routed):
+    """Instance names of the generated netlist that the routed netlist lacks, in order."""
+    names = []
+    for path in map(Path, (generated, routed)):
+        if not path.is_file():
+            raise StaError(f"no netlist at {shown(path)}")
+        names.append([name.lstrip("\\") for master, name in INSTANCE.findall(path.read_text()) if master not in KEYWORDS])
+    if not names[0]:
+        raise StaError(f"{shown(generated)}: no instances")
+    kept = set(names[1])
+    return [name for name in names[0] if name not in kept]
 
 
 def def_masters(def_file):
@@ -416,6 +432,13 @@ def main():
         timing, areas = {}, {}
         for block in BLOCKS:
             folder = results_folder(block)
+
+            # The flow removes an instance whose LEF pins are all inputs as unused
+            if block in GENERATED:
+                lost = dropped_instances(GENERATED[block], folder / "6_final.v")
+                if lost:
+                    raise StaError(f"the {block} flow dropped {len(lost)} instances of {shown(GENERATED[block])}: "
+                                   f"{', '.join(lost[:8])}")
             areas[block] = block_area(folder / "6_final.v", folder / "6_final.def", lefs)
             timing[block] = {corner: run(block, corner) for corner in CORNERS}
     except StaError as error:

@@ -108,10 +108,10 @@ def kit_models():
     return paths
 
 
-def oprix_models():
-    paths = sorted(MODELS.glob("*.v"))
+def oprix_models(folder=MODELS):
+    paths = sorted(Path(folder).glob("*.v"))
     if not paths:
-        raise BenchError(f"no cell models in {MODELS}")
+        raise BenchError(f"no cell models in {folder}")
     return paths
 
 
@@ -167,7 +167,7 @@ endmodule
 # Run
 #------------------------------------------------------------------------------
 
-def run(bits, vectors=None, folder=BUILD):
+def run(bits, vectors=None, folder=BUILD, models=MODELS):
     """Outcome of one Icarus run of the comparator over the vectors (a, b, tc)."""
     try:
         bits = checked_bits(bits)
@@ -176,7 +176,11 @@ def run(bits, vectors=None, folder=BUILD):
     vectors = vectors_for(bits) if vectors is None else vectors
     module = module_name(bits)
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    sources = oprix_models() + kit_models()
+    sources = oprix_models(models) + kit_models()
+    used = set(re.findall(r"^  (oprix_dcvsl__\w+) ", netlist(bits), re.M))
+    missing = sorted(cell for cell in used if not (Path(models) / f"{cell}.v").is_file())
+    if missing:
+        raise BenchError(f"no model of {', '.join(missing)} in {models}")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -234,12 +238,14 @@ def main():
     parser = argparse.ArgumentParser(description="Run the comparator in Icarus Verilog against the reference.")
     parser.add_argument("--bits", help=f"one operand width of {', '.join(map(str, WIDTHS))} "
                                        f"(default {' and '.join(map(str, DEFAULT_BITS))})")
+    parser.add_argument("--models", type=Path, default=MODELS,
+                        help=f"folder of the Oprix cell models (default {MODELS.relative_to(ROOT)})")
     arguments = parser.parse_args()
 
     passed = failed = 0
     try:
         for bits in [arguments.bits] if arguments.bits else DEFAULT_BITS:
-            outcome = run(bits)
+            outcome = run(bits, models=arguments.models)
             print(f"{module_name(bits):12} {outcome.passed + outcome.failed:6} vectors {outcome.failed:6} failed")
             if outcome.first_mismatch:
                 print(outcome.first_mismatch)

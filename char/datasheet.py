@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from characterise import grid
 from lef import LefError, cell_size
 from logic import LogicError, load_library
+from register import RegisterError, load_registers
 from temperature import EDGES, POINT, SUPPLIES, TEMPS, condition_name
 
 CORNERS  = ("tt_027C_1v80", "ss_125C_1v60")
@@ -664,16 +665,307 @@ def check_energies(text, logic, energies):
 
 
 #------------------------------------------------------------------------------
+# Registers
+#------------------------------------------------------------------------------
+
+def vector_point(table, path, where):
+    """A one-axis table's value at the datasheet slew, after checking that its axis is the grid's slews."""
+    slews = grid()["slews_ns"]
+    lines = table["index_1"]
+    if not lines or len(numbers(lines[0], path, where)) != len(slews):
+        raise DatasheetError(f"{shown(path)}: {where}: index_1 is not the {len(slews)}-point slew axis")
+    if numbers(lines[0], path, where)[POINT] != slews[POINT]:
+        raise DatasheetError(f"{shown(path)}: {where}: index_1 point {POINT + 1} is not {slews[POINT]}")
+    rows = table["values"] or []
+    row = numbers(rows[0], path, where) if len(rows) == 1 else []
+    if len(row) != len(slews) or not all(math.isfinite(item) for item in row):
+        raise DatasheetError(f"{shown(path)}: {where}: values is not one row of {len(slews)} numbers")
+    return row[POINT]
+
+
+def input_energy(group, path, where):
+    """{edge: energy} of an input pin's own internal_power group at the datasheet slew."""
+    powers = group.get_groups("internal_power")
+    if len(powers) != 1:
+        raise DatasheetError(f"{shown(path)}: {where}: {len(powers)} internal_power groups where one is needed")
+    return {edge: vector_point(one_table(powers[0], f"{edge}_power", path, where), path, f"{where} {edge}_power")
+            for edge in EDGES}
+
+
+def register_liberty(library, path, register):
+    cell, clock, data = register.name, register.clock, register.data
+    group = one_group(library, "cell", cell, path)
+    storage = group.get_groups("ff")
+    if len(storage) != 1 or str(value(storage[0]["clocked_on"])) != clock or str(value(storage[0]["next_state"])) != data:
+        raise DatasheetError(f"{shown(path)}: {cell} has no ff group clocked on {clock} with next state {data}")
+
+    # Inputs, their own energy and the constraints of data
+    pins, energies, constraints = [], {}, {}
+    for pin in (clock, data):
+        item = one_group(group, "pin", pin, path)
+        if value(item["direction"]) != "input" or item["capacitance"] is None:
+            raise DatasheetError(f"{shown(path)}: {cell} pin {pin} is not an input with a capacitance")
+        pins.append({"name": pin, "direction": "input", "capacitance_pf": number_of(item, "capacitance", path, pin)})
+        energies[pin] = input_energy(item, path, f"{cell} pin {pin}")
+    for timing in one_group(group, "pin", data, path).get_groups("timing"):
+        kind = str(value(timing["timing_type"]))
+        where = f"{cell} {data} {kind}"
+        if kind not in ("setup_rising", "hold_rising") or str(value(timing["related_pin"])) != clock:
+            raise DatasheetError(f"{shown(path)}: {where} is not a setup or hold against the rising {clock}")
+        for edge in EDGES:
+            table = one_table(timing, f"{edge}_constraint", path, where)
+            axis = numbers(table["index_1"][0], path, where)
+            rows = [numbers(row, path, where) for row in table["values"]]
+            if numbers(table["index_2"][0], path, where) != axis or [len(row) for row in rows] != [len(axis)] * len(axis):
+                raise DatasheetError(f"{shown(path)}: {where}: the {edge}_constraint table is not square")
+            constraints[kind.removesuffix("_rising"), edge] = {slew: rows[k][k] for k, slew in enumerate(axis)}
+    if sorted(constraints) != sorted((kind, edge) for kind in ("setup", "hold") for edge in EDGES):
+        raise DatasheetError(f"{shown(path)}: {cell} lacks a setup or hold table of {data}")
+
+    # Clock to each output and each output's share of the clock event
+    delays, functions, limits, outputs = {}, {}, {}, {}
+    for output in register.outputs:
+        item = one_group(group, "pin", output, path)
+        where = f"{cell} {output}"
+        if value(item["direction"]) != "output" or item["function"] is None:
+            raise DatasheetError(f"{shown(path)}: {where} is not an output with a function")
+        functions[output] = str(value(item["function"]))
+        pins.append({"name": output, "direction": "output", "function": functions[output]})
+        timings = item.get_groups("timing")
+        if len(timings) != 1 or str(value(timings[0]["timing_type"])) != "rising_edge" \
+                or str(value(timings[0]["related_pin"])) != clock:
+            raise DatasheetError(f"{shown(path)}: {where} needs one rising_edge timing group related to {clock}")
+        delays[output] = {edge: table_point(one_table(timings[0], f"cell_{edge}", path, where), path,
+                                            f"{where} cell_{edge}") for edge in EDGES}
+        powers = [item for item in item.get_groups("internal_power") if str(value(item["related_pin"])) == clock]
+        if len(powers) != 1:
+            raise DatasheetError(f"{shown(path)}: {where}: {len(powers)} internal_power groups related to {clock}")
+        outputs[output] = {edge: table_point(one_table(powers[0], f"{edge}_power", path, where), path,
+                                             f"{where} {edge}_power") for edge in EDGES}
+        limits[output] = {"max_transition_ns": number_of(item, "max_transition", path, where),
+                          "max_capacitance_pf": number_of(item, "max_capacitance", path, where)}
+
+    # A clock with D held moves no output, so only the clock pin's own energy counts. With D toggling,
+    # every other clock stores a 1, so each output rises once and falls once in two clocks.
+    scale = energy_unit(library, path)
+    held = energies[clock]["rise"] + energies[clock]["fall"]
+    toggling = held + sum(sum(edges.values()) for edges in outputs.values()) / 2 + sum(energies[data].values()) / 2
+    supplies = []
+    for item in group.get_groups("pg_pin"):
+        kind = str(value(item["pg_type"]))
+        if kind not in SUPPLY_PINS:
+            raise DatasheetError(f"{shown(path)}: {cell} pg_pin {value(item.args[0])} has the type {kind}")
+        supplies.append({"name": str(value(item.args[0])), "direction": SUPPLY_PINS[kind][0],
+                         "function": SUPPLY_PINS[kind][1]})
+    leakage = {str(value(item["when"])): number_of(item, "value", path, f"{cell} leakage_power")
+               for item in group.get_groups("leakage_power")}
+    return {"area": number_of(group, "area", path, cell), "vdd": number_of(library, "nom_voltage", path, "library"),
+            "pins": pins + supplies, "functions": functions, "delays": delays, "limits": limits,
+            "constraints": constraints, "leakage_nw": leakage,
+            "energies_j": {"toggling": toggling * scale, "held": held * scale}}
+
+
+def settle_times(folder, corner, cell):
+    """[ns] at each load of the grid: the time from the clock's 50% until both outputs lie on their rails."""
+    path = Path(folder) / corner / f"{cell}.json"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{shown(path)}: no readable characterisation of {cell} at {corner}: {error}") from None
+    values = data.get("settle_ns")
+    if (data.get("cell"), data.get("corner")) != (cell, corner) or not isinstance(values, list) \
+            or len(values) != len(grid()["loads_pf"]) or not all(isinstance(value, (int, float)) for value in values):
+        raise DatasheetError(f"{shown(path)}: no settle time of {cell} at {corner} for every load")
+    return values
+
+
+def gather_register(register, libraries, bench, lef_folder, bench_path, char_folder):
+    cell = register.name
+    facts = {"cell": cell, "register": register, "corners": {}}
+    for corner in CORNERS:
+        library, path = libraries[corner]
+        facts["corners"][corner] = register_liberty(library, path, register)
+        facts["corners"][corner]["settle_ns"] = settle_times(char_folder, corner, cell)
+    facts["delays"] = {corner: facts["corners"][corner]["delays"] for corner in CORNERS}
+    facts["energies"] = {corner: facts["corners"][corner]["energies_j"] for corner in CORNERS}
+    width, height, sites = load_size(lef_folder, cell)
+    area = facts["corners"][TYPICAL]["area"]
+    if abs(width * height - area) > 1e-3:
+        raise DatasheetError(f"{cell}: the LEF gives {width * height:.4f} um2 but the Liberty {area} um2; "
+                             f"the views are out of step")
+    facts["size"] = (width, height, sites)
+    if cell not in bench:
+        raise DatasheetError(f"{shown(bench_path)}: no results for {cell}")
+    facts["spreads"] = spreads(bench[cell], register.outputs, f"{shown(bench_path)}: {cell}")
+    return facts
+
+
+ENERGY_ROWS = (("toggling", "switch"), ("held", "hold"))
+
+
+def render_register(facts):
+    cell, register, corners = facts["cell"], facts["register"], facts["corners"]
+    clock, data, output, output_n = register.clock, register.data, register.output, register.output_n
+    typical = corners[TYPICAL]
+    slew, load = (grid()[axis][POINT] for axis in ("slews_ns", "loads_pf"))
+    point = f"{significant(slew * 1000, AXIS)} ps and a load of {significant(load * 1000, AXIS)} fF"
+    both = " and at ".join(corner for corner in CORNERS)
+    title = "=" * len(cell)
+    lines = [f".. {cell}.rst : written by char/datasheet.py from the Liberty, LEF, characterisation and",
+             "   temperature bench results", "", title, cell, title, ""]
+    lines += paragraph(f"``{cell}`` is a sense-amplifier flip-flop for the sky130A process. A differential sense "
+                       f"stage compares {data} with its complement while {clock} is high and sets an output latch "
+                       f"of two cross-coupled NAND gates, so {output} takes the level of {data} at the rising edge "
+                       f"of {clock} and {output_n} its complement. While {clock} is low the sense nodes are "
+                       f"precharged high and the latch holds.")
+    number = iter(range(1, 100))
+
+    # Function
+    lines += heading(next(number), "Function")
+    lines += paragraph(f"The outputs change only at the rising edge of {clock}, as the table below gives. The "
+                       f"circuit does not set a level at power-up, and both Liberty and Verilog take the stored "
+                       f"bit as 0 ({output} low, {output_n} high) until the first rising edge of {clock}.")
+    lines += simple_table([clock, data, f"{output} after", f"{output_n} after"],
+                          [["rise", "0", "0", "1"], ["rise", "1", "1", "0"],
+                           ["0, 1 or fall", "any", output, output_n]])
+
+    # Pins
+    lines += heading(next(number), "Pins")
+    lines += paragraph("The pins are listed below.")
+    described = {clock: "clock, data is taken at its rising edge", data: "data"}
+    rows = [[pin["name"], pin["direction"], described.get(pin["name"]) or
+             (f"``{pin['function']}``" if pin["direction"] == "output" else pin["function"])]
+            for pin in typical["pins"]]
+    lines += simple_table(["Pin", "Direction", "Function"], rows)
+
+    # Capacitance and limits
+    lines += heading(next(number), "Capacitance and limits")
+    lines += paragraph(f"The input capacitance below is the capacitance attribute of each input pin, the mean of "
+                       f"its rise and fall values, in the Liberty views from {MAKE_LIB.format(corner=both)}.")
+    rows = []
+    for k, pin in enumerate(typical["pins"][:2]):
+        rows.append([pin["name"], *(significant(corners[corner]["pins"][k]["capacitance_pf"] * 1000)
+                                    for corner in CORNERS)])
+    lines += simple_table(["Pin", *(f"{corner} (fF)" for corner in CORNERS)], rows)
+    lines += paragraph("The limits of each output are the max_transition and max_capacitance attributes of its "
+                       "Liberty pin, and equal the largest input transition and load of the Liberty tables.")
+    rows = [[pin, corner, significant(corners[corner]["limits"][pin]["max_transition_ns"] * 1000),
+             significant(corners[corner]["limits"][pin]["max_capacitance_pf"] * 1000)]
+            for pin in register.outputs for corner in CORNERS]
+    lines += simple_table(["Output", "Corner", "Max transition (ps)", "Max capacitance (fF)"], rows)
+
+    # Area
+    width, height, sites = facts["size"]
+    lines += heading(next(number), "Area")
+    lines += paragraph(f"The size below is that of the {MAKE_LEF}. The width is counted in unithd sites of "
+                       f"{SITE_UM} um.")
+    lines += simple_table(["Width (um)", "Height (um)", "Area (um2)", "Sites"],
+                          [[f"{width:.3f}", f"{height:.3f}", f"{width * height:.4f}", str(sites)]])
+
+    # Leakage
+    lines += heading(next(number), "Leakage")
+    lines += paragraph(f"The leakage power of each held state of {clock}, {data} and the stored bit is given "
+                       f"below, from the leakage_power groups of {MAKE_LIB.format(corner=both)}. Each state is an "
+                       f"operating point that starts from the levels a transient into that state left.")
+    rows = []
+    for state in typical["leakage_nw"]:
+        levels = {name.lstrip("!"): "0" if name.startswith("!") else "1" for name in state.split("&")}
+        try:
+            row = [levels[clock], levels[data], levels[output]]
+            row += [significant(corners[corner]["leakage_nw"][state]) for corner in CORNERS]
+        except KeyError as error:
+            raise DatasheetError(f"{cell}: no leakage state {state} at every corner ({error})") from None
+        rows.append(row)
+    lines += simple_table([clock, data, output, *(f"{corner} (nW)" for corner in CORNERS)], rows)
+
+    # Clock to output
+    delay_section = next(number)
+    lines += heading(delay_section, "Clock to output")
+    lines += paragraph(f"Delays run from the 50% point of the rising {clock} to the 50% point of the output at a "
+                       f"clock transition of {point} on each output, point {POINT + 1} of both Liberty table axes. "
+                       f"Note that the second output of the latch to move waits on the first, so its delay "
+                       f"grows with the other output's load as well as its own. The delays are read from the rising_edge tables of "
+                       f"{MAKE_LIB.format(corner=both)}.")
+    rows = [[pin, edge, *(significant(facts["delays"][corner][pin][edge] * 1000) for corner in CORNERS)]
+            for pin in register.outputs for edge in EDGES]
+    lines += simple_table(["Output", "Edge", *(f"{corner} (ps)" for corner in CORNERS)], rows)
+
+    # Setup and hold
+    lines += heading(next(number), "Setup and hold")
+    lines += paragraph(f"Setup is the least time from the 50% point of a {data} edge to the 50% point of the rising "
+                       f"{clock}, and hold the least time from the clock to the next {data} edge, for which the "
+                       f"clock-to-output delay grows by no more than 10%. A negative figure lets the edge come "
+                       f"after (setup) or before (hold) the clock. The table gives the Liberty constraint tables of "
+                       f"{MAKE_LIB.format(corner=both)} where the clock and data transitions are equal.")
+    axis = sorted(typical["constraints"]["setup", "rise"])
+    rows = [[kind, f"{data} {edge}", significant(slew * 1000),
+             *(significant(corners[corner]["constraints"][kind, edge][slew] * 1000) for corner in CORNERS)]
+            for kind in ("setup", "hold") for edge in EDGES for slew in axis]
+    lines += simple_table(["Check", "Edge", "Transitions (ps)", *(f"{corner} (ps)" for corner in CORNERS)], rows)
+
+    # Clock high time
+    lines += heading(next(number), "Clock high time")
+    lines += paragraph(f"The sense nodes release the output latch when {clock} falls, so {clock} must stay high until "
+                       f"both outputs have switched. The table gives the time from the 50% point of the rising "
+                       f"{clock} until both outputs lie within 5% of their rails, with the same load on both. Each "
+                       f"figure is the longer of the two at the fastest and the slowest clock transition of the "
+                       f"tables, from {MAKE_CHAR.format(corner=both)}. The Liberty view states no min_pulse_width, so a clock "
+                       f"high time below these figures is not flagged by timing analysis.")
+    rows = [[significant(load * 1000), *(significant(corners[corner]["settle_ns"][c] * 1000) for corner in CORNERS)]
+            for c, load in enumerate(grid()["loads_pf"])]
+    lines += simple_table(["Load (fF)", *(f"{corner} (ps)" for corner in CORNERS)], rows)
+
+    # Energy
+    lines += heading(next(number), "Energy per clock")
+    lines += paragraph(f"The internal energy of one clock cycle excludes the C V^2 that each rising output puts "
+                       f"into its load. With {data} held, no output moves and the cycle costs the rise_power plus "
+                       f"the fall_power of {clock}. With {data} toggling, every clock stores the other level, so "
+                       f"over two cycles each output rises and falls once and {data} rises and falls once. The "
+                       f"cycle then costs the {clock} figures, half of the rise_power and fall_power of {output} and "
+                       f"{output_n} related to {clock}, and half of the rise_power and fall_power of {data}. Every "
+                       f"figure is taken at the point of section {delay_section} from "
+                       f"{MAKE_LIB.format(corner=both)}.")
+    rows = [[kind, outputs, *(significant(facts["energies"][corner][kind] * 1e15) for corner in CORNERS)]
+            for kind, outputs in ENERGY_ROWS]
+    lines += simple_table(["Data", "Outputs", *(f"{corner} (fJ)" for corner in CORNERS)], rows)
+
+    # Temperature
+    labels = list(facts["spreads"])
+    supplies = " and ".join(f"the {process} models at {vdd:.2f} V" for process, vdd in SUPPLIES)
+    lines += heading(next(number), "Temperature")
+    lines += paragraph(f"The {TEMP_BENCH} repeats the delays of section {delay_section} at {COLD:g}, {ROOM:g} and "
+                       f"{HOT:g} C, with {supplies}. The spread is (d({HOT:g} C) - d({COLD:g} C)) / d({ROOM:g} C), "
+                       f"so a positive figure is a delay that grows with temperature.")
+    rows = [[pin, edge, *(f"{facts['spreads'][label][pin][edge]:+.2f}" for label in labels)]
+            for pin in register.outputs for edge in EDGES]
+    lines += simple_table(["Output", "Edge", *(f"{label} (%)" for label in labels)], rows)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def check_register(text, facts):
+    """Raise DatasheetError unless the clock-to-output and energy tables give the Liberty figures."""
+    check_figures(text, "Clock to output", ["Output", "Edge"], "ps",
+                  {corner: {(pin, edge): ns * 1000 for pin, edges in by_pin.items() for edge, ns in edges.items()}
+                   for corner, by_pin in facts["delays"].items()})
+    check_figures(text, "Energy per clock", ["Data", "Outputs"], "fJ",
+                  {corner: {(kind, outputs): by_kind[kind] * 1e15 for kind, outputs in ENERGY_ROWS}
+                   for corner, by_kind in facts["energies"].items()})
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 
 def write(facts, folder):
     path = Path(folder) / f"{facts['cell']}.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(facts))
+    path.write_text(render_register(facts) if "register" in facts else render(facts))
     try:
-        check_delays(path.read_text(), facts["delays"])
-        check_energies(path.read_text(), facts["logic"], facts["energies"])
+        if "register" in facts:
+            check_register(path.read_text(), facts)
+        else:
+            check_delays(path.read_text(), facts["delays"])
+            check_energies(path.read_text(), facts["logic"], facts["energies"])
     except DatasheetError as error:
         path.unlink()
         raise DatasheetError(f"{shown(path)}: {error}; the file is removed") from None
@@ -690,10 +982,10 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "build" / "datasheets", type=Path, help="default build/datasheets")
     args = parser.parse_args(argv)
     try:
-        library = load_library()
+        library, registers = load_library(), load_registers()
         libraries = {corner: load_liberty(args.lib, corner) for corner in CORNERS}
         bench = load_bench(args.bench)
-    except (DatasheetError, LogicError) as error:
+    except (DatasheetError, LogicError, RegisterError) as error:
         sys.exit(f"datasheet: {error}")
 
     # Every cell is tried, so one stale input does not hide the others
@@ -701,6 +993,12 @@ def main(argv=None):
     for cell, logic in library.items():
         try:
             facts = gather(cell, logic, libraries, bench, args.lef, args.char, args.bench)
+            print(f"wrote {shown(write(facts, args.out))} and read its delays and energies back")
+        except DatasheetError as error:
+            failures.append(f"{cell}: {error}")
+    for cell, register in registers.items():
+        try:
+            facts = gather_register(register, libraries, bench, args.lef, args.bench, args.char)
             print(f"wrote {shown(write(facts, args.out))} and read its delays and energies back")
         except DatasheetError as error:
             failures.append(f"{cell}: {error}")

@@ -55,6 +55,16 @@ def load_results(path=RESULTS):
                 raise DocError(f"{path}: {cell} lacks the delay or energy of {side}")
         if set(found["ours"]["delay_ps"]) != set(found["kit"]["delay_ps"]):
             raise DocError(f"{path}: {cell} and its kit pair were timed on different edges")
+    if "registers" not in results:
+        raise DocError(f"{path}: no 'registers'")
+    for cell, found in results["registers"].items():
+        for side in ("ours", "kit"):
+            figures = found.get(side, {})
+            if not {"delay_ps", "setup_ps", "hold_ps", "window_ps", "energy_fj"} <= set(figures) \
+                    or set(figures["energy_fj"]) != {"toggling", "held"} or not figures["delay_ps"]:
+                raise DocError(f"{path}: {cell} lacks a delay, setup, hold or energy of {side}")
+        if not found.get("kit_cells") or len(found.get("levels", [])) < 2:
+            raise DocError(f"{path}: {cell} names no kit flip-flop or no stored levels")
     return results
 
 
@@ -103,7 +113,7 @@ def access_table(results, folder=OUR_LEFS):
     """Pin access of every Oprix cell and of the kit cells of its pair, in that order."""
     kit_text = kit_lef().read_text()
     rows = {}
-    for cell, found in results["cells"].items():
+    for cell, found in [*results["cells"].items(), *results.get("registers", {}).items()]:
         path = Path(folder) / f"{cell}.lef"
         try:
             text = read_lef(path)
@@ -162,7 +172,7 @@ def paragraph(text):
 
 
 def document(results, areas, access):
-    cells = results["cells"]
+    cells, registers = results["cells"], results.get("registers", {})
     vdd, temp = unit(f"{results['vdd']:.2f}", "V"), unit(f"{results['temp']:g}", "C")
     window, slew = unit(f"{results['window_ns']:g}", "ns"), unit(f"{results['slew_ns'] * 1e3:.1f}", "ps")
     load = unit(f"{results['load_ff']:.2f}", "fF")
@@ -216,7 +226,8 @@ def document(results, areas, access):
     lines += paragraph(
         "The areas below are the SIZE of each cell in its LEF view, from the library's own LEF and the "
         "sky130_fd_sc_hd LEF of the kit, with the two cells of a kit pair added together.")
-    rows = [[code(cell), f"{ours:.2f}", f"{kit:.2f}", f"{ours / kit:.2f}"] for cell, (ours, kit) in areas.items()]
+    rows = [[code(cell), f"{areas[cell][0]:.2f}", f"{areas[cell][1]:.2f}", f"{areas[cell][0] / areas[cell][1]:.2f}"]
+            for cell in cells]
     lines += table(["cell", "Oprix (um2)", "kit pair (um2)", "ratio"], rows) + [""]
 
     # Delay
@@ -264,9 +275,54 @@ def document(results, areas, access):
         "signal pins, the fewest access points of any one pin, the total over all of them and the met1 "
         f"obstruction area. The counts are made by {code('layout/access.py')} on the LEF views.")
     rows = [[code(name), str(pins), str(least), str(total), f"{area:.2f}"]
-            for cell in cells for name, (pins, least, total, area) in access[cell]]
+            for cell in [*cells, *registers] for name, (pins, least, total, area) in access[cell]]
     lines += table(["cell", "signal pins", "least points", "total points", "met1 OBS (um2)"], rows)
+    if registers:
+        lines += [""] + register_section(results, areas, run)
     return "\n".join(lines) + "\n"
+
+
+def register_section(results, areas, run):
+    """The flip-flop beside the kit's flip-flop with both outputs."""
+    lines = heading("6  Flip-flop")
+    slew, load = unit(f"{results['slew_ns'] * 1e3:.1f}", "ps"), unit(f"{results['load_ff']:.2f}", "fF")
+    window = unit(f"{results['window_ns']:g}", "ns")
+    levels = next(iter(results["registers"].values()))["levels"]
+    toggles = sum(level != last for last, level in zip(levels, levels[1:]))
+    later = ", ".join(str(level) for level in levels[1:-1]) + f" and {levels[-1]}"
+    lines += paragraph(
+        f"A flip-flop is set against the kit flip-flop that drives both Q and Q_N. Both run in one ngspice "
+        f"run on their extracted netlists, on their own supplies, from one clock and one D, each ramping over "
+        f"{slew} from 20% to 80%, with {load} on each output. Each {window} window holds one clock cycle. "
+        f"The first window stores {levels[0]}, and "
+        f"later windows store {later}, so D toggles in {toggles} windows and is held in "
+        f"{len(levels) - 1 - toggles}.")
+    lines += paragraph(
+        "Clock to output is the slowest of the Q and Q_N edges from the 50% point of the rising clock. Setup "
+        "and hold are searched at the same transition on clock and D with the 10% push-out rule of the "
+        "Liberty characterisation, and the table gives the larger setup of the two D edges plus the larger "
+        "hold, which is the time D must stay put around the clock. The energy of a clock cycle is taken over "
+        f"its window as in section 4, as the mean over the windows where D toggles and where it is held. "
+        f"Every figure comes from the {run}, apart from the area, which is taken from the LEF views.")
+    rows = []
+    for cell, found in results["registers"].items():
+        ours, kit = found["ours"], found["kit"]
+        figures = [("area (um2)", *areas[cell]),
+                   ("clock to output (ps)", max(ours["delay_ps"].values()), max(kit["delay_ps"].values())),
+                   ("setup plus hold (ps)", ours["window_ps"], kit["window_ps"]),
+                   ("energy per clock, D toggling (fJ)", ours["energy_fj"]["toggling"], kit["energy_fj"]["toggling"]),
+                   ("energy per clock, D held (fJ)", ours["energy_fj"]["held"], kit["energy_fj"]["held"])]
+        rows += [[code(cell), name, f"{mine:.2f}", f"{theirs:.2f}", f"{mine / theirs:.2f}"]
+                 for name, mine, theirs in figures]
+        kit_cell = code(found["kit_cells"][0])
+    lines += paragraph(f"The table below gives each figure of the Oprix flip-flop and of {kit_cell}.")
+    lines += table(["cell", "figure", "Oprix", "kit", "ratio"], rows) + [""]
+    lines += paragraph("The setup and hold of each D edge are listed below, in ps.")
+    rows = [[code(cell), side, *(f"{found[side][kind][edge]:.1f}" for kind in ("setup_ps", "hold_ps")
+                                 for edge in ("rise", "fall"))]
+            for cell, found in results["registers"].items() for side in ("ours", "kit")]
+    lines += table(["cell", "side", "setup D rise", "setup D fall", "hold D rise", "hold D fall"], rows)
+    return lines
 
 
 #------------------------------------------------------------------------------
@@ -281,7 +337,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = load_results(args.results)
-        areas = {cell: (our_area(cell, args.lef), kit_area(found["kit_cells"])) for cell, found in results["cells"].items()}
+        areas = {cell: (our_area(cell, args.lef), kit_area(found["kit_cells"]))
+                 for cell, found in [*results["cells"].items(), *results["registers"].items()]}
         text = document(results, areas, access_table(results, args.lef))
     except (DocError, KitError) as error:
         sys.exit(f"versus_kit_doc: {error}")

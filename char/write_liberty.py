@@ -20,6 +20,8 @@ sys.path.insert(0, str(HERE))
 from characterise import LIMITS, CharError, load_corners
 from lef import LefError, cell_size
 from logic import LogicError, load_library
+import kit_liberty
+from register import RegisterError, load_registers
 
 TEMPLATES       = HERE / "templates"
 DIGITS          = 7
@@ -53,6 +55,13 @@ TABLE_TEMPLATES = (
     ("power_lut_template", "power_outputs_1", {"variable_1": "input_transition_time",
                                                "variable_2": "total_output_net_capacitance"}),
 )
+REGISTER_TEMPLATES = (
+    ("lu_table_template",  "vio_3_3_1",      {"variable_1": "related_pin_transition",
+                                              "variable_2": "constrained_pin_transition"}),
+    ("power_lut_template", "power_inputs_1", {"variable_1": "input_transition_time"}),
+)
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_KINDS  = ("setup", "hold")
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
 
@@ -104,6 +113,25 @@ def load_characterisation(folder, corner, cell):
         raise LibertyError(f"{path}: not readable as JSON: {error}") from None
     missing = [key for key in ("cell", "corner", "vdd", "temp", "slews_ns", "loads_pf", "events", "leakage_nw",
                                "capacitance_pf") if key not in data]
+    if missing:
+        raise LibertyError(f"{path}: no {', '.join(missing)}")
+    if (data["cell"], data["corner"]) != (cell, corner):
+        raise LibertyError(f"{path}: holds {data['cell']} at {data['corner']}")
+    return data
+
+
+def load_register_characterisation(folder, corner, cell):
+    path = Path(folder) / corner / f"{cell}.json"
+    if not path.is_file():
+        raise LibertyError(f"{path}: no characterisation of {cell} at {corner}; "
+                           f"run char/register.py {cell} {corner}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: not readable as JSON: {error}") from None
+    missing = [key for key in ("cell", "corner", "vdd", "temp", "slews_ns", "loads_pf", "clock", "data", "functions",
+                               "constraint_ns", "arcs", "constraints", "leakage_nw", "capacitance_pf",
+                               "input_energy_pj") if key not in data]
     if missing:
         raise LibertyError(f"{path}: no {', '.join(missing)}")
     if (data["cell"], data["corner"]) != (cell, corner):
@@ -243,9 +271,113 @@ def cell_model(logic, data, area):
             "outputs": outputs}
 
 
-def library_model(corner, cells):
-    """cells: [(CellLogic, characterisation, area in um2)]."""
-    for logic, data, area in cells:
+#------------------------------------------------------------------------------
+# Registers
+#------------------------------------------------------------------------------
+
+def register_when(state, register):
+    """A held state of clock, data and stored bit, naming both outputs."""
+    levels = {register.clock: state[register.clock], register.data: state[register.data],
+              register.output: state["Q"], register.output_n: 1 - state["Q"]}
+    return "&".join(("" if level else "!") + pin for pin, level in levels.items())
+
+
+def grid_table(values, size, what):
+    if len(values) != size[0] or any(len(line) != size[1] for line in values):
+        raise LibertyError(f"{what} is not {size[0]}x{size[1]}")
+    try:
+        return [[rounded(value) for value in line] for line in values]
+    except LibertyError as error:
+        raise LibertyError(f"{what}: {error}") from None
+
+
+def input_pin(data, pin, slews):
+    both = data["capacitance_pf"].get(pin)
+    if not both or set(both) != set(EDGES):
+        raise LibertyError(f"no rise and fall capacitance of {pin}")
+    power = {}
+    for edge in EDGES:
+        values = data["input_energy_pj"].get(f"{pin}/{edge}")
+        if not values or len(values) != len(slews):
+            raise LibertyError(f"no {edge} energy of {pin} at every slew")
+        power[f"{edge}_power"] = [[rounded(value) for value in values]]
+    return {"name": pin, "capacitance": rounded((both["rise"] + both["fall"]) / 2),
+            "rise_capacitance": rounded(both["rise"]), "fall_capacitance": rounded(both["fall"]),
+            "index_1": slews, "power": power}
+
+
+def register_model(register, data, area):
+    """The Liberty of one flip-flop; each clock arc's power leaves out the clock pin's own energy, which
+    the clock pin carries."""
+    name = data["cell"]
+    try:
+        functions = {register.output: "IQ", register.output_n: "IQ_N"}
+        if data["functions"] != functions or (data["clock"], data["data"]) != (register.clock, register.data):
+            raise LibertyError(f"the characterisation is of {data['functions']} clocked by {data['clock']}, "
+                               f"not of the register in the cell table")
+        slews = [rounded(value) for value in data["slews_ns"]]
+        loads = data["loads_pf"]
+        if loads[register.output] != loads[register.output_n]:
+            raise LibertyError("the two outputs have different load axes")
+        axes = {"index_1": slews, "index_2": [rounded(value) for value in loads[register.output]]}
+        size = (len(axes["index_1"]), len(axes["index_2"]))
+
+        # Leakage of every held state
+        states = []
+        for clock, level, stored in ((c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)):
+            state = {register.clock: clock, register.data: level, "Q": stored}
+            values = [entry["value"] for entry in data["leakage_nw"] if entry["state"] == state]
+            if len(values) != 1:
+                raise LibertyError(f"{len(values)} leakage values for {register_when(state, register)}")
+            states.append({"when": register_when(state, register), "value": values[0]})
+        leakage = rounded(sum(state["value"] for state in states) / len(states))
+        states = [{"when": state["when"], "value": rounded(state["value"])} for state in states]
+
+        # Clock and data pins
+        clock = input_pin(data, register.clock, slews)
+        pin = input_pin(data, register.data, slews)
+        constraint = {"index_1": [rounded(value) for value in data["constraint_ns"]]}
+        constraint["index_2"] = constraint["index_1"]
+        square = (len(constraint["index_1"]),) * 2
+        pin["constraints"] = []
+        for kind in CONSTRAINT_KINDS:
+            tables = {}
+            for edge in EDGES:
+                found = [entry for entry in data["constraints"] if (entry["kind"], entry["edge"]) == (kind, edge)
+                         and (entry["pin"], entry["related_pin"]) == (register.data, register.clock)]
+                if len(found) != 1:
+                    raise LibertyError(f"{len(found)} {kind} tables of {register.data} {edge}")
+                tables[f"{edge}_constraint"] = grid_table(found[0]["values_ns"], square, f"{kind} {edge}")
+            pin["constraints"].append(constraint | {"timing_type": f"{kind}_rising", "tables": tables})
+
+        # Outputs, one rising_edge arc each
+        outputs = []
+        for output, function in functions.items():
+            arcs = {arc["edge"]: arc for arc in data["arcs"]
+                    if arc["output"] == output and arc["related_pin"] == register.clock}
+            if set(arcs) != set(EDGES):
+                raise LibertyError(f"the arc {register.clock} to {output} lacks an edge")
+            timing, power = {}, {}
+            for edge in EDGES:
+                where = f"{output} {edge} from {register.clock}"
+                timing[f"cell_{edge}"] = grid_table(arcs[edge]["delay_ns"], size, f"{where} delay")
+                timing[f"{edge}_transition"] = grid_table(arcs[edge]["transition_ns"], size, f"{where} transition")
+                power[f"{edge}_power"] = grid_table(kit_liberty.output_energy(data, arcs[edge]), size,
+                                                    f"{where} energy")
+            outputs.append({"name": output, "function": function, "related_pin": register.clock,
+                            "timing": timing, "power": power} | axes)
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
+        raise LibertyError(f"{name}: the characterisation lacks {error}") from None
+    except LibertyError as error:
+        raise LibertyError(f"{name}: {error}") from None
+    return {"name": name, "area": rounded(area), "leakage": leakage, "states": states,
+            "ff": {"clocked_on": register.clock, "next_state": register.data},
+            "clock": clock, "data": pin, "outputs": outputs}
+
+
+def library_model(corner, cells, registers=()):
+    """cells: [(CellLogic, characterisation, area in um2)]; registers: [(Register, characterisation, area)]."""
+    for logic, data, area in [*cells, *registers]:
         if not math.isclose(data["vdd"], corner.vdd) or not math.isclose(data["temp"], corner.temp):
             raise LibertyError(f"{data['cell']}: characterised at {data['vdd']} V and {data['temp']} C, "
                                f"but {corner.name} is at {corner.vdd} V and {corner.temp} C")
@@ -254,7 +386,8 @@ def library_model(corner, cells):
             "corner": {"name": corner.name, "process": 1.0, "temperature": rounded(corner.temp), "voltage": vdd},
             "voltages": {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0},
             "max_transition": MAX_TRANSITION, "max_capacitance": MAX_CAPACITANCE,
-            "cells": [cell_model(logic, data, area) for logic, data, area in cells]}
+            "cells": [cell_model(logic, data, area) for logic, data, area in cells],
+            "registers": [register_model(register, data, area) for register, data, area in registers]}
 
 
 #------------------------------------------------------------------------------
@@ -267,7 +400,8 @@ def render(model):
     environment.filters["number"] = number
     environment.filters["row"] = row
     template = environment.get_template("library.lib.j2")
-    return template.render(model, timing_tables=TIMING_TABLES, power_tables=POWER_TABLES)
+    return template.render(model, timing_tables=TIMING_TABLES, power_tables=POWER_TABLES,
+                           constraint_tables=CONSTRAINT_TABLES)
 
 
 def write(model, path):
@@ -327,12 +461,12 @@ class Reader:
                 self.fail(where, f"{name} holds {word.strip()!r}, not a number")
         return values
 
-    def table(self, parent, kind, template, where, axes, expected):
+    def table(self, parent, kind, template, where, axes, expected, indexes=("index_1", "index_2")):
         group = self.one(parent, kind, where)
         where = where + [kind]
         if group.args != [template]:
             self.fail(where, f"template wrote {template!r}, read {group.args!r}")
-        for index in ("index_1", "index_2"):
+        for index in indexes:
             lines = self.attribute(group, index, where)
             if len(lines) != 1:
                 self.fail(where, f"{index} has {len(lines)} strings where one was written")
@@ -368,9 +502,13 @@ def check(path, expected):
         raise LibertyError(f"{path}: cannot parse: {error}") from None
     reader = Reader(path)
     check_header(reader, library, expected)
-    reader.names(library, "cell", [f"library {expected['name']}"], [cell["name"] for cell in expected["cells"]])
+    registers = expected.get("registers", [])
+    reader.names(library, "cell", [f"library {expected['name']}"],
+                 [cell["name"] for cell in expected["cells"] + registers])
     for cell in expected["cells"]:
         check_cell(reader, library, cell, expected)
+    for cell in registers:
+        check_register(reader, library, cell, expected)
 
 
 def check_header(reader, library, expected):
@@ -386,7 +524,8 @@ def check_header(reader, library, expected):
         read = [getattr(value, "value", value) for value in reader.attribute(library, name, where)]
         if read != values:
             reader.fail(where, f"{name} wrote {values!r}, read {read!r}")
-    for kind, name, variables in TABLE_TEMPLATES:
+    templates = TABLE_TEMPLATES + (REGISTER_TEMPLATES if expected.get("registers") else ())
+    for kind, name, variables in templates:
         group = reader.one(library, kind, where, name)
         for variable, value in variables.items():
             reader.text(group, variable, where + [f"{kind} ({name})"], value)
@@ -473,6 +612,82 @@ def check_cell(reader, library, cell, expected):
                     reader.table(found[0], table, template, arc_place, written, written[key][table])
 
 
+def check_register(reader, library, cell, expected):
+    group = reader.one(library, "cell", [f"library {expected['name']}"], cell["name"])
+    where = [f"cell {cell['name']}"]
+    reader.number(group, "area", where, cell["area"])
+    reader.number(group, "cell_leakage_power", where, cell["leakage"])
+
+    # Leakage by state and supply pins
+    leakage = group.get_groups("leakage_power")
+    if len(leakage) != len(cell["states"]):
+        reader.fail(where, f"{len(leakage)} leakage_power groups where {len(cell['states'])} were written")
+    for state in cell["states"]:
+        found = [item for item in leakage if getattr(item.get("when"), "value", None) == state["when"]]
+        if len(found) != 1:
+            reader.fail(where, f"{len(found)} leakage_power groups when {state['when']} where one was written")
+        reader.number(found[0], "value", where + [f"leakage_power when {state['when']}"], state["value"])
+    reader.names(group, "pg_pin", where, list(PG_PINS))
+    for name, kind in PG_PINS.items():
+        item = reader.one(group, "pg_pin", where, name)
+        reader.text(item, "pg_type", where + [f"pg_pin {name}"], kind)
+        reader.text(item, "voltage_name", where + [f"pg_pin {name}"], name)
+
+    # Storage
+    ff = reader.one(group, "ff", where)
+    read = [str(getattr(name, "value", name)) for name in ff.args]
+    if read != ["IQ", "IQ_N"]:
+        reader.fail(where, f"ff names wrote IQ, IQ_N, read {', '.join(read)}")
+    for name, text in cell["ff"].items():
+        reader.text(ff, name, where + ["ff"], text)
+
+    # Clock and data pins
+    clock, data = cell["clock"], cell["data"]
+    reader.names(group, "pin", where, [clock["name"], data["name"], *(pin["name"] for pin in cell["outputs"])])
+    for pin in (clock, data):
+        place = where + [f"pin {pin['name']}"]
+        item = reader.one(group, "pin", where, pin["name"])
+        check_pin(reader, item, place, "input", expected)
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            reader.number(item, name, place, pin[name])
+        flags = [str(getattr(value, "value", value)) for value in item.get_attributes("clock")]
+        if flags != (["true"] if pin is clock else []):
+            reader.fail(place, f"clock reads {flags}")
+        power = reader.one(item, "internal_power", place)
+        for table in POWER_TABLES:
+            reader.table(power, table, "power_inputs_1", place + ["internal_power"], pin, pin["power"][table],
+                         indexes=("index_1",))
+        timings = item.get_groups("timing")
+        constraints = pin.get("constraints", [])
+        if len(timings) != len(constraints):
+            reader.fail(place, f"{len(timings)} timing groups where {len(constraints)} were written")
+        for written in constraints:
+            found = [one for one in timings if getattr(one.get("timing_type"), "value", None) == written["timing_type"]]
+            if len(found) != 1:
+                reader.fail(place, f"{len(found)} timing groups of type {written['timing_type']} where one was written")
+            arc_place = place + [f"timing ({written['timing_type']})"]
+            reader.text(found[0], "related_pin", arc_place, cell["ff"]["clocked_on"])
+            for table in CONSTRAINT_TABLES:
+                reader.table(found[0], table, "vio_3_3_1", arc_place, written, written["tables"][table])
+
+    # Outputs
+    for pin in cell["outputs"]:
+        place = where + [f"pin {pin['name']}"]
+        item = reader.one(group, "pin", where, pin["name"])
+        check_pin(reader, item, place, "output", expected)
+        reader.text(item, "function", place, pin["function"])
+        reader.number(item, "max_capacitance", place, expected["max_capacitance"])
+        timing = reader.one(item, "timing", place)
+        reader.text(timing, "related_pin", place + ["timing"], pin["related_pin"])
+        reader.text(timing, "timing_type", place + ["timing"], "rising_edge")
+        for table in TIMING_TABLES:
+            reader.table(timing, table, "del_1_7_7", place + ["timing"], pin, pin["timing"][table])
+        power = reader.one(item, "internal_power", place)
+        reader.text(power, "related_pin", place + ["internal_power"], pin["related_pin"])
+        for table in POWER_TABLES:
+            reader.table(power, table, "power_outputs_1", place + ["internal_power"], pin, pin["power"][table])
+
+
 def check_pin(reader, item, place, direction, expected):
     reader.text(item, "direction", place, direction)
     reader.number(item, "max_transition", place, expected["max_transition"])
@@ -487,12 +702,14 @@ def check_pin(reader, item, place, direction, expected):
 def build(corner_name, char_folder, lef_folder, out):
     corner = load_corner(corner_name)
     try:
-        library = load_library()
-    except LogicError as error:
+        library, registers = load_library(), load_registers()
+    except (LogicError, RegisterError) as error:
         raise LibertyError(str(error)) from None
     cells = [(logic, load_characterisation(char_folder, corner_name, name), load_area(lef_folder, name))
              for name, logic in library.items()]
-    model = library_model(corner, cells)
+    flops = [(register, load_register_characterisation(char_folder, corner_name, name), load_area(lef_folder, name))
+             for name, register in registers.items()]
+    model = library_model(corner, cells, flops)
     write(model, out)
     return model
 
@@ -511,7 +728,7 @@ def main(argv=None):
         model = build(args.corner, char_folder, lef_folder, out)
     except LibertyError as error:
         sys.exit(f"liberty: {error}")
-    print(f"wrote {out} ({len(model['cells'])} cells) and read it back")
+    print(f"wrote {out} ({len(model['cells']) + len(model['registers'])} cells) and read it back")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ of their LEF views, and the core area that the flow set.
 =======================  =====  ===============  ====  ====  ===============
 Block                    Cells  Cell area (um2)  Taps  Fill  Core area (um2)
 =======================  =====  ===============  ====  ====  ===============
-DCVSL (Oprix cells)      152    2497.40          67    419   4817.1
+DCVSL (Oprix cells)      152    2857.74          72    447   5641.7
 synthesised (kit cells)  149    1654.09          31    247   2829.0
 =======================  =====  ===============  ====  ====  ===============
 
@@ -34,63 +34,68 @@ The delay runs from the launching register's clock pin to the endpoint's D pin.
 =====  ============  ==============================  =====  ==========  ==========
 Block  Corner        Path                            Cells  Delay (ns)  Slack (ns)
 =====  ============  ==============================  =====  ==========  ==========
-dcvsl  tt_027C_1v80  in_a15 to out_gt                8      2.294       +1.597
-dcvsl  ss_125C_1v60  in_a15 to out_gt                8      3.804       +0.002
+dcvsl  tt_027C_1v80  in_tc to out_gt                 8      2.235       +1.653
+dcvsl  ss_125C_1v60  in_tc to out_gt                 8      3.678       +0.125
 synth  tt_027C_1v80  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      1.805       +2.124
 synth  ss_125C_1v60  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      2.874       +0.988
 =====  ============  ==============================  =====  ==========  ==========
 
 The same paths are simulated in ngspice on each block's layout, extracted by Magic with the cells
-flattened and capacitance only (``block/pathsim.py``). The launching register's output is driven with
-a vector that makes every net of the path switch, found by evaluating the routed netlist for seeded
-random states of the other registers. STA does not evaluate the logic, so its worst path can join
-edges that no vector gives together. Where it does, the vector whose edges agree with STA's at the
-most nets is simulated, and OpenSTA times the same pins again through the simulated edges. The table
-gives both STA figures, compares ngspice with the second, and counts the path nets whose edge is
-STA's. Each delay runs from the launching register's output to the endpoint's D pin.
+flattened and capacitance only (``block/pathsim.py``). The launching register is switched with a
+vector that makes every net of the path switch, found by evaluating the routed netlist for seeded
+random states of the other registers. A launching saff_1 is simulated itself. Its clock pin is
+driven with an edge of the STA slew, its stored value is set by an initial condition and its D pin is
+held at the new value, so that its delay runs from the clock pin as in STA. A launching kit register
+is not simulated. Its output rails are driven as ideal sources with the STA slew, and its delay runs
+from that output. The rails of every other register are ideal sources. STA does not evaluate the
+logic, so its worst path can join edges that no vector gives together. Where it does, the vector
+whose edges agree with STA's at the most nets is simulated, and OpenSTA times the same pins again
+through the simulated edges. The table gives the pin that each delay runs from, both STA figures
+from that pin, ngspice compared with the second, and the count of path nets whose edge is STA's.
 
-=====  ============  ==============  =========================  ============  ==============  ===================
-Block  Corner        STA worst (ns)  STA, simulated edges (ns)  ngspice (ns)  Difference (%)  Nets on STA's edges
-=====  ============  ==============  =========================  ============  ==============  ===================
-dcvsl  tt_027C_1v80  1.888           1.888                      1.263         -33.1           16 of 16
-dcvsl  ss_125C_1v60  3.140           3.140                      1.932         -38.5           16 of 16
-synth  tt_027C_1v80  1.459           1.459                      1.484         +1.7            16 of 16
-synth  ss_125C_1v60  2.303           2.303                      2.356         +2.3            16 of 16
-=====  ============  ==============  =========================  ============  ==============  ===================
+=====  ============  ==============  ==============  =========================  ============  ==============  ===================
+Block  Corner        From            STA worst (ns)  STA, simulated edges (ns)  ngspice (ns)  Difference (%)  Nets on STA's edges
+=====  ============  ==============  ==============  =========================  ============  ==============  ===================
+dcvsl  tt_027C_1v80  in_tc/Q_N       1.810           1.810                      1.245         -31.2           16 of 16
+dcvsl  ss_125C_1v60  in_tc/Q_N       2.989           2.989                      1.921         -35.8           16 of 16
+synth  tt_027C_1v80  a[3]$_DFF_P_/Q  1.459           1.459                      1.484         +1.7            16 of 16
+synth  ss_125C_1v60  a[3]$_DFF_P_/Q  2.303           2.303                      2.356         +2.3            16 of 16
+=====  ============  ==============  ==============  =========================  ============  ==============  ===================
 
 3  Rail skew
 ============
 
 Every signal of the DCVSL block is a pair of rails, and in a chain the falling rail of a pair arrives
 later than the rising one. The ngspice run of section 2 also probes both rails of each stage's output
-pair and takes each rail's last 50% crossing. A rail's delay runs from the launching register's output,
-and the skew is the falling rail's crossing less the rising rail's, so it is positive when the falling
-rail is late. The launching register's rails are ideal sources, and d2s_1 and kit cells drive a single
-rail, so their rows give no skew.
+pair and takes each rail's last 50% crossing. A rail's delay runs from the pin that the path of section
+2 starts at, and the skew is the falling rail's crossing less the rising rail's, so it is positive when
+the falling rail is late. The clock pin of a launching saff_1 is a single rail, the rails of a launching
+kit register are ideal sources, and d2s_1 and kit cells drive a single rail, so their rows give no
+skew. The rails of a launching saff_1 are simulated and have a skew.
 
 The table gives the rails of every stage of the DCVSL (Oprix cells) path in the present run (commit
-0614ffc), and the skew that the record of commit 78699dd gives for the same output at the
+a6677a2), and the skew that the record of commit 78699dd gives for the same output at the
 same corner.
 
 ============  =====  ===========  =================  ================  =================  =============  ================
 Corner        Stage  Cell         Output pair        Rising rail (ns)  Falling rail (ns)  Skew (ps)      Skew before (ps)
 ============  =====  ===========  =================  ================  =================  =============  ================
-tt_027C_1v80  0      kit dfxbp_1  in_a15 Q_N         0.000             none               ideal sources  not on the path
-tt_027C_1v80  1      xnor2_1      flip_a15 Y, Y_N    0.134             0.348              +213.8         not on the path
-tt_027C_1v80  2      and2_1       pre_g15 X, X_N     0.244             0.468              +223.3         +220.6
-tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.353             0.647              +293.9         +280.6
-tt_027C_1v80  4      ao21_1       dot_g15_12 X, X_N  0.460             0.823              +363.1         +353.0
-tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.582             1.015              +433.8         +429.9
-tt_027C_1v80  6      ao21_1       top_le X, X_N      0.700             1.166              +466.0         +460.3
-tt_027C_1v80  7      d2s_1        d2s_gt X           none              1.263              single rail    single rail
-ss_125C_1v60  0      kit dfxbp_1  in_a15 Q_N         0.000             none               ideal sources  not on the path
-ss_125C_1v60  1      xnor2_1      flip_a15 Y, Y_N    0.226             0.572              +346.2         not on the path
-ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.417             0.754              +337.6         +340.1
-ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.605             1.025              +420.4         +403.0
-ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.795             1.289              +494.1         +484.3
-ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.006             1.574              +568.1         +570.5
-ss_125C_1v60  6      ao21_1       top_le X, X_N      1.212             1.794              +581.8         +610.3
-ss_125C_1v60  7      d2s_1        d2s_gt X           none              1.932              single rail    single rail
+tt_027C_1v80  0      kit dfxbp_1  in_tc Q_N          0.000             none               ideal sources  not on the path
+tt_027C_1v80  1      xnor2_1      flip_b15 Y, Y_N    0.111             0.255              +144.0         +215.3
+tt_027C_1v80  2      and2_1       pre_g15 X, X_N     0.251             0.407              +155.5         +220.6
+tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.370             0.592              +222.8         +280.6
+tt_027C_1v80  4      ao21_1       dot_g15_12 X, X_N  0.490             0.790              +299.6         +353.0
+tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.617             0.982              +365.3         +429.9
+tt_027C_1v80  6      ao21_1       top_le X, X_N      0.745             1.141              +396.1         +460.3
+tt_027C_1v80  7      d2s_1        d2s_gt X           none              1.245              single rail    single rail
+ss_125C_1v60  0      kit dfxbp_1  in_tc Q_N          0.000             none               ideal sources  not on the path
+ss_125C_1v60  1      xnor2_1      flip_b15 Y, Y_N    0.175             0.403              +227.3         +356.5
+ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.408             0.655              +247.5         +340.1
+ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.614             0.953              +339.3         +403.0
+ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.824             1.255              +431.8         +484.3
+ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.043             1.539              +496.4         +570.5
+ss_125C_1v60  6      ao21_1       top_le X, X_N      1.266             1.774              +508.3         +610.3
+ss_125C_1v60  7      d2s_1        d2s_gt X           none              1.921              single rail    single rail
 ============  =====  ===========  =================  ================  =================  =============  ================
 
 The record ``block/rail_skew_before.json``, made before the cores were resized, holds the table below.
@@ -125,13 +130,5 @@ The synthesised (kit cells) path has no dual-rail stage, so it has no rail skew 
 4  Energy
 =========
 
-The energy per comparison is the supply energy of 32 seeded random comparisons in ngspice on the
-extracted block at tt 1.80 V 27 C, divided by 32 (``make study``, run on the blocks of commit 0614ffc).
-Every output was checked against the reference model in the same run.
-
-=======================  ==========================
-Block                    Energy per comparison (pJ)
-=======================  ==========================
-DCVSL (Oprix cells)      7.039
-synthesised (kit cells)  4.592
-=======================  ==========================
+The energy per comparison comes from ``make study``, which is run outside CI and has not been run
+for this report (commit a6677a2).

@@ -129,4 +129,44 @@ cell                          signal pins  least points  total points  met1 OBS 
 ``sky130_fd_sc_hd__xor2_1``             3             1             7            0.00
 ``oprix_dcvsl__d2s_1``                  3             1             3            0.60
 ``sky130_fd_sc_hd__buf_1``              2             1             4            0.00
+``oprix_dcvsl__saff_1``                 4             1            16            2.33
+``sky130_fd_sc_hd__dfxbp_1``            4             0            11            1.27
 ============================  ===========  ============  ============  ==============
+
+6  Flip-flop
+============
+
+A flip-flop is set against the kit flip-flop that drives both Q and Q_N. Both run in one ngspice run
+on their extracted netlists, on their own supplies, from one clock and one D, each ramping over
+122.5 ps from 20% to 80%, with 7.07 fF on each output. Each 10 ns window holds one clock cycle. The
+first window stores 0, and later windows store 1, 0, 0, 1, 1 and 0, so D toggles in 4 windows and is
+held in 2.
+
+Clock to output is the slowest of the Q and Q_N edges from the 50% point of the rising clock. Setup
+and hold are searched at the same transition on clock and D with the 10% push-out rule of the
+Liberty characterisation, and the table gives the larger setup of the two D edges plus the larger
+hold, which is the time D must stay put around the clock. The energy of a clock cycle is taken over
+its window as in section 4, as the mean over the windows where D toggles and where it is held. Every
+figure comes from the comparison bench at tt 1.80 V 27 C, ``benches/versus_kit.py``, apart from the
+area, which is taken from the LEF views.
+
+The table below gives each figure of the Oprix flip-flop and of ``sky130_fd_sc_hd__dfxbp_1``.
+
+=======================  =================================  ======  ======  =====
+cell                     figure                             Oprix   kit     ratio
+=======================  =================================  ======  ======  =====
+``oprix_dcvsl__saff_1``  area (um2)                          35.03   23.77   1.47
+``oprix_dcvsl__saff_1``  clock to output (ps)               306.34  448.44   0.68
+``oprix_dcvsl__saff_1``  setup plus hold (ps)               209.96   86.91   2.42
+``oprix_dcvsl__saff_1``  energy per clock, D toggling (fJ)   62.59   90.49   0.69
+``oprix_dcvsl__saff_1``  energy per clock, D held (fJ)       39.17   41.29   0.95
+=======================  =================================  ======  ======  =====
+
+The setup and hold of each D edge are listed below, in ps.
+
+=======================  ====  ============  ============  ===========  ===========
+cell                     side  setup D rise  setup D fall  hold D rise  hold D fall
+=======================  ====  ============  ============  ===========  ===========
+``oprix_dcvsl__saff_1``  ours           6.8          42.0         71.3        168.0
+``oprix_dcvsl__saff_1``  kit           71.3         127.0        -40.0        -51.8
+=======================  ====  ============  ============  ===========  ===========

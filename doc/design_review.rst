@@ -195,8 +195,9 @@ of section 2.1, not of any layout. The findings are listed below.
      - TC was not stated to be registered, and no test changed TC between
        vectors, so a mode change that slipped by one cycle would go unseen.
      - minor
-     - TC is registered like the operands (through dfxbp_1 until s2d_1
-       exists), and the vectors change TC.
+     - TC is registered on the same edge as the operands (in a kit
+       dfxbp_1 until s2d_1 exists, while the operands are in saff_1), and
+       the vectors change TC.
      - ``block/testbench.py``: the N = 16 run changes TC between random
        vectors and toggles TC with the operands held at 0x8000 and
        0x7FFF.
@@ -360,12 +361,18 @@ below.
        stays high, at ff 125 C after about 170 ns, which neither the
        logic check's short vectors nor the hot sign-off corners show.
      - serious
-     - An always-on device between the drains of the input pair, and a
+     - An always-on path between the drains of the input pair, and a
        retention bench (1 us with the clock high, D changed after the edge)
        run with the supply at 1.95 V at the 125 C corners (architecture
-       section 2.4).
-     - Not built yet. The flip-flop and its retention bench and fault stand
-       in the pending list as ``brief:cell:oprix_dcvsl__saff_1``.
+       section 2.4). The path is two nfets in series, because a single one
+       as strong as the cross-coupled nfets let mismatch pick the wrong side
+       in 7 or 8 of 30 schematic samples at fs_n40C_1v60 and sf_125C_1v60.
+     - The spec row ``retention`` of ``signoff/oprix.toml``
+       (``benches/retention.sp``, every process corner at 125 C and 1.95 V),
+       and the fault ``saff_always_on_removed``, which fails it at
+       fs 125 C. ``tests/test_retention.py`` runs the bench on the schematic
+       at ff 125 C, which sign-off has no corner for, with and without the
+       path. The flip bench's mismatch row holds the sense decision.
    * - D2
      - A 0.38 um hvtp strip with a 0.36 um keep-out leaves pfet fingers of
        0.495 um at most, so a drive-1 output pfet needs three fingers, and
@@ -414,7 +421,9 @@ below.
        Q = Q_N = 0.86 V, so its power-up state is undefined.
      - minor
      - A ``start`` value for one latch node (architecture section 2.4).
-     - Not built yet, with the flip-flop (``brief:cell:oprix_dcvsl__saff_1``).
+     - ``start = {Q_N = "vdd"}`` in ``signoff/oprix.toml``, from which the
+       logic check of ``signoff run`` starts, and the fault
+       ``saff_latch_uncoupled``, which must fail that check.
    * - D7
      - A sense-amplifier flip-flop may not be drawable without met1.
      - minor
@@ -424,8 +433,9 @@ below.
        so the router closes what they cannot with short met1 straps, which
        the LEF lists as obstructions.
      - The lef check of ``signoff run``, and the met1 obstruction column of
-       the pin access table in ``doc/cells_vs_kit.rst``. The met1 left in
-       the combinational cells is listed as ``brief:layout:met1``.
+       the pin access table in ``doc/cells_vs_kit.rst``. saff_1 is drawn
+       with 2.33 um2 of met1 obstruction. The met1 left in the combinational
+       cells is listed as ``brief:layout:met1``.
 
 
 5  Third round: output stage, cross-coupling and CI budget

@@ -14,6 +14,7 @@ from route import Problem, Rect, RouteError, Router, Shape
 
 DEVICE = re.compile(r"^X(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
 ATTEMPTS = 40
+PATIENCE = {"rounds", "stall", "growth"}
 SLACK_STEP = 50
 SLACK_STEPS = 3
 
@@ -624,10 +625,12 @@ def _overlaps(a, b):
     return min(a.x2, b.x2) > max(a.x1, b.x1) and min(a.y2, b.y2) > max(a.y1, b.y1)
 
 
-def route(plan, frame, met1=True):
+def route(plan, frame, met1=True, patience=None):
+    """patience may give the router's rounds, stall and growth, for a cell that settles
+    only when the price of sharing grows slowly."""
     problem, found = routing_problem(plan, frame, met1)
     router = Router(problem)
-    used, fills = router.route()
+    used, fills = router.route(**(patience or {}))
     by_key = {shape.key: shape for shape in problem.shapes}
     li, poly, met1, vias, mcons, chosen, landings = {}, {}, {}, [], [], {}, {}
     for net, keys in used.items():
@@ -805,12 +808,20 @@ def draw(name, plan, frame, routed, ports):
 # Cell
 #------------------------------------------------------------------------------
 
+def _patient(patience):
+    if not isinstance(patience, dict) or not set(patience) <= PATIENCE:
+        return False
+    whole = all(type(patience.get(key, 1)) is int and patience.get(key, 1) > 0 for key in ("rounds", "stall"))
+    growth = patience.get("growth", 2.0)
+    return whole and isinstance(growth, (int, float)) and not isinstance(growth, bool) and growth > 1
+
+
 def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False, rules=RULES, met1=True):
     """Place, route and draw one cell from its CDL, and write its GDS.
 
     A preferred order may hold "slack", nm added to every column pitch to give the
-    router room, and "met1": False, which routes the cell without met1 beyond the
-    rails. Where the router cannot finish, the slack grows by fixed steps, so a
+    router room, "met1": False, which routes the cell without met1 beyond the
+    rails, and "patience", the router's rounds, stall and growth. Where the router cannot finish, the slack grows by fixed steps, so a
     changed schematic or rule table still gives a cell to check.
     """
     rules = load_rules(rules)
@@ -821,7 +832,7 @@ def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False, rule
             raise LayoutError(f"{name}: X{device.name} has l = {device.length} nm, and every gate is drawn "
                               f"{rules.gate_length} nm long (gate_length)")
     fingers = fingers_of(devices)
-    slack = 0
+    slack, patience = 0, None
     if preferred is not None:
         preferred = dict(preferred)
         slack = preferred.pop("slack", 0)
@@ -829,6 +840,10 @@ def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False, rule
         if type(own) is not bool:
             raise LayoutError(f"{name}: the order's met1 must be true or false, not {own!r}")
         met1 = met1 and own
+        patience = preferred.pop("patience", None)
+        if patience is not None and not _patient(patience):
+            raise LayoutError(f"{name}: the order's patience takes whole rounds and stall above zero and a "
+                              f"growth above 1, not {patience!r}")
     failures, misfits = [], []
     for extra in range(0, SLACK_STEPS * SLACK_STEP + 1, SLACK_STEP):
         plans = []
@@ -848,7 +863,7 @@ def build(name, cdl, out, preferred=None, attempts=ATTEMPTS, verbose=False, rule
         plans.sort(key=lambda plan: (plan.sites, plan.spread))
         for plan in plans[:attempts]:
             try:
-                routed = route(plan, frame, met1)
+                routed = route(plan, frame, met1, patience)
             except (RouteError, LayoutError) as error:
                 failures.append(f"slack {slack + extra} nm: {error}")
                 continue

@@ -1,13 +1,20 @@
 #==============================================================================
 # lef.tcl : LEF abstract of one row cell from its GDS
 #==============================================================================
-# magic -dnull -noconsole -rcfile ... lef.tcl, with GDS, CELL, PORTS and OUT
-# in the environment; PORTS is the schematic's port order.
+# magic -dnull -noconsole -rcfile ... lef.tcl, with GDS, CELL, PORTS, OUTPUTS
+# and OUT in the environment; PORTS is the schematic's port order and OUTPUTS
+# the pins that its PININFO line marks O.
 
 set gds   $env(GDS)
 set cell  $env(CELL)
 set ports $env(PORTS)
+set outputs $env(OUTPUTS)
 set out   $env(OUT)
+
+if {[llength $outputs] == 0} {
+    puts stderr "lef.tcl: $cell has no output pin in its PININFO line"
+    quit -noprompt
+}
 
 gds read $gds
 load $cell
@@ -27,7 +34,7 @@ foreach name $ports {
         VNB     { port $name use ground; port $name class inout }
         default {
             port $name use signal
-            if {[string match {[XY]*} $name]} {
+            if {[lsearch -exact $outputs $name] >= 0} {
                 port $name class output
             } else {
                 port $name class input

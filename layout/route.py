@@ -150,7 +150,7 @@ class Router:
 
     # Rounds
 
-    def route(self, rounds=ROUNDS):
+    def route(self, rounds=ROUNDS, stall=STALL, growth=GROWTH):
         """Routes every net; each of a few fixed net orders gets its own rounds."""
         p = self.problem
         orders = [sorted(p.groups, key=lambda net: (-len(p.groups[net]), net)), sorted(p.groups),
@@ -158,12 +158,12 @@ class Router:
         failure = None
         for nets in orders:
             try:
-                return self._rounds(nets, rounds)
+                return self._rounds(nets, rounds, stall, growth)
             except RouteError as error:
                 failure = error
         raise failure
 
-    def _rounds(self, nets, rounds):
+    def _rounds(self, nets, rounds, stall=STALL, growth=GROWTH):
         self.history = [0.0] * len(self.keys)
         self.blocked = [Counter() for _ in self.keys]
         used = {net: set() for net in nets}
@@ -179,11 +179,11 @@ class Router:
             if not clashes:
                 return {net: [self.keys[n] for n in shapes] for net, shapes in used.items()}, dict(self.fills)
             best.append(len(clashes))
-            if round_number >= STALL and min(best[-STALL:]) >= min(best[:-STALL]):
+            if round_number >= stall and min(best[-stall:]) >= min(best[:-stall]):
                 break
             for n in clashes:
                 self.history[n] += HISTORY
-            pressure *= GROWTH
+            pressure *= growth
         raise RouteError(f"routing did not settle in {round_number + 1} rounds; {len(clashes)} shapes still clash")
 
     def _occupy(self, shapes, net, sign):

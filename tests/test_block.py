@@ -22,14 +22,18 @@ INSTANCE = re.compile(r"^  (\w+) +(\w+) +\((.*)\);$", re.M)
 PIN      = re.compile(r"\.(\w+)\(([^()]*)\)")
 WIRE     = re.compile(r"^  wire (.*);$", re.M)
 PORTS    = re.compile(r"^module (\w+) \(([\w, ]+)", re.M)
+SUBCKT   = re.compile(r"^\.SUBCKT (\w+) (.*)$", re.M | re.I)
+SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
-# Hand count for 16 bits. dfxbp_1: 16 A, 16 B and TC. xnor2_1: 16 bit
-# propagates and the two sign-flip xor2 stand-ins. and2_1: 16 bit generates,
-# 8 + 4 + 2 group propagates, the EQ half of decode and the or2 stand-in of
-# LE for bit 0. ao21_1: 8 + 4 + 2 group generates, the LT half of decode,
-# LE at levels 1 to 3 and over the two top groups. d2s_1: LT, EQ and GT.
+# Hand count for 16 bits. saff_1: 16 A and 16 B. dfxbp_1: the s2d stand-in
+# of TC. xnor2_1: 16 bit propagates and the two sign-flip xor2 stand-ins.
+# and2_1: 16 bit generates, 8 + 4 + 2 group propagates, the EQ half of decode
+# and the or2 stand-in of LE for bit 0. ao21_1: 8 + 4 + 2 group generates,
+# the LT half of decode, LE at levels 1 to 3 and over the two top groups.
+# d2s_1: LT, EQ and GT.
 CMP16_CELLS = {
-    "sky130_fd_sc_hd__dfxbp_1": 33,
+    "oprix_dcvsl__saff_1":      32,
+    "sky130_fd_sc_hd__dfxbp_1": 1,
     "sky130_fd_sc_hd__dfxtp_1": 3,
     "oprix_dcvsl__xnor2_1":     18,
     "oprix_dcvsl__and2_1":      32,
@@ -93,10 +97,14 @@ def test_every_pin_connected_once_to_a_declared_net():
     text = netlist(16)
     wires = {wire.strip() for line in WIRE.findall(text) for wire in line.split(",")}
     ports = {"CLK", "TC", "GT", "OUT[0]", "OUT[1]"} | {f"{name}[{i}]" for name in "AB" for i in range(16)}
+    # Oprix pins from the schematics, which a cell has before its model is committed
     models = {}
+    for path in (ROOT / "cells").glob("*/oprix_dcvsl__*.cdl"):
+        cell, pins = SUBCKT.search(path.read_text()).groups()
+        models[cell] = [pin for pin in pins.split() if pin not in SUPPLIES]
     for path in (ROOT / "verilog").glob("*.v"):
         module, pins = PORTS.search(path.read_text()).groups()
-        models[module] = [pin.strip() for pin in pins.split(",") if pin.strip()]
+        assert [pin.strip() for pin in pins.split(",") if pin.strip()] == models[module], module
     models["sky130_fd_sc_hd__dfxbp_1"] = ["CLK", "D", "Q", "Q_N"]
     models["sky130_fd_sc_hd__dfxtp_1"] = ["CLK", "D", "Q"]
 
@@ -172,6 +180,19 @@ def test_icarus_run_fails_without_its_tools(variable, value, message, monkeypatc
         monkeypatch.setenv(variable, value or str(tmp_path))
     with pytest.raises(testbench.BenchError, match=message):
         testbench.run(4, folder=tmp_path)
+
+
+def test_missing_cell_model_fails(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    for path in (ROOT / "verilog").glob("oprix_dcvsl__*.v"):
+        if "saff_1" not in path.name:
+            (models / path.name).write_text(path.read_text())
+    with pytest.raises(testbench.BenchError, match="no model of oprix_dcvsl__saff_1 in"):
+        testbench.run(4, folder=tmp_path, models=models)
+
+    with pytest.raises(testbench.BenchError, match="no cell models in"):
+        testbench.run(4, folder=tmp_path, models=tmp_path / "none")
 
 
 def test_unread_simulator_line_fails():

@@ -20,8 +20,11 @@ import datasheet
 from characterise import grid
 from datasheet import (DatasheetError, check_delays, check_energies, event_energies, render, section_table,
                        significant, spreads)
+import write_liberty
+from characterise import Corner, corner_models
 from kit import kit_file
 from logic import load_library
+from register import load_registers
 
 CELL     = "oprix_dcvsl__and2_1"
 CELLS    = ("oprix_dcvsl__and2_1", "oprix_dcvsl__ao21_1", "oprix_dcvsl__xnor2_1", "oprix_dcvsl__d2s_1")
@@ -411,3 +414,138 @@ def test_datasheet_point_is_rounded():
 def test_significant_refuses_what_is_not_a_number(number):
     with pytest.raises(DatasheetError, match="not a finite number"):
         significant(number)
+
+
+#------------------------------------------------------------------------------
+# Flip-flop
+#------------------------------------------------------------------------------
+
+SAFF     = "oprix_dcvsl__saff_1"
+RECORD   = ROOT / "tests" / "cases" / "saff_1_tt.json"
+STATIC   = ROOT / "tests" / "cases" / "saff_static.sp"
+VERSUS   = ROOT / "build" / "bench" / "versus_kit.json"
+HELD     = "!CLK&!D&!Q&Q_N"
+
+
+def flop():
+    return load_registers()[SAFF]
+
+
+def record_liberty(tmp_path):
+    """The committed tt record written as a one-cell library and read by the datasheet."""
+    model = write_liberty.library_model(Corner("tt_027C_1v80", "tt", 1.8, 27.0), [],
+                                        [(flop(), json.loads(RECORD.read_text()), 10.58 * 2.72)])
+    path = tmp_path / "oprix_dcvsl__tt_027C_1v80.lib"
+    write_liberty.write(model, path)
+    return path
+
+
+def register_facts(tmp_path):
+    path = record_liberty(tmp_path)
+    found = datasheet.register_liberty(parse_liberty(path.read_text()), path, flop())
+    found["settle_ns"] = json.loads(RECORD.read_text())["settle_ns"]
+    facts = {"cell": SAFF, "register": flop(), "corners": {corner: found for corner in datasheet.CORNERS},
+             "size": (10.58, 2.72, 23)}
+    facts["delays"] = {corner: found["delays"] for corner in datasheet.CORNERS}
+    facts["energies"] = {corner: found["energies_j"] for corner in datasheet.CORNERS}
+    label = {f"{process} {vdd:.2f} V": {pin: {"rise": 1.0, "fall": -2.0} for pin in flop().outputs}
+             for process, vdd in datasheet.SUPPLIES}
+    facts["spreads"] = label
+    return facts
+
+
+def test_register_energy_is_the_hand_sum_of_the_record(tmp_path):
+    data = json.loads(RECORD.read_text())
+    energy = data["input_energy_pj"]
+    clock = energy["CLK/rise"][POINT] + energy["CLK/fall"][POINT]
+    outputs = sum(arc["energy_pj"][POINT][POINT] - energy["CLK/rise"][POINT] / 2 for arc in data["arcs"])
+    toggling = clock + outputs / 2 + (energy["D/rise"][POINT] + energy["D/fall"][POINT]) / 2
+    found = register_facts(tmp_path)["energies"]["tt_027C_1v80"]
+    assert found["held"] == pytest.approx(clock * 1e-12, rel=1e-5)
+    assert found["toggling"] == pytest.approx(toggling * 1e-12, rel=1e-5)
+
+
+def test_register_page_reads_back_and_swapped_rows_fail(tmp_path):
+    facts = register_facts(tmp_path)
+    text = datasheet.render_register(facts)
+    datasheet.check_register(text, facts)
+    with pytest.raises(DatasheetError, match=r"the clock to output of Q_N (rise|fall) at tt_027C_1v80 reads"):
+        datasheet.check_register(swap_rows(text, "Clock to output", ["Q_N", "rise"], ["Q_N", "fall"]), facts)
+    with pytest.raises(DatasheetError, match=r"the energy per clock of (toggling switch|held hold) at tt_027C_1v80"):
+        datasheet.check_register(swap_rows(text, "Energy per clock", ["toggling"], ["held"], column=2), facts)
+
+
+def test_register_without_ff_group_fails(tmp_path):
+    path = record_liberty(tmp_path)
+    path.write_text(path.read_text().replace('ff ("IQ", "IQ_N")', 'latch ("IQ", "IQ_N")'))
+    with pytest.raises(DatasheetError, match="has no ff group clocked on CLK"):
+        datasheet.register_liberty(parse_liberty(path.read_text()), path, flop())
+
+
+def test_register_power_off_the_slew_axis_fails(tmp_path):
+    path = record_liberty(tmp_path)
+    path.write_text(path.read_text().replace('index_1 ("0.01, 0.02305058, 0.05313293, 0.1224745,',
+                                             'index_1 ("0.01, 0.02305058, 0.05313293, 0.2,', 1))
+    with pytest.raises(DatasheetError, match="index_1 point 4 is not 0.1224745"):
+        datasheet.register_liberty(parse_liberty(path.read_text()), path, flop())
+
+
+# The bench runs a whole clock cycle in ngspice, which the Liberty figures must add up to.
+def test_register_energy_matches_the_bench_cycle():
+    assert VERSUS.is_file(), f"{VERSUS.relative_to(ROOT)} is missing; run python3 benches/versus_kit.py"
+    bench = json.loads(VERSUS.read_text())["registers"][SAFF]["ours"]["energy_fj"]
+    library, path = datasheet.load_liberty(ROOT / "lib", "tt_027C_1v80")
+    stated = datasheet.register_liberty(library, path, flop())["energies_j"]
+    for kind in ("toggling", "held"):
+        assert abs(stated[kind] * 1e15 / bench[kind] - 1) < 0.1, \
+            f"D {kind}: the Liberty gives {stated[kind] * 1e15:.2f} fJ a clock, the bench {bench[kind]:.2f} fJ"
+
+
+def test_register_leakage_matches_an_operating_point(tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{SAFF}.spice"
+    assert netlist.is_file(), f"{netlist.relative_to(ROOT)} is missing; run make extract"
+    models = "\n".join(corner_models(kit_file("models"), "tt"))
+    (tmp_path / "deck.sp").write_text(STATIC.read_text().replace("@MODELS@", models).replace("@NETLIST@", str(netlist)))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    lines = [line for line in done.stdout.splitlines() if line.startswith("S ")]
+    assert len(lines) == 1, f"no operating point line in\n{done.stdout[-2000:]}"
+    values = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", lines[0])}
+    assert values["v_q"] < 0.05 * VDD and values["v_qn"] > 0.95 * VDD, "the cell does not hold 0"
+    measured = -(values["i_vpwr"] + values["i_vpb"]) * VDD * 1e9
+
+    library, path = datasheet.load_liberty(ROOT / "lib", "tt_027C_1v80")
+    stated = datasheet.register_liberty(library, path, flop())["leakage_nw"][HELD]
+    assert abs(measured / stated - 1) < 0.1, f"ngspice gives {measured:.4g} nW, the Liberty {stated:.4g} nW"
+
+
+def test_bench_room_clock_to_output_matches_liberty():
+    assert BENCH.is_file(), f"{BENCH.relative_to(ROOT)} is missing; run python3 benches/temperature.py"
+    measured = json.loads(BENCH.read_text())[SAFF]["tt_1v80_027C"]
+    library, path = datasheet.load_liberty(ROOT / "lib", "tt_027C_1v80")
+    stated = datasheet.register_liberty(library, path, flop())["delays"]
+    for pin in flop().outputs:
+        for edge in ("rise", "fall"):
+            assert abs(measured[pin][edge] / stated[pin][edge] - 1) < 0.05, \
+                f"{pin} {edge}: the bench gives {measured[pin][edge]:.5g} ns, the tt Liberty {stated[pin][edge]:.5g} ns"
+
+
+def test_register_without_bench_results_fails(tmp_path):
+    path = record_liberty(tmp_path)
+    libraries = {corner: (parse_liberty(path.read_text()), path) for corner in datasheet.CORNERS}
+    (tmp_path / f"{SAFF}.lef").write_text(f"MACRO {SAFF}\n  SIZE 10.580 BY 2.720 ;\nEND {SAFF}\n")
+    char = tmp_path / "char"
+    for corner in datasheet.CORNERS:
+        (char / corner).mkdir(parents=True)
+        data = json.loads(RECORD.read_text()) | {"corner": corner}
+        (char / corner / f"{SAFF}.json").write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match=f"bench.json: no results for {SAFF}"):
+        datasheet.gather_register(flop(), libraries, {}, tmp_path, Path("bench.json"), char)
+    (tmp_path / f"{SAFF}.lef").write_text(f"MACRO {SAFF}\n  SIZE 11.040 BY 2.720 ;\nEND {SAFF}\n")
+    with pytest.raises(DatasheetError, match="the views are out of step"):
+        datasheet.gather_register(flop(), libraries, {}, tmp_path, Path("bench.json"), char)
+    (char / "ss_125C_1v60" / f"{SAFF}.json").write_text(json.dumps(data | {"settle_ns": data["settle_ns"][:6]}))
+    with pytest.raises(DatasheetError, match="no settle time of oprix_dcvsl__saff_1 at ss_125C_1v60 for every load"):
+        datasheet.gather_register(flop(), libraries, {}, tmp_path, Path("bench.json"), char)

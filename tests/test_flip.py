@@ -23,6 +23,8 @@ from logic import CellLogic, load_library
 
 AND2 = "oprix_dcvsl__and2_1"
 D2S = "oprix_dcvsl__d2s_1"
+SAFF = "oprix_dcvsl__saff_1"
+SS_HOT = Corner("ss_125C_1v60", "ss", 1.60, 125.0)
 FS_COLD = Corner("fs_n40C_1v60", "fs", 1.60, -40.0)
 TYPICAL = Corner("tt_027C_1v80", "tt", 1.80, 27.0)
 
@@ -112,12 +114,22 @@ def window_of(text):
     return float(match.group(1))
 
 
+def test_register_window_also_holds_the_clock_fall_and_the_next_data_edge():
+    # 600 ps needs 0.2 + 0.4167 + 1.2 + 2 x 0.8333 = 3.483 ns, so 3.5 ns
+    assert flip.window_for(600) == 2.0
+    assert flip.window_for(600, register=True) == 3.5
+    assert flip.window_for(608, register=True) == 3.5
+    assert flip.window_for(609, register=True) == 4.0
+
+
 def test_each_window_exceeds_the_slowest_settled_flip_by_the_margin():
     settle = flip.load_settle()
-    for cell in load_library():
+    for cell, logic in flip.flip_cells().items():
+        register = isinstance(logic, flip.Register)
         window = window_of(flip.deck_path(cell).read_text())
-        assert window - flip.EDGE_AT_NS - flip.ramp_ns() / 2 >= flip.MARGIN * settle[cell] * 1e-3, cell
-        assert window == flip.window_for(settle[cell])
+        tail = flip.REGISTER_TAIL * flip.ramp_ns() if register else 0
+        assert window - flip.EDGE_AT_NS - flip.ramp_ns() / 2 - tail >= flip.MARGIN * settle[cell] * 1e-3, cell
+        assert window == flip.window_for(settle[cell], register)
 
 
 def test_settle_record_is_current():
@@ -129,7 +141,7 @@ def test_settle_record_is_current():
     assert (record["window_ns"], record["slew_ns"], record["load_ff"]) == \
         (flip.LONG_WINDOW_NS, flip.SLEW_NS, pytest.approx(flip.LOAD_F * 1e15))
     assert (record["samples"], record["first_seed"]) == (flip.SAMPLES, flip.FIRST_SEED)
-    assert sorted(record["cells"]) == sorted(load_library())
+    assert sorted(record["cells"]) == sorted(flip.flip_cells())
 
 
 def test_settle_record_took_mismatch_at_the_slowest_corner():
@@ -166,11 +178,47 @@ def test_cell_missing_from_the_record_fails(tmp_path):
 
 def test_committed_decks_are_current():
     settle = flip.load_settle()
-    library = load_library()
+    library = flip.flip_cells()
     for cell, logic in library.items():
-        text, _ = flip.deck(cell, logic, flip.window_for(settle[cell]))
+        text, _ = flip.any_deck(cell, logic, flip.window_for(settle[cell], isinstance(logic, flip.Register)))
         assert flip.deck_path(cell).read_text() == text, f"{cell}: rerun python3 benches/flip.py"
     assert sorted(path.stem for path in flip.DECKS.glob("*.sp")) == sorted(library)
+
+
+def register():
+    return flip.flip_cells()[SAFF]
+
+
+def test_register_deck_clocks_in_each_level_against_the_latch():
+    text, count = flip.register_deck(SAFF, register(), 3.5)
+    assert count == 4
+    assert re.search(r"^tran 1p 10.5n 0 20p$", text, re.M)
+    assert flip.register_expected(register()) == [(1, "Q", 1), (1, "Q_N", 0), (2, "Q", 0), (2, "Q_N", 1)]
+    clock = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    data = re.search(r"^vd d 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    rises = [float(clock[k].rstrip("n")) for k in range(2, len(clock), 8)]
+    assert rises == pytest.approx([0.2, 3.7, 7.2])
+    # D settles before each rising clock and moves only once the clock is low again
+    moves = [float(data[k].rstrip("n")) for k in range(2, len(data), 4)]
+    falls = [float(clock[k].rstrip("n")) for k in range(8, len(clock), 8)]
+    assert all(fall <= move < rise - flip.ramp_ns() for fall, move, rise in zip(falls, moves, rises[1:]))
+
+
+def test_register_window_without_a_high_clock_phase_fails():
+    with pytest.raises(flip.FlipError, match="no high clock phase"):
+        flip.register_deck(SAFF, register(), 2.5)
+
+
+def test_register_that_keeps_its_level_is_no_flip():
+    with pytest.raises(flip.FlipError, match="already holds"):
+        flip.register_expected(register(), (0, 1, 1))
+
+
+def test_cell_both_logic_and_register_fails(monkeypatch):
+    saff = register()
+    monkeypatch.setattr(flip, "load_registers", lambda: {AND2: saff})
+    with pytest.raises(flip.FlipError, match="both as logic and as a register"):
+        flip.flip_cells()
 
 
 def test_deck_length_follows_its_own_windows():
@@ -184,7 +232,7 @@ def test_configuration_runs_every_deck_as_one_command_bench():
     config = tomllib.loads((ROOT / "signoff" / "oprix.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "flip")
     assert bench["command"] == "python3 benches/flip.py --signoff"
-    assert sorted(bench["cell"]) == sorted(load_library())
+    assert sorted(bench["cell"]) == sorted(flip.flip_cells())
     assert "deck" not in bench
 
 
@@ -260,6 +308,28 @@ def schematic_run(tmp_path, cell, corner, widen=False, window=3.0, seed=None):
     body, _ = flip.deck(cell, load_library()[cell], window)
     return flip.run_deck(body, flip.corner_header(corner, mismatch=seed is not None), tmp_path / "cell.cdl",
                          tmp_path / "run", seed)
+
+
+def register_run(tmp_path, corner, cut_latch=False):
+    cdl = (ROOT / "cells" / "saff" / f"{SAFF}.cdl").read_text()
+    if cut_latch:
+        # Q's pull-down no longer waits for Q_N, so Q falls whenever the stage precharges
+        cdl, count = re.subn(r"^(XNQF qs) Q_N (VGND)", r"\1 VPWR \2", cdl, flags=re.M)
+        assert count == 1
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "cell.cdl").write_text(cdl)
+    body, _ = flip.register_deck(SAFF, register(), 4.0)
+    return flip.run_deck(body, flip.corner_header(corner), tmp_path / "cell.cdl", tmp_path / "run")
+
+
+def test_register_flips_against_its_latch(tmp_path):
+    found = register_run(tmp_path, SS_HOT)
+    assert found["fails"] == 0
+    assert 200 < found["delay_max_ps"] < 1000
+
+
+def test_register_without_latch_feedback_fails_to_hold(tmp_path):
+    assert register_run(tmp_path, SS_HOT, cut_latch=True)["fails"] >= 1
 
 
 def test_wide_pull_up_fails_to_flip_and_the_run_completes(tmp_path):

@@ -2,9 +2,7 @@
 # test_layout.py : cell GDS against the row template
 #==============================================================================
 
-import importlib.util
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
+GDS = ROOT / "build" / "gds"
+DRAWING = ("rules.toml", "draw.py", "dcvsl.py", "place.py", "route.py")   # the Makefile's sources of every GDS
 sys.path.insert(0, str(ROOT / "layout"))
 from dcvsl import read_cdl
 from draw import load_rules
@@ -55,14 +55,7 @@ PORTS = {
 #------------------------------------------------------------------------------
 
 class Built:
-    def __init__(self, family, out, draw=True):
-        if draw:
-            script = ROOT / "cells" / family / "layout.py"
-            spec = importlib.util.spec_from_file_location(f"{family}_layout", script)
-            module = importlib.util.module_from_spec(spec)
-            spec.loader.exec_module(module)
-            module.main(out)
-
+    def __init__(self, family, out):
         cdl = sorted((ROOT / "cells" / family).glob("oprix_dcvsl__*.cdl"))[0]
         subckt = next(line for line in cdl.read_text().splitlines() if line.upper().startswith(".SUBCKT"))
         self.name, *self.ports = subckt.split()[1:]
@@ -80,19 +73,20 @@ class Built:
         return [shape.text.trans.disp for shape in shapes if shape.is_text() and shape.text.string == text]
 
 
-def _draw(job):
-    family, out = job
-    Built(family, out)
-    return family
-
-
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    # Each family routes for tens of seconds, so they are drawn two at a time
-    folders = {family: tmp_path_factory.mktemp(family) for family in FAMILIES}
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        list(pool.map(_draw, folders.items()))
-    return {family: Built(family, folder, draw=False) for family, folder in folders.items()}
+def built():
+    # The cells route for up to a minute each, so the tests read what make gds drew
+    missing = [family for family in FAMILIES if not any(GDS.glob(f"oprix_dcvsl__{family}_*.gds"))]
+    assert not missing, f"no GDS of {', '.join(missing)} in {GDS}; run make gds"
+    stale = [family for family in FAMILIES if _older(family)]
+    assert not stale, f"the GDS of {', '.join(stale)} is older than its sources; run make gds"
+    return {family: Built(family, GDS) for family in FAMILIES}
+
+
+def _older(family):
+    sources = [*(ROOT / "cells" / family).glob("*"), *(ROOT / "layout" / name for name in DRAWING)]
+    drawn = min(path.stat().st_mtime for path in GDS.glob(f"oprix_dcvsl__{family}_*.gds"))
+    return any(path.stat().st_mtime > drawn for path in sources)
 
 
 @pytest.fixture(params=FAMILIES)

@@ -37,3 +37,16 @@ def test_unreadable_size_fails(text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LefError, match="no LEF of cell_c"):
         cell_size(tmp_path / "cell_c.lef", "cell_c")
+
+
+# Magic takes each pin's direction from the schematic's PININFO line
+@pytest.mark.parametrize("cdl", sorted(ROOT.glob("cells/*/oprix_dcvsl__*.cdl")), ids=lambda path: path.stem)
+def test_committed_pin_directions_follow_the_schematic(cdl):
+    import re
+    info = next(line for line in cdl.read_text().splitlines() if line.startswith("*.PININFO"))
+    wanted = {pin: "OUTPUT" if kind == "O" else "INPUT" for pin, kind in (item.split(":") for item in info.split()[1:])}
+    text = (ROOT / "lef" / f"{cdl.stem}.lef").read_text()
+    found = dict(re.findall(r"^\s*PIN (\S+)\s*\n\s*DIRECTION (\w+) ;", text, re.M))
+    signals = {pin: kind for pin, kind in wanted.items() if pin not in ("VPWR", "VGND", "VPB", "VNB")}
+    assert {pin: found.get(pin) for pin in signals} == signals
+    assert "OUTPUT" in signals.values()

@@ -16,8 +16,11 @@ from characterise import Corner
 from write_liberty import (LibertyError, arc, check, library_model, main, number, rounded, slowest, timing_sense,
                      write)
 from logic import load_library
+from register import load_registers
 
 CORNER = Corner("tt_027C_1v80", "tt", 1.8, 27.0)
+SAFF   = "oprix_dcvsl__saff_1"
+RECORD = ROOT / "tests" / "cases" / "saff_1_tt.json"
 SLEWS  = [0.01, 0.02305058, 0.05313293, 0.1224745, 0.2823108, 0.6507428, 1.5]
 LOADS  = [0.0005, 0.001209136, 0.002924018, 0.007071068, 0.01709976, 0.04135186, 0.1]
 AREAS  = {"oprix_dcvsl__and2_1": (6.9, 2.72), "oprix_dcvsl__ao21_1": (8.28, 2.72),
@@ -66,15 +69,16 @@ def event(pin, edge, outputs, delay, transition=0.05, energy=0.03):
             "energy_pj": grid(lambda s, c: energy)}
 
 
-def inputs(tmp_path, cells):
-    """Characterisation and LEF folders for the named cells."""
+def inputs(tmp_path, cells, registers=(SAFF,)):
+    """Characterisation and LEF folders for the named cells, the registers from the committed record."""
     library = load_library()
-    for name in cells:
-        folder = tmp_path / "char" / CORNER.name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.json").write_text(json.dumps(characterisation(library[name])))
-        (tmp_path / "lef").mkdir(exist_ok=True)
-        width, height = AREAS[name]
+    folder = tmp_path / "char" / CORNER.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "lef").mkdir(exist_ok=True)
+    for name in [*cells, *registers]:
+        data = json.loads(RECORD.read_text()) if name == SAFF else characterisation(library[name])
+        (folder / f"{name}.json").write_text(json.dumps(data))
+        width, height = AREAS.get(name, (10.58, 2.72))
         (tmp_path / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE {width:.3f} BY {height:.3f} ;\nEND {name}\n")
     return ["--char", str(tmp_path / "char"), "--lef", str(tmp_path / "lef")]
 
@@ -282,7 +286,17 @@ def test_main_writes_every_cell(tmp_path):
     text = out.read_text()
     assert text.startswith("/* oprix_dcvsl__tt_027C_1v80.lib : written by char/write_liberty.py")
     assert '\nlibrary ("oprix_dcvsl__tt_027C_1v80") {' in text
-    assert text.count("cell (") == len(AREAS)
+    assert text.count("cell (") == len(AREAS) + 1
+    assert 'ff ("IQ", "IQ_N")' in text
+
+
+def test_missing_register_characterisation_fails(tmp_path):
+    options = inputs(tmp_path, AREAS, registers=())
+    out = tmp_path / "out.lib"
+    with pytest.raises(SystemExit) as failure:
+        main([CORNER.name, *options, "--out", str(out)])
+    assert f"no characterisation of {SAFF} at tt_027C_1v80; run char/register.py" in str(failure.value.code)
+    assert not out.exists()
 
 
 def test_missing_characterisation_fails(tmp_path):
@@ -313,3 +327,93 @@ def test_failed_read_back_deletes_file(tmp_path, monkeypatch):
         main([CORNER.name, *options, "--out", str(out)])
     assert "cell oprix_dcvsl__and2_1: 0 area attributes where one was written" in str(failure.value.code)
     assert not out.exists()
+
+
+#------------------------------------------------------------------------------
+# Flip-flop
+#------------------------------------------------------------------------------
+
+@pytest.fixture
+def saff():
+    return load_registers()[SAFF], json.loads(RECORD.read_text())
+
+
+@pytest.fixture
+def saff_library(tmp_path, and2, saff):
+    flop, data = saff
+    model = library_model(CORNER, [(and2, characterisation(and2), 6.9 * 2.72)], [(flop, data, 10.58 * 2.72)])
+    path = tmp_path / "saff.lib"
+    write(model, path)
+    return path, model
+
+
+def test_register_reads_back(saff_library):
+    path, model = saff_library
+    check(path, model)
+    text = path.read_text()
+    assert 'lu_table_template ("vio_3_3_1")' in text and 'power_lut_template ("power_inputs_1")' in text
+    assert text.count("timing_type  : \"rising_edge\"") == 2
+    assert "clock              : true;" in text
+
+
+def test_combinational_cells_are_unchanged_by_a_register(tmp_path, and2, saff):
+    alone = write_liberty.render(library_model(CORNER, [(and2, characterisation(and2), 18.768)]))
+    both = write_liberty.render(library_model(CORNER, [(and2, characterisation(and2), 18.768)], [(*saff, 28.78)]))
+    group = alone[alone.index('    cell ("oprix_dcvsl__and2_1")'):alone.rindex("}")]
+    assert group in both
+    assert "vio_3_3_1" not in alone and "power_inputs_1" not in alone
+
+
+def test_clock_arc_power_leaves_out_the_clock_pin_energy(saff):
+    flop, data = saff
+    model = write_liberty.register_model(flop, data, 28.78)
+    arc = next(arc for arc in data["arcs"] if (arc["output"], arc["edge"]) == ("Q_N", "fall"))
+    clock = data["input_energy_pj"]["CLK/rise"][3]
+    stated = next(pin for pin in model["outputs"] if pin["name"] == "Q_N")["power"]["fall_power"][3][3]
+    assert stated == pytest.approx(arc["energy_pj"][3][3] - clock / 2, rel=1e-6)
+    assert model["clock"]["power"]["rise_power"][0][3] == pytest.approx(clock, rel=1e-6)
+
+
+def test_setup_and_hold_keep_the_data_edge(saff):
+    flop, data = saff
+    model = write_liberty.register_model(flop, data, 28.78)
+    tables = {entry["timing_type"]: entry["tables"] for entry in model["data"]["constraints"]}
+    for entry in data["constraints"]:
+        stated = tables[f"{entry['kind']}_rising"][f"{entry['edge']}_constraint"]
+        assert stated[2][0] == pytest.approx(entry["values_ns"][2][0], rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("clock              : true;\n", "", "clock reads"),
+    ('timing_type  : "hold_rising";', 'timing_type  : "hold_falling";', "0 timing groups of type hold_rising"),
+    ('next_state : "D";', 'next_state : "!D";', "next_state wrote 'D'"),
+])
+def test_altered_register_group_fails(saff_library, old, new, message):
+    path, model = saff_library
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        check(path, model)
+
+
+def test_altered_constraint_value_fails(saff_library, saff):
+    path, model = saff_library
+    value = write_liberty.number(model["registers"][0]["data"]["constraints"][0]["tables"]["rise_constraint"][0][0])
+    text = path.read_text()
+    at = text.index('timing_type  : "setup_rising"')
+    path.write_text(text[:at] + text[at:].replace(f'values ("{value},', 'values ("0.0001,', 1))
+    with pytest.raises(LibertyError, match="setup_rising.*values row 1 column 1"):
+        check(path, model)
+
+
+def test_register_without_hold_fails(saff):
+    flop, data = saff
+    data["constraints"] = [entry for entry in data["constraints"] if entry["kind"] != "hold"]
+    with pytest.raises(LibertyError, match=f"{SAFF}: 0 hold tables of D rise"):
+        write_liberty.register_model(flop, data, 28.78)
+
+
+def test_register_with_a_gap_fails(saff):
+    flop, data = saff
+    data["arcs"][0]["delay_ns"][2][5] = None
+    with pytest.raises(LibertyError, match="delay: None is not a finite number"):
+        write_liberty.register_model(flop, data, 28.78)

@@ -105,3 +105,37 @@ def test_search_refuses_an_option_past_its_limit(argument):
     with pytest.raises(SystemExit) as stop:
         search_main([str(CDL)] + argument)
     assert stop.value.code == 2
+
+
+#------------------------------------------------------------------------------
+# Router patience
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", [{"rounds": 1.5}, {"stall": 0}, {"growth": 1.0}, {"growth": True}, {"pace": 2},
+                                   [150, 25, 1.2], "slow"])
+def test_garbled_patience_fails(tmp_path, value):
+    with pytest.raises(LayoutError, match="patience"):
+        build(NAME, CDL, tmp_path / f"{NAME}.gds", {**committed_order(), "patience": value})
+
+
+def test_patience_at_the_defaults_draws_the_same_cell(tmp_path):
+    # make gds drew the committed order with the router's defaults
+    import route
+    build(NAME, CDL, tmp_path / "patient.gds", {**committed_order(), "patience": {
+        "rounds": route.ROUNDS, "stall": route.STALL, "growth": route.GROWTH}})
+    layouts = [db.Layout(), db.Layout()]
+    layouts[0].read(str(ROOT / "build" / "gds" / f"{NAME}.gds"))
+    layouts[1].read(str(tmp_path / "patient.gds"))
+    assert db.LayoutDiff().compare(*layouts, db.LayoutDiff.Silent)
+
+
+def test_too_little_patience_fails_to_route():
+    from dcvsl import route
+    from route import RouteError
+    order = dict(committed_order())
+    slack = order.pop("slack", 0)
+    frame = Frame(load_rules())
+    ports, devices = read_cdl(CDL)
+    plan = solve(next(candidates(fingers_of(devices), frame.split_max, order)), frame, ports, slack)
+    with pytest.raises(RouteError, match="did not settle in 1 rounds"):
+        route(plan, frame, patience={"rounds": 1, "stall": 1})

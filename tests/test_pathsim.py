@@ -2,6 +2,7 @@
 # test_pathsim.py : gate evaluation, path vectors and rail skew
 #==============================================================================
 
+import functools
 import itertools
 import json
 import subprocess
@@ -17,8 +18,9 @@ sys.path.insert(0, str(ROOT / "block"))
 import pathsim
 import report
 from characterise import CharError, run_ngspice
-from pathsim import (SINGLE, SOURCE, PathError, Simulator, Stage, choose, liberty_function, load_cells, measure,
-                     measures, rail_plan, rail_skew, read_netlist, sensitise, skew_rows, timed_as_simulated)
+from pathsim import (CLOCK, SINGLE, SOURCE, START_NS, Nodes, PathError, Simulator, Stage, choose, data_inputs, deck,
+                     launch_stages, liberty_function, load_cells, measure, measures, rail_plan, rail_skew, read_netlist,
+                     sensitise, skew_rows, timed_as_simulated)
 from logic import names
 from report import ReportError
 from sta import Point, StaError, TimingPath
@@ -300,6 +302,155 @@ def test_synth_path_edges_follow_the_logic(tmp_path):
                                          second, tmp_path)
     assert [each.pin for each in timed] == [each.pin for each in stages]
     assert timed[-1].arrival_ns <= stages[-1].arrival_ns + 1e-4
+
+
+#------------------------------------------------------------------------------
+# Launch from the clock pin
+#------------------------------------------------------------------------------
+
+OWN    = CASES / "saff_register.lib"
+SAFF   = "oprix_dcvsl__saff_1"
+LAUNCH = CASES / "saff_launch.v"
+
+
+@functools.cache
+def launch_cells():
+    used = {cell for cell, _pins in read_netlist(LAUNCH).instances.values()} | {"sky130_fd_sc_hd__inv_1"}
+    return load_cells(used, own=OWN)
+
+
+def launch_case(path=LAUNCH):
+    netlist = read_netlist(path)
+    return netlist, Simulator(netlist, launch_cells())
+
+
+def launch_path(register="ra", edge="rise"):
+    cell, pin = (SAFF, "A") if register == "ra" else ("sky130_fd_sc_hd__dfxbp_1", "B")
+    return [Stage(register, "CLK", cell, "rise", 0.1, 0.06), Stage(register, "Q", cell, edge, 0.4, 0.05),
+            Stage("g1", pin, "oprix_dcvsl__and2_1", edge, 0.4, 0.05), Stage("g1", "X", "oprix_dcvsl__and2_1", edge, 0.6, 0.05),
+            Stage("ry", "D", "sky130_fd_sc_hd__dfxtp_1", edge, 0.6, 0.05)]
+
+
+def edited(tmp_path, old, new):
+    path = tmp_path / "edited.v"
+    text = LAUNCH.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_oprix_register_from_own_liberty():
+    register = launch_cells()[SAFF]
+    assert register.sequential and register.inverted == {"Q_N"}
+    assert register.outputs == {"Q": None, "Q_N": None}
+    assert register.pairs == {"Q": ("Q", "Q_N"), "Q_N": ("Q", "Q_N")}
+
+
+def test_oprix_register_without_its_liberty_fails(tmp_path):
+    with pytest.raises(PathError, match="no Liberty file"):
+        load_cells({SAFF}, own=tmp_path / "none.lib")
+    other = tmp_path / "other.lib"
+    other.write_text(OWN.read_text().replace(SAFF, "oprix_dcvsl__other_1"))
+    with pytest.raises(PathError, match=f"no function for the cells {SAFF}"):
+        load_cells({SAFF}, own=other)
+
+
+def test_saff_path_starts_at_its_clock_pin_and_kit_path_at_its_output():
+    netlist, simulator = launch_case()
+    assert launch_stages(netlist, simulator, launch_path("ra"), "case") == (1, 0)
+    assert launch_stages(netlist, simulator, launch_path("rb"), "case") == (1, 1)
+    assert launch_stages(netlist, simulator, launch_path("rb")[1:], "case") == (0, 0)
+
+
+@pytest.mark.parametrize("stages", [launch_path()[1:], [launch_path("rb")[0], *launch_path()[1:]],
+                                    [launch_path()[2], *launch_path()[1:]]])
+def test_saff_path_without_its_clock_pin_fails(stages):
+    netlist, simulator = launch_case()
+    with pytest.raises(PathError, match="case gives no clock pin of ra"):
+        launch_stages(netlist, simulator, stages, "case")
+
+
+def test_path_without_a_register_output_fails():
+    netlist, simulator = launch_case()
+    with pytest.raises(PathError, match="case starts at no register output"):
+        launch_stages(netlist, simulator, launch_path()[2:], "case")
+
+
+def test_data_input_through_buffer_and_inverter(tmp_path):
+    _netlist, simulator = launch_case()
+    assert data_inputs(simulator, "ra", 1) == {"DIN": True}
+    assert data_inputs(simulator, "ra", 0) == {"DIN": False}
+    _netlist, simulator = launch_case(edited(tmp_path, "buf_1 in1 (.A(DIN), .X(d))", "inv_1 in1 (.A(DIN), .Y(d))"))
+    assert data_inputs(simulator, "ra", 1) == {"DIN": False}
+    assert data_inputs(simulator, "ra", 0) == {"DIN": True}
+
+
+def test_data_input_through_logic_or_nothing_fails(tmp_path):
+    _netlist, simulator = launch_case()
+    with pytest.raises(PathError, match="rb/D is driven by g1"):
+        data_inputs(simulator, "rb", 1)
+    _netlist, simulator = launch_case(edited(tmp_path, ".D(d), .Q(a)", ".D(), .Q(a)"))
+    with pytest.raises(PathError, match="the register ra has no D net"):
+        data_inputs(simulator, "ra", 1)
+
+
+def launch_deck(netlist, simulator, register, edge, clocked):
+    stages = launch_path(register, edge)
+    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[1:]]
+    before, after, as_sta = sensitise(simulator, register, path, count=64)
+    assert as_sta
+    nets = {net for _cell, pins in netlist.instances.values() for net in pins.values() if net} | set(netlist.inputs)
+    nodes = Nodes("vpwr", "vgnd", {net: net.lower() for net in nets})
+    corner = SimpleNamespace(name="tt_027C_1v80", process="tt", temp=27.0, vdd=1.8)
+    text = deck("case", corner, "flat.spice", "models.spice", nodes, netlist, simulator, before, after,
+                stages[0 if clocked else 1], [("g", edge)], 0.5, clocked)
+    sources = [line.split()[1] for line in text.splitlines() if line.startswith("v")]
+    assert len(sources) == len(set(sources))
+    return text.splitlines()
+
+
+@pytest.mark.parametrize("edge, stored, data", [("rise", "v(a)=0 v(a_n)=1.8", "1.8"), ("fall", "v(a)=1.8 v(a_n)=0", "0")])
+def test_saff_deck_clocks_the_register_with_d_at_the_new_value(edge, stored, data):
+    lines = launch_deck(*launch_case(), "ra", edge, True)
+    clock = [line for line in lines if line.startswith("vclk_")]
+    assert clock == [f"vclk_clk_leaf clk_leaf 0 pwl(0 0 {START_NS * 1e-9:.9g} 0 {(START_NS + 0.1) * 1e-9:.9g} 1.8)"]
+    assert f".ic {stored}" in lines
+    assert f"vin_din din 0 {data}" in lines and "vin_clk clk 0 0" in lines
+    assert not [line for line in lines if line.startswith(("vreg_a ", "vreg_a_n "))]
+    assert "vreg_b b 0 dc 1.8" in lines or "vreg_b b 0 dc 0" in lines
+
+
+def test_saff_deck_on_the_clock_port_has_one_source_there(tmp_path):
+    path = edited(tmp_path, "sky130_fd_sc_hd__clkbuf_1 ck (.A(CLK), .X(clk_leaf));\n", "")
+    path.write_text(path.read_text().replace(".CLK(clk_leaf)", ".CLK(CLK)"))
+    lines = launch_deck(*launch_case(path), "ra", "rise", True)
+    assert [line.split()[:2] for line in lines if line.split()[1:2] == ["clk"]] == [["vclk_clk", "clk"]]
+
+
+def test_kit_register_deck_keeps_ideal_sources():
+    lines = launch_deck(*launch_case(), "rb", "rise", False)
+    assert not [line for line in lines if line.startswith((".ic", "vclk_"))]
+    assert [line for line in lines if line.startswith("vreg_b b 0 pwl(0 0 2e-10 0 ")]
+    assert "vin_din din 0 0" in lines
+
+
+@pytest.mark.parametrize("edge, partner", [("rise", ("a_n", "fall")), ("fall", ("a_n", "rise"))])
+def test_saff_rails_have_a_skew_and_its_clock_pin_none(edge, partner):
+    netlist, simulator = launch_case()
+    stages = launch_path("ra", edge)
+    path = [(netlist.instances[each.instance][1][each.pin], each.edge) for each in stages[1:]]
+    before, after, _as_sta = sensitise(simulator, "ra", path, count=64)
+    outputs = [stages[0], stages[1], stages[3]]
+    rows, partners = rail_plan(netlist, simulator, outputs, simulator.run(before), simulator.run(after), 4, {"ra"})
+    assert [row.get("note") for row in rows] == [CLOCK, None, None]
+    assert partners[0] == partner and rows[1]["partner_probe"] == 4
+    found = skew_rows(rows, [0.0, 0.10, 0.20, 0.25, 0.14, 0.30])
+    assert (found[0]["rise_ns"], found[0]["skew_ps"]) == (0.0, None)
+    assert found[1]["skew_ps"] == (40.0 if edge == "rise" else -40.0)
+    assert report.skew_text(found[0]) == "clock pin"
+
+    rows, _partners = rail_plan(netlist, simulator, outputs[1:], simulator.run(before), simulator.run(after), 3)
+    assert rows[0]["note"] == SOURCE
 
 
 #------------------------------------------------------------------------------

@@ -17,11 +17,13 @@ DCVSL      = ROOT / "build" / "block" / "dcvsl" / "results" / "sky130hd" / "opri
 ROW_HEIGHT = 2.72
 
 # Hand count from 6_final.v of the DCVSL block: the masters that the generator
-# places, with their LEF widths in um. dfxbp_1: 16 A, 16 B and TC registers.
-# dfxtp_1: OUT[0], OUT[1] and GT registers. The six come to the floorplan's
-# instance area, 2364.768 um2, before the flow adds clock and port buffers.
+# places, with their LEF widths in um. saff_1: 16 A and 16 B registers.
+# dfxbp_1: the TC register. dfxtp_1: OUT[0], OUT[1] and GT registers. The
+# seven come to the floorplan's instance area, 2404.806 um2, before the flow
+# adds clock and port buffers.
 DCVSL_MASTERS = {
-    "sky130_fd_sc_hd__dfxbp_1": (33, 8.74),
+    "oprix_dcvsl__saff_1":      (32, 12.88),
+    "sky130_fd_sc_hd__dfxbp_1": (1,  8.74),
     "sky130_fd_sc_hd__dfxtp_1": (3,  7.36),
     "oprix_dcvsl__xnor2_1":     (18, 7.36),
     "oprix_dcvsl__and2_1":      (32, 5.52),
@@ -257,11 +259,29 @@ def test_dcvsl_area_against_hand_count():
         assert area.masters[master] == count, master
         assert macros[master][1] == pytest.approx(width * ROW_HEIGHT)
         hand += count * width * ROW_HEIGHT
-    assert hand == pytest.approx(2044.4608, abs=1e-6)
+    assert hand == pytest.approx(2404.8064, abs=1e-6)
 
     added = sum(area.masters[master] * macros[master][1] for master in area.masters
                 if master not in DCVSL_MASTERS and macros[master][0] == "cells")
     assert area.um2["cells"] == pytest.approx(hand + added)
+
+
+def test_dropped_instances_are_named(tmp_path):
+    generated, routed = tmp_path / "generated.v", tmp_path / "routed.v"
+    generated.write_text("module m (A);\n  sky130_fd_sc_hd__buf_1 in_a0 (.A(A));\n  oprix_dcvsl__saff_1 in_a1 (.D(A));\nendmodule\n")
+    routed.write_text("module m (A);\n  sky130_fd_sc_hd__buf_1 \\in_a0  (.A(A));\n  sky130_fd_sc_hd__buf_1 input1 (.A(A));\nendmodule\n")
+    assert sta.dropped_instances(generated, routed) == ["in_a1"]
+    assert sta.dropped_instances(generated, generated) == []
+    assert sta.dropped_instances(routed, generated) == ["input1"]
+    with pytest.raises(sta.StaError, match="no netlist at"):
+        sta.dropped_instances(generated, tmp_path / "absent.v")
+    routed.write_text("module m (A);\nendmodule\n")
+    with pytest.raises(sta.StaError, match="routed.v: no instances"):
+        sta.dropped_instances(routed, generated)
+
+
+def test_dcvsl_flow_keeps_every_generated_instance():
+    assert sta.dropped_instances(sta.GENERATED["dcvsl"], DCVSL / "6_final.v") == []
 
 
 def test_dcvsl_fill_and_tap_apart_from_cells():

@@ -147,7 +147,7 @@ def test_record_sources_follow_a_changed_source(tmp_path):
 #------------------------------------------------------------------------------
 
 # A listed miss (signoff/pending, brief:test:study_hand_calculation): C VDD^2 over the nets that the
-# gate-level evaluator sees toggling gives 0.76 pJ against 5.25 pJ in the recorded ngspice run,
+# gate-level evaluator sees toggling gives 0.84 pJ against 5.38 pJ in the recorded ngspice run,
 # because the cells' internal nodes, device capacitance and short-circuit current are left out.
 # Strict, so a pass fails the run and the row must go.
 @pytest.mark.xfail(strict=True, raises=AssertionError,

@@ -2,21 +2,25 @@
 # test_versus_kit.py : comparison bench, signoff figures and datasheet
 #==============================================================================
 
+import json
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 from characterise import CharError
 from logic import load_library
-from versus_kit import (KIT_CELLS, LOAD_F, PAIRS, PREFIX, TYPICAL, Instance, event_energy, figure_lines, flip, ratios,
-                        reduce, signoff_corner, slowest, windows, worst_delays)
+from versus_kit import (CLOCK_AT_NS, KIT_CELLS, LOAD_F, PAIRS, PREFIX, REGISTERS, SLEW_NS, TYPICAL, WINDOW_NS, Instance,
+                        event_energy, figure_lines, flip, ratios, reduce, reduce_register, register_plan,
+                        register_ratios, register_sides, signoff_corner, slowest, window_ps, windows, worst_delays)
 from versus_kit import main as bench_main
-from versus_kit_doc import DocError, access_table, document, kit_area, main, pin_access
+from versus_kit_doc import DocError, access_table, document, kit_area, load_results, main, pin_access
+from register import load_registers
 
 AND2  = "oprix_dcvsl__and2_1"
 PAIR  = ["sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2_1"]
@@ -204,8 +208,10 @@ def test_bench_without_kit_cells_fails(tmp_path, capsys):
 def test_signoff_bench_names_every_cell_and_figure():
     config = tomllib.loads((ROOT / "signoff" / "oprix.toml").read_text())
     entry = next(entry for entry in config["bench"] if entry["name"] == "versus_kit")
-    assert sorted(entry["cell"]) == sorted([*PAIRS, *KIT_CELLS])
+    assert sorted(entry["cell"]) == sorted([*PAIRS, *REGISTERS, *KIT_CELLS])
     names = {f"{cell.removeprefix(PREFIX)}_{quantity}_ratio" for cell in PAIRS for quantity in ("area", "edge", "energy")}
+    names |= {f"{cell.removeprefix(PREFIX)}_{quantity}_ratio" for cell in REGISTERS
+              for quantity in ("area", "edge", "window", "energy", "held_energy")}
     rows = {row["name"]: row["figure"] for row in config["spec"] if row["figure"].startswith("versus_kit.")}
     assert rows == {name: f"versus_kit.{name}" for name in names}
     goals = {goal["figure"] for goal in config["goal"] if goal["figure"].removeprefix("spec.") in names}
@@ -274,3 +280,187 @@ def test_document_has_pin_access_table():
     assert rows == [[f"``{AND2}``", "6", "0", "0", "1.90"],
                     [f"``{PAIR[0]}``", "3", "1", "10", "0.00"],
                     [f"``{PAIR[1]}``", "3", "1", "6", "0.00"]]
+
+
+#------------------------------------------------------------------------------
+# Flip-flop
+#------------------------------------------------------------------------------
+
+SAFF  = "oprix_dcvsl__saff_1"
+DFXBP = "sky130_fd_sc_hd__dfxbp_1"
+BENCH = ROOT / "build" / "bench" / "versus_kit.json"
+TT    = ROOT / "lib" / "oprix_dcvsl__tt_027C_1v80.lib"
+
+
+def test_plan_toggles_both_ways_and_holds_both_levels():
+    plan = register_plan()
+    assert plan == [(1, "toggling"), (2, "toggling"), (3, "held"), (4, "toggling"), (5, "held"), (6, "toggling")]
+    assert register_plan((0, 1, 1)) == [(1, "toggling"), (2, "held")]
+
+
+def register_measures(ours_delays, kit_delays, charges, levels=(0, 1, 0, 0, 1, 1, 0)):
+    """Measures of the register deck: each toggle's output delays in ps after the clock's 50%, each window's
+    charge in fC drawn from each side's VPWR."""
+    measured = {"R": {}}
+    ramp = SLEW_NS / 0.6
+    for j, (k, kind) in enumerate(register_plan(levels)):
+        middle = (k * WINDOW_NS + CLOCK_AT_NS + ramp / 2) * 1e-9
+        values = {}
+        for side, delays in (("ours", ours_delays), ("kit", kit_delays)):
+            values[f"v_{side}_q"], values[f"v_{side}_q_n"] = levels[k] * VDD, (1 - levels[k]) * VDD
+            if kind == "toggling":
+                values[f"t_{side}_q"] = middle + delays[j][0] * 1e-12
+                values[f"t_{side}_q_n"] = middle + delays[j][1] * 1e-12
+            values[f"q_v{side}_vpwr"], values[f"q_v{side}_vpb"] = -charges[side][j] * 1e-15, 0.0
+        measured["R"][j] = values
+    return measured
+
+
+@pytest.fixture
+def flop():
+    register = load_registers()[SAFF]
+    return register, register_sides(register, DFXBP)
+
+
+@pytest.mark.parametrize("first, second", [((120.0, 200.0), (140.0, 190.0)), ((140.0, 190.0), (120.0, 200.0))])
+def test_register_delays_are_the_slowest_of_each_edge_in_either_order(flop, first, second):
+    register, groups = flop
+    delays = {0: first, 1: (150.0, 100.0), 3: second, 5: (160.0, 110.0)}
+    charges = {side: [20.0] * 6 for side in ("ours", "kit")}
+    found = reduce_register(register, groups, register_measures(delays, delays, charges), TYPICAL)
+    assert found["ours"]["delay_ps"] == pytest.approx({"Q rise": 140.0, "Q_N fall": 200.0, "Q fall": 160.0,
+                                                       "Q_N rise": 110.0}, abs=1e-3)
+    assert slowest(found["ours"]["delay_ps"], SAFF) == pytest.approx(200.0, abs=1e-3)
+
+
+def test_register_energy_takes_the_rising_output_off(flop):
+    register, groups = flop
+    delays = {j: (100.0, 150.0) for j in range(6)}
+    charges = {"ours": [20.0, 22.0, 10.0, 24.0, 12.0, 26.0], "kit": [50.0] * 6}
+    found = reduce_register(register, groups, register_measures(delays, delays, charges), TYPICAL)
+    cv2 = CV2 * 1e15
+
+    # Every toggle raises one of Q and Q_N, and a held clock raises neither
+    assert found["ours"]["energy_fj"]["toggling"] == pytest.approx((20 + 22 + 24 + 26) / 4 * VDD - cv2, rel=1e-9)
+    assert found["ours"]["energy_fj"]["held"] == pytest.approx((10 + 12) / 2 * VDD, rel=1e-9)
+    assert found["kit"]["energy_fj"]["held"] == pytest.approx(50 * VDD, rel=1e-9)
+
+
+def test_register_output_off_its_level_fails(flop):
+    register, groups = flop
+    delays = {j: (100.0, 150.0) for j in range(6)}
+    measured = register_measures(delays, delays, {side: [20.0] * 6 for side in ("ours", "kit")})
+    measured["R"][2]["v_kit_q"] = 0.04 * VDD
+    reduce_register(register, groups, measured, TYPICAL)
+    measured["R"][2]["v_kit_q"] = 0.06 * VDD
+    with pytest.raises(CharError, match=f"{DFXBP} Q is at 0.108 V, not 0 V, at the end of window 3"):
+        reduce_register(register, groups, measured, TYPICAL)
+
+
+def test_register_output_before_the_clock_fails(flop):
+    register, groups = flop
+    delays = {j: (100.0, 150.0) for j in range(6)}
+    delays[1] = (-1.0, 150.0)
+    with pytest.raises(CharError, match="crosses mid-supply before the clock in window 2"):
+        reduce_register(register, groups, register_measures(delays, delays, {side: [20.0] * 6 for side in ("ours", "kit")}),
+                        TYPICAL)
+
+
+@pytest.mark.parametrize("setup, hold", [({"rise": 50.0, "fall": 80.0}, {"rise": 30.0, "fall": -10.0}),
+                                         ({"rise": 80.0, "fall": 50.0}, {"rise": -10.0, "fall": 30.0})])
+def test_window_is_the_larger_setup_plus_the_larger_hold(setup, hold):
+    assert window_ps({"setup_ps": setup, "hold_ps": hold}) == 110.0
+
+
+def register_found(window=200.0, kit_window=90.0):
+    return {"kit_cells": [DFXBP], "levels": [0, 1, 0, 0, 1, 1, 0],
+            "ours": {"delay_ps": {"Q rise": 140.0, "Q_N fall": 220.0}, "window_ps": window,
+                     "energy_fj": {"toggling": 31.0, "held": 18.0}},
+            "kit": {"delay_ps": {"Q rise": 380.0, "Q_N fall": 440.0}, "window_ps": kit_window,
+                    "energy_fj": {"toggling": 90.0, "held": 40.0}}}
+
+
+def test_register_ratios_by_name():
+    figures = register_ratios(SAFF, register_found(), (28.0, 23.8))
+    assert figures == pytest.approx({"saff_1_area_ratio": 28.0 / 23.8, "saff_1_edge_ratio": 0.5,
+                                     "saff_1_window_ratio": 200.0 / 90.0, "saff_1_energy_ratio": 31.0 / 90.0,
+                                     "saff_1_held_energy_ratio": 18.0 / 40.0})
+
+
+def test_register_ratio_of_a_negative_window_fails():
+    with pytest.raises(CharError, match="the window of the kit flip-flop of oprix_dcvsl__saff_1 is -5.0"):
+        register_ratios(SAFF, register_found(kit_window=-5.0), (28.0, 23.8))
+
+
+def test_results_without_registers_fail(tmp_path):
+    path = tmp_path / "versus_kit.json"
+    results = {"process": "tt", "vdd": 1.8, "temp": 27.0, "slew_ns": 0.12, "load_ff": 7.0, "window_ns": 10.0,
+               "cells": {AND2: {"kit_cells": PAIR, "events": [], "rails": {},
+                                "ours": {"delay_ps": {}, "energy_fj": 1.0}, "kit": {"delay_ps": {}, "energy_fj": 1.0}}}}
+    path.write_text(json.dumps(results))
+    with pytest.raises(DocError, match="no 'registers'"):
+        load_results(path)
+    found = register_found()
+    found["ours"] |= {"setup_ps": {}, "hold_ps": {}}
+    found["kit"] |= {"setup_ps": {}, "hold_ps": {}}
+    del found["ours"]["energy_fj"]["held"]
+    path.write_text(json.dumps(results | {"registers": {SAFF: found}}))
+    with pytest.raises(DocError, match="saff_1 lacks a delay, setup, hold or energy of ours"):
+        load_results(path)
+
+
+def test_document_gives_the_flip_flop_figures_and_ratios():
+    found = register_found()
+    for side, setup, hold in (("ours", 80.0, 120.0), ("kit", 120.0, -30.0)):
+        found[side] |= {"setup_ps": {"rise": setup, "fall": setup / 2}, "hold_ps": {"rise": hold, "fall": hold / 2}}
+    found["rails"] = {}
+    delays = {"true rise": 180.0}
+    results = {"process": "tt", "vdd": 1.8, "temp": 27.0, "slew_ns": 0.12, "load_ff": 7.0, "window_ns": 10.0,
+               "cells": {AND2: {"kit_cells": PAIR, "events": [{}], "rails": {"true": {"ours": f"{AND2} X", "kit": f"{PAIR[0]} X"}},
+                                "ours": {"delay_ps": delays, "energy_fj": 40.0}, "kit": {"delay_ps": delays, "energy_fj": 20.0}}},
+               "registers": {SAFF: found}}
+    access = {AND2: [], SAFF: []}
+    lines = document(results, {AND2: (18.77, 10.01), SAFF: (28.0, 23.8)}, access).splitlines()
+    rows = [line for line in lines[lines.index("6  Flip-flop"):] if line.startswith(f"``{SAFF}``")]
+    assert rows[1].split()[-3:] == ["220.00", "440.00", "0.50"]
+    assert rows[2].split()[-3:] == ["200.00", "90.00", "2.22"]
+    assert rows[3].split()[-3:] == ["31.00", "90.00", "0.34"]
+    assert rows[4].split()[-3:] == ["18.00", "40.00", "0.45"]
+    assert rows[6].split()[-4:] == ["120.0", "60.0", "-30.0", "-15.0"]
+    assert "so D toggles in 4 windows and is held in 2." in " ".join(lines)
+
+
+#------------------------------------------------------------------------------
+# Flip-flop bench against the characterisation
+#------------------------------------------------------------------------------
+
+def bench_flop():
+    assert BENCH.is_file(), f"{BENCH.relative_to(ROOT)} is missing; run python3 benches/versus_kit.py"
+    return json.loads(BENCH.read_text())["registers"][SAFF]["ours"]
+
+
+def constraint_diagonals(path, cell):
+    """{(setup or hold, D edge): (value at the smallest equal slews, value at the middle ones)} in ps."""
+    library = parse_liberty(path.read_text())
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    assert len(groups) == 1, f"{path.name} holds {len(groups)} cells {cell}; run make views"
+    group = groups[0]
+    found = {}
+    for timing in next(pin for pin in group.get_groups("pin") if str(pin.args[0]).strip('"') == "D").get_groups("timing"):
+        kind = str(timing["timing_type"]).strip('"').removesuffix("_rising")
+        for edge in ("rise", "fall"):
+            rows = [[float(word) for word in str(row).strip('"').split(",")]
+                    for row in timing.get_groups(f"{edge}_constraint")[0]["values"]]
+            found[kind, edge] = (rows[0][0] * 1e3, rows[1][1] * 1e3)
+    return found
+
+
+# The bench's slew of 122.5 ps lies between the Liberty's 10 and 500 ps, and setup and hold
+# grow with the transitions, so each bench figure must lie between those two table entries.
+def test_bench_setup_and_hold_lie_between_the_liberty_entries():
+    ours, tables = bench_flop(), constraint_diagonals(TT, SAFF)
+    for (kind, edge), (fast, middle) in tables.items():
+        found = ours[f"{kind}_ps"][edge]
+        assert 0.8 * fast - 5 <= found <= 1.2 * middle + 5, \
+            f"the bench gives the {kind} of D {edge} as {found:.1f} ps, the Liberty {fast:.1f} to {middle:.1f} ps"
+    assert ours["window_ps"] == pytest.approx(max(ours["setup_ps"].values()) + max(ours["hold_ps"].values()))

@@ -12,8 +12,9 @@ Each cell is a DCVSL core (two nMOS pull-down networks and two cross-coupled pMO
 | `oprix_dcvsl__ao21_1` | X = (A1 & A2) \| B1, X_N = !X | 14 | 17.52 |
 | `oprix_dcvsl__xnor2_1` | Y = !(A ^ B), Y_N = !Y | 16 | 20.02 |
 | `oprix_dcvsl__d2s_1` | X = A (single-rail output) | 7 | 8.76 |
+| `oprix_dcvsl__saff_1` | Q = D, Q_N = !D at the rising edge of CLK | 28 | 35.03 |
 
-The areas are those of the lvs check of `signoff run signoff/oprix.toml`. The xnor2 networks form a differential tree, whose feet on A and A_N serve both rails. The cells are characterised at tt_027C_1v80 and ss_125C_1v60, their Liberty and Verilog models pass the logic, liberty and arcs checks, and the flip bench meets the contention rows at the four sign-off corners. Each cell has a datasheet in `doc/datasheets/`, and `doc/cells_vs_kit.rst` sets each cell beside the kit cells that give the same rails, for area, delay, energy and pin access. The Oprix cells are larger than the kit pairs, slower on falling outputs and use more energy per event. Every item that is not built or not met stands in `signoff/pending`.
+The areas are those of the lvs check of `signoff run signoff/oprix.toml`. The xnor2 networks form a differential tree, whose feet on A and A_N serve both rails. saff_1 is a sense-amplifier flip-flop: a StrongARM stage precharged while CLK is low, two always-on nfets in series between the drains of its input pair, and a cross-coupled NAND latch that drives Q and Q_N. D is single-rail, and an inverter inside the cell makes its complement. The always-on path keeps the low node of the stage held for as long as CLK stays high, whatever D does. One always-on nfet as strong as the cross-coupled nfets let mismatch pick the wrong side in 7 or 8 of 30 schematic samples at fs_n40C_1v60 and sf_125C_1v60; two in series held every one of 90 samples at both corners. The cells are characterised at tt_027C_1v80 and ss_125C_1v60, their Liberty and Verilog models pass the logic, liberty and arcs checks, and the flip bench meets the contention rows at the four sign-off corners. Each cell has a datasheet in `doc/datasheets/`, and `doc/cells_vs_kit.rst` sets each cell beside the kit cells that give the same rails, for area, delay, energy and pin access. The Oprix cells are larger than the kit pairs, slower on falling outputs and use more energy per event. Every item that is not built or not met stands in `signoff/pending`.
 
 ## 2 Set-up
 
@@ -56,11 +57,13 @@ Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use sta
 
 `char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. The single-rail d2s_1 has one output group, which carries the whole event. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
 
+The flip-flop is described in `[register.NAME]` tables of `char/library.toml` and characterised by `char/register.py`, which drives the register code of `char/kit_cells.py` (section 8) on the library's own 7 by 7 grid, with setup and hold on a 3 by 3 grid of clock and data slews (0.01, 0.5 and 1.5 ns).
+
 Block energy must be taken from ngspice, never from Liberty, because a power tool that toggles both rails of an input counts each event twice.
 
 ## 6 Comparator block
 
-`block/generate.py --bits N` writes the structural Verilog of the comparator `oprix_cmpN` for N a power of two from 4 to 64: input registers, a bitwise pre-encoder (xnor2 for P, and2 for G), radix-2 DOT levels of ao21 and and2, the decode of LT and EQ, the less-or-equal chain that gives GT, and output registers. Cells that are not built yet stand in as Boolean equivalents from one table: kit `dfxbp_1` registers give both rails of each input in place of s2d_1, and or2_1, xor2_1, decode_1 and the drive-2 cells are built from the cells that exist. `block/reference.py` computes the expected outputs, and `make icarus` runs every operand pair for N = 4 and 2108 seeded vectors for N = 16 in Icarus Verilog with the cells' models.
+`block/generate.py --bits N` writes the structural Verilog of the comparator `oprix_cmpN` for N a power of two from 4 to 64: input registers, a bitwise pre-encoder (xnor2 for P, and2 for G), radix-2 DOT levels of ao21 and and2, the decode of LT and EQ, the less-or-equal chain that gives GT, and output registers. Every operand bit is registered in saff_1, which gives both rails. Cells that are not built yet stand in as Boolean equivalents from one table: a kit `dfxbp_1` registers TC and gives both its rails in place of the kit `dfxtp_1` and s2d_1, and or2_1, xor2_1, decode_1 and the drive-2 cells are built from the cells that exist. `block/reference.py` computes the expected outputs, and `make icarus` runs every operand pair for N = 4 and 2108 seeded vectors for N = 16 in Icarus Verilog with the cells' models.
 
 `make block` places and routes `oprix_cmp16` with OpenROAD-flow-scripts on sky130hd (`block/dcvsl.mk`, 40% core utilisation, a 4.0 ns clock, seed 1, pins on the top and bottom edges) into `build/block/dcvsl/`. The routed block is the `[routed]` block of `signoff/oprix.toml`, whose routed check runs DRC and LVS on it. `make synth-block` routes the same function from `rtl/oprix_cmp_reference.v`, synthesised by Yosys into the kit's cells, with the same settings.
 
@@ -92,6 +95,8 @@ The registers (dfxtp_1, dfxbp_1) store a level with a first clock pulse, and the
 
 The flip bench checks that every output changes against its cross-coupled pull-up. From each held input state, every input pair whose change moves the output is switched once, in a window of its own, with a 0.5 ns input transition and 20 fF on each output rail. A flip passes when the output stood on the far side of half the supply before the edge and lies beyond 0.05 or 0.95 of the supply at the end of its window. An output that flips late or never adds one to `fails`, and the run still completes. `delay_max_ps` is the longest delay, input 50% to output 50%, of the outputs that flipped.
 
+The flip-flop's deck clocks 0, then 1, then 0 into the cell, with the clock rising at each window's edge and falling, and D taking the next level, in the last two input ramps of the window. Each output must then cross its own latch, and the delay runs from the clock's 50%. A register's window is longer than a logic cell's by those two ramps.
+
 Each cell has its own deck, `benches/flip/CELL.sp`, written by `python3 benches/flip.py` (`make flip-decks`). The deck's length is its number of windows times its window, so a cell adds only its own deck. A window holds the input edge at 0.2 ns, half the input ramp and twice the cell's slowest settle time, rounded up to 0.5 ns. The settle time runs from the input's 50% to the output's last crossing of 0.05 or 0.95 of the supply. `python3 benches/flip.py --settle` (`make flip-settle`, about a minute on eight cores) measures it in 10 ns windows at the four sign-off corners and the thirteen corners of the PVT grid, then in 30 mismatch samples (seeds 1 to 30, as sign-off draws them) at the slowest of those corners and at fs_n40C_1v60 and sf_125C_1v60. It writes `benches/flip_settle.json`, which names a sha256 digest of the cells' sources, and `tests/test_flip.py` fails when they have changed since. Every deck caps the time step at 20 ps, and `tests/test_flip.py` holds the delay of d2s_1 at tt to that of a 5 ps cap within 1 ps.
 
 Sign-off runs the decks through one command bench, `flip` (`python3 benches/flip.py --signoff`), at every corner and mismatch sample. It runs each cell's deck on the netlist and models that sign-off gives, one after another on one thread, and prints the sum of `fails` and the longest `delay_max_ps`. The windows of the present record are given below. Before, one deck held every cell in 10 ns windows, 170 ns long, with a 5 ps step cap.
@@ -102,6 +107,7 @@ Sign-off runs the decks through one command bench, `flip` (`python3 benches/flip
 | `oprix_dcvsl__ao21_1` | 17 | 1145.0 | ss_125C_1v60, mismatch | 3 | 51 |
 | `oprix_dcvsl__xnor2_1` | 14 | 1075.0 | ss_125C_1v60, mismatch | 3 | 42 |
 | `oprix_dcvsl__d2s_1` | 3 | 765.4 | ss_n40C_1v60, mismatch | 2.5 | 7.5 |
+| `oprix_dcvsl__saff_1` | 3 | 1230.7 | ss_125C_1v60, mismatch | 5 | 15 |
 
 ## 10 CI budget
 
