@@ -74,7 +74,7 @@ kit register are ideal sources, and d2s_1 and kit cells drive a single rail, so 
 skew. The rails of a launching saff_1 are simulated and have a skew.
 
 The table gives the rails of every stage of the DCVSL (Oprix cells) path in the present run (commit
-a6677a2), and the skew that the record of commit 78699dd gives for the same output at the
+8bba039), and the skew that the record of commit 78699dd gives for the same output at the
 same corner.
 
 ============  =====  ===========  =================  ================  =================  =============  ================
@@ -131,4 +131,4 @@ The synthesised (kit cells) path has no dual-rail stage, so it has no rail skew 
 =========
 
 The energy per comparison comes from ``make study``, which is run outside CI and has not been run
-for this report (commit a6677a2).
+for this report (commit 8bba039).
