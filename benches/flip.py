@@ -173,32 +173,43 @@ def source(name, node, levels, ramp, window_ns):
     return f"{name} {node} 0 pwl({text})"
 
 
-def deck(cell, logic, window_ns):
-    """The deck body of one cell, without models or netlist, and its number of flips."""
+def schematic_ports(cell):
     schematics = sorted(ROOT.glob(f"cells/*/{cell}.cdl"))
     if not schematics:
         raise FlipError(f"no schematic cells/*/{cell}.cdl for the flip bench")
     order, _ = read_cdl(schematics[0])
-    ramp = ramp_ns()
-    sequence = windows(logic)
-    lines = [f"* flip: {cell}, every output against its cross-coupled pull-up, from every held state",
-             f"* written by benches/flip.py: {window_ns:g} ns windows, {SLEW_NS:g} ns input transition, "
-             f"{LOAD_F * 1e15:g} fF on each rail", "",
-             "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
-    for pin in [pin for true in logic.inputs for pin in (true, true + "_N")]:
-        true = pin.removesuffix("_N")
-        levels = [held[true] if pin == true else 1 - held[true] for held, _ in sequence]
-        lines.append(source(f"v{pin.lower()}", pin.lower(), levels, ramp, window_ns))
-    for pin in logic.outputs:
+    return order
+
+
+def assemble(cell, titles, sources, outputs, expected, windows, window_ns):
+    """The deck text from its title lines, input sources, loaded outputs and expected levels."""
+    order = schematic_ports(cell)
+    lines = [*titles, "", "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0", *sources]
+    for pin in outputs:
         node = pin.lower()
         lines += [f"c{node} {node} 0 {LOAD_F:g}", f"b{node}_share {node}_share 0 v=v({node})/v(vpwr)"]
     lines.append(f"xdut {' '.join(port.lower() for port in order)} {cell}")
 
-    checks = [(f"{output.lower()}_share", k, expected) for k, output, expected in expected_levels(logic, sequence)]
-    end = len(sequence) * window_ns
-    lines += ["", ".control", f"tran 1p {end:g}n 0 {MAX_STEP_PS}p", *judgement(checks, ramp, window_ns),
+    checks = [(f"{output.lower()}_share", k, level) for k, output, level in expected]
+    end = windows * window_ns
+    lines += ["", ".control", f"tran 1p {end:g}n 0 {MAX_STEP_PS}p", *judgement(checks, ramp_ns(), window_ns),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", len(checks)
+
+
+def deck(cell, logic, window_ns):
+    """The deck body of one cell, without models or netlist, and its number of flips."""
+    ramp = ramp_ns()
+    sequence = windows(logic)
+    titles = [f"* flip: {cell}, every output against its cross-coupled pull-up, from every held state",
+              f"* written by benches/flip.py: {window_ns:g} ns windows, {SLEW_NS:g} ns input transition, "
+              f"{LOAD_F * 1e15:g} fF on each rail"]
+    sources = []
+    for pin in [pin for true in logic.inputs for pin in (true, true + "_N")]:
+        true = pin.removesuffix("_N")
+        levels = [held[true] if pin == true else 1 - held[true] for held, _ in sequence]
+        sources.append(source(f"v{pin.lower()}", pin.lower(), levels, ramp, window_ns))
+    return assemble(cell, titles, sources, logic.outputs, expected_levels(logic, sequence), len(sequence), window_ns)
 
 
 def judgement(checks, ramp, window_ns):
@@ -238,10 +249,6 @@ def judgement(checks, ramp, window_ns):
 
 def register_deck(cell, register, window_ns, levels=REGISTER_LEVELS):
     """The deck body of one register: each window clocks in the next level against the output latch."""
-    schematics = sorted(ROOT.glob(f"cells/*/{cell}.cdl"))
-    if not schematics:
-        raise FlipError(f"no schematic cells/*/{cell}.cdl for the flip bench")
-    order, _ = read_cdl(schematics[0])
     ramp = ramp_ns()
     if EDGE_AT_NS + ramp + 1e-9 > window_ns - REGISTER_TAIL * ramp:
         raise FlipError(f"{cell}: a {window_ns:g} ns window leaves no high clock phase")
@@ -256,22 +263,13 @@ def register_deck(cell, register, window_ns, levels=REGISTER_LEVELS):
     def pwl(points):
         return " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
 
-    lines = [f"* flip: {cell}, each output against its output latch, from both held states",
-             f"* written by benches/flip.py: {window_ns:g} ns windows, {SLEW_NS:g} ns clock and data transition, "
-             f"{LOAD_F * 1e15:g} fF on each output", "",
-             "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-             f"v{register.clock.lower()} {register.clock.lower()} 0 pwl({pwl(clock)})",
-             f"v{register.data.lower()} {register.data.lower()} 0 pwl({pwl(data)})"]
-    for pin in register.outputs:
-        node = pin.lower()
-        lines += [f"c{node} {node} 0 {LOAD_F:g}", f"b{node}_share {node}_share 0 v=v({node})/v(vpwr)"]
-    lines.append(f"xdut {' '.join(port.lower() for port in order)} {cell}")
-
-    checks = [(f"{output.lower()}_share", k, expected) for k, output, expected in register_expected(register, levels)]
-    end = len(levels) * window_ns
-    lines += ["", ".control", f"tran 1p {end:g}n 0 {MAX_STEP_PS}p", *judgement(checks, ramp, window_ns),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", len(checks)
+    titles = [f"* flip: {cell}, each output against its output latch, from both held states",
+              f"* written by benches/flip.py: {window_ns:g} ns windows, {SLEW_NS:g} ns clock and data transition, "
+              f"{LOAD_F * 1e15:g} fF on each output"]
+    sources = [f"v{register.clock.lower()} {register.clock.lower()} 0 pwl({pwl(clock)})",
+               f"v{register.data.lower()} {register.data.lower()} 0 pwl({pwl(data)})"]
+    return assemble(cell, titles, sources, register.outputs, register_expected(register, levels), len(levels),
+                    window_ns)
 
 
 def any_deck(cell, logic, window_ns):

@@ -10,7 +10,7 @@ from dcvsl import build
 
 HERE = Path(__file__).parent
 
-# Column orders, found by layout/search.py or drawn up by hand, which the placer
+# Column orders, found by layout/search.py or written out column by column, which the placer
 # checks against the CDL. A trailing ~ puts a finger's source on the left, | separates
 # diffusion strips, and slack widens every column pitch (nm) to give the router room.
 ORDERS = {
