@@ -113,26 +113,25 @@ Sign-off runs the decks through one command bench, `flip` (`python3 benches/flip
 
 `.ci/run` prints a table of its components, each split into a fixed part and a part that grows with the number of cells, and projects the total at eleven cells. `.ci/budget.py` makes it from the run itself: the step times of `.ci/run`, the times that `make test` prints, the check times in the report of `signoff run signoff/oprix.toml`, and the run times that the `flip` and `versus_kit` benches print in each of their runs. signoff runs its checks side by side, so the check times add up to more than its wall time, and each check's parts are scaled by the wall time over that sum. The spec check's time is shared between its two benches by their run times. Layout, characterisation, the hvtp check, the flip and kit comparison benches, arcs, logic and the per-cell drawn checks count per cell, and the rest is fixed.
 
-The table below was printed by `.ci/run` on a clean clone of commit 739d800 with an empty HOME on two cores (`taskset -c 0,1`), which took 24.2 min in all. The before column is the clean-clone run of commit 1b1c910 on two cores, which took 44.8 min, and for the first four rows a second clean-clone run of that commit, which took 47.4 min.
+The table below was printed by `.ci/run` on a clean clone of commit b55208b, with five cells, an empty HOME and two cores (`taskset -c 0,1`), which took 40.4 min in all. The four-cell column is the clean-clone run of commit 739d800, which took 24.2 min.
 
-| component | before (s) | after (s) | fixed (s) | per cell (s) | budget (min) |
+| component | four cells (s) | five cells (s) | fixed (s) | per cell (s) | budget (min) |
 |---|---|---|---|---|---|
-| install, GDS, LEF and extraction | 77 | 28 | 2 | 6.5 | 3 |
-| characterisation and views | 160 | 120 | 0 | 30.0 | 14 |
-| place and route, block extraction | 281 | 225 | 225 | 0 | 8 |
-| STA and ngspice critical paths | 126 | 100 | 100 | 0 | 3 |
-| pytest | 471 | 157 | 157 | 0 | 3 |
-| Icarus runs and hvtp keep-out check | - | 5 | 3 | 0.5 | - |
-| signoff run of kit_cells.toml | 261 | 253 | 253 | 0 | 8 |
-| signoff run of the library (wall) | 1321 | 559 | 209 | 87.5 | 12 |
-| of which flip and mismatch runs | - | 145 | 0 | 22.9 | - |
-| of which kit comparison bench | - | 126 | 0 | 19.9 | - |
-| of which spec (both benches) | 611 | 271 | - | - | - |
-| of which arcs | 187 | 91 | 0 | 14.5 | - |
-| of which logic | 150 | 84 | 0 | 13.3 | - |
-| of which faults | 707 | 285 | 180 | 0 | - |
-| of which routed block | - | 45 | 28 | 0 | - |
-| of which drc, abutment, lvs, pex, lef, original, liberty, rebuilt | - | 107 | 0 | 16.9 | - |
+| install, GDS, LEF and extraction | 28 | 90 | 3 | 17.4 | 3 |
+| characterisation and views | 120 | 397 | 0 | 79.4 | 14 |
+| place and route, block extraction | 225 | 253 | 253 | 0 | 8 |
+| STA and ngspice critical paths | 100 | 95 | 95 | 0 | 3 |
+| pytest | 157 | 162 | 162 | 0 | 3 |
+| Icarus runs and hvtp keep-out check | 5 | 6 | 2 | 0.8 | - |
+| signoff run of kit_cells.toml | 253 | 259 | 259 | 0 | 8 |
+| signoff run of the library (wall) | 559 | 1158 | 374 | 156.8 | 12 |
+| of which flip and mismatch runs | 145 | 198 | 0 | 24.8 | - |
+| of which kit comparison bench | 126 | 440 | 0 | 55.3 | - |
+| of which arcs | 91 | 190 | 0 | 23.8 | - |
+| of which logic | 84 | 161 | 0 | 20.3 | - |
+| of which faults | 285 | 517 | 324 | 0 | - |
+| of which routed block | 45 | 79 | 50 | 0 | - |
+| of which drc, abutment, lvs, pex, lef, original, liberty, rebuilt | 107 | 260 | 0 | 32.6 | - |
 | make corners | not built | not built | - | - | 5 |
 
-The fixed part comes to 951 s against the 1320 s (22 min) of the plan, and the part per cell to 125 s against 180 s, which must also hold each cell's runs of the PVT grid once `make corners` exists. At eleven cells the projection is 2321 s (38.7 min) against 55 min. The signoff parts of the table are scaled by 0.63 (882 s of checks in 559 s of wall time). Faults count as fixed, although the two faults in the rule table redraw every cell.
+The fixed part comes to 1150 s against the 1320 s (22 min) of the plan, and the part per cell to 254 s against 180 s, which must also hold each cell's runs of the PVT grid once `make corners` exists. At eleven cells the projection is 3948 s (65.8 min), above both the 55 min of the plan and the 60 min limit, so the plan must change before more cells are added (`brief:ci:per_cell` in `signoff/pending`). The split shares each per-cell part equally among the cells, but most of the growth is saff_1's own: its characterisation takes about 2.5 minutes a corner on a quiet core and over four in this run (settle runs, 196 clock-to-output runs and 13 steps of the setup and hold search), the kit comparison simulates saff_1 and dfxbp_1 at every sign-off corner, and its flip deck, retention runs and two faults that redraw it (57 s a drawing) come on top. The signoff parts of the table are scaled by 0.63 (1845 s of checks in 1158 s of wall time). Faults count as fixed, although the two faults in the rule table redraw every cell.
