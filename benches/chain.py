@@ -470,8 +470,9 @@ def liberty_arcs(path, cell):
             related = str(timing["related_pin"]).strip('"')
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.get_groups(kind)
-                if len(tables) != 1:
-                    raise ChainError(f"{path}: {cell}/{output} from {related} has {len(tables)} {kind} tables")
+                if len(tables) != 1 or (output, related, kind) in found:
+                    count = len(tables) + ((output, related, kind) in found)
+                    raise ChainError(f"{path}: {cell}/{output} from {related} has {count} {kind} tables")
                 read = lambda key: [float(value) for value in str(tables[0][key][0]).strip('"').split(",")]
                 rows = [[float(value) for value in str(row).strip('"').split(",")] for row in tables[0]["values"]]
                 found[output, related, kind] = (read("index_1"), read("index_2"), rows)

@@ -10,12 +10,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "benches"))
+from chain import ChainError, liberty_arcs
 from characterise import CharError, events, load_corners, parse_log, run_ngspice, subckt_ports
 from flip import corner_header
 from kit import KitError
@@ -129,49 +128,27 @@ def deck(cell, logic, found, vdd, header, netlist):
 # Liberty
 #------------------------------------------------------------------------------
 
-def _axis(group, name, where):
-    try:
-        return [float(value) for value in str(group[name][0]).strip('"').split(",")]
-    except (KeyError, IndexError, ValueError):
-        raise HistoryError(f"{where}: no readable {name}") from None
-
-
 def table_delays(path, cell, arcs=ARCS, slew_ns=SLEW_NS, load_pf=LOAD_PF):
     """{(related pin, output): ps} at the first table point, for both rails of each arc's input pair."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise HistoryError(f"{path}: cannot read the Liberty: {error}") from None
-    except Exception as error:
-        raise HistoryError(f"{path}: cannot parse the Liberty: {error}") from None
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if len(groups) != 1:
-        raise HistoryError(f"{path}: {len(groups)} cells named {cell}")
+        tables = liberty_arcs(path, cell)
+    except ChainError as error:
+        raise HistoryError(str(error)) from None
+    except (KeyError, IndexError, ValueError) as error:
+        raise HistoryError(f"{path}: {cell} has an unreadable delay table: {error!r}") from None
     found = {}
     for pin, output, edge in arcs:
-        outputs = [group for group in groups[0].get_groups("pin") if str(group.args[0]).strip('"') == output]
-        if len(outputs) != 1:
-            raise HistoryError(f"{path}: {cell} has {len(outputs)} pins named {output}")
         for related in (pin, pin + "_N"):
             where = f"{path}: {cell} {related} to {output} cell_{edge}"
-            timings = [group for group in outputs[0].get_groups("timing")
-                       if str(group["related_pin"]).strip('"') == related]
-            if len(timings) != 1:
-                raise HistoryError(f"{where}: {len(timings)} timing groups")
-            tables = timings[0].get_groups(f"cell_{edge}")
-            if len(tables) != 1:
-                raise HistoryError(f"{where}: {len(tables)} tables")
-            slews, loads = _axis(tables[0], "index_1", where), _axis(tables[0], "index_2", where)
+            if (output, related, f"cell_{edge}") not in tables:
+                raise HistoryError(f"{where}: no such table")
+            slews, loads, rows = tables[output, related, f"cell_{edge}"]
             if not (math.isclose(slews[0], slew_ns, rel_tol=1e-6) and math.isclose(loads[0], load_pf, rel_tol=1e-6)):
                 raise HistoryError(f"{where}: the first point is {slews[0]:g} ns and {loads[0]:g} pF, "
                                    f"not {slew_ns:g} ns and {load_pf:g} pF")
-            try:
-                first = float(str(tables[0]["values"][0]).strip('"').split(",")[0])
-            except (KeyError, IndexError, ValueError):
-                raise HistoryError(f"{where}: no readable values") from None
-            if not (math.isfinite(first) and first > 0):
-                raise HistoryError(f"{where}: the first value is {first:g}")
-            found[related, output] = first * 1000
+            if not (math.isfinite(rows[0][0]) and rows[0][0] > 0):
+                raise HistoryError(f"{where}: the first value is {rows[0][0]:g}")
+            found[related, output] = rows[0][0] * 1000
     return found
 
 

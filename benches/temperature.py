@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
 import kit_cells
 import register as registers
-from characterise import CharError, Corner, deck, grid, parse_log, reduce, run_ngspice
+from characterise import CharError, Corner, grid, reduce, simulate
 from kit import KitError, kit_file
 from kit_cells import KitCellError
 from logic import LogicError, load_library
@@ -70,9 +70,7 @@ def measure(cell, condition, models):
     logic = load_library()[cell]
     axes = point()
     netlist = (NETLISTS / f"{cell}.spice").resolve()
-    text, runs, sources = deck(cell, logic, condition, netlist, models, axes=axes)
-    log = run_ngspice(text, FOLDER / cell / condition.name)
-    measured = parse_log(log, 2 ** len(logic.inputs), len(runs))
+    runs, sources, measured = simulate(cell, logic, condition, netlist, models, FOLDER / cell / condition.name, axes)
     result = reduce(cell, logic, condition, runs, sources, measured, axes=axes)
     return cell, condition.name, slowest_edges(result, logic.outputs)
 

@@ -29,6 +29,11 @@ MAX_STEP_PS = 10
 MAX_STEP_PS_PER_PF = 400.0  # above 25 fF the output edges are slow enough for longer steps
 SETTLE_NS = 0.4
 SETTLE_NS_PER_PF = 25.0
+# The state before each event is entered through the event's own input pair this long ahead of
+# its edge. A floating inner net drifts for microseconds after such an edge, and 50 ns lies between
+# an edge 3 ns before and none (xnor2_1 B fall at ss: 338, 329 and 318 ps).
+HOLD_NS = 50.0
+HOLD_MAX_STEP_PS = 100
 SLOW_SUPPLY = 1.7       # below this, windows are doubled
 SETTLED = 0.05          # share of the swing an output may lie off its rail at the window's end
 OPTIONS = "klu reltol=1e-4 chgtol=1e-16"
@@ -119,6 +124,39 @@ def subckt_ports(path, cell):
     raise CharError(f"{path}: no .subckt {cell}")
 
 
+def inner_nets(path, cell):
+    """The nets of the cell's netlist that are none of its ports, in the order they first appear."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{path}: cannot read the netlist: {error}") from None
+    ports, found, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if not inside:
+            if kind == "." and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                inside, ports = True, {word.lower() for word in words[2:]}
+            continue
+        if words[0].lower() == ".ends":
+            return found
+        if kind == "x":
+            params = next((k for k, word in enumerate(words) if "=" in word), len(words))
+            nets = words[1:params - 1]
+        elif kind in "cr" and len(words) >= 4:
+            nets = words[1:3]
+        elif kind == "m" and len(words) >= 6:
+            nets = words[1:5]
+        else:
+            raise CharError(f"{path}: cannot read the line {line.strip()!r} of {cell}")
+        if not nets:
+            raise CharError(f"{path}: the line {line.strip()!r} of {cell} joins no net")
+        found += [net for net in nets if net.lower() not in ports and net != "0" and net not in found]
+    raise CharError(f"{path}: no complete .subckt {cell}")
+
+
 def node(port):
     return port.lower()
 
@@ -190,16 +228,14 @@ def measure_names(logic):
             "R": [*run, *(f"q_{name}" for name in sources)]}
 
 
-def deck(cell, logic, corner, netlist, models, axes=None):
+def circuit(cell, logic, corner, netlist, models):
+    """The deck's lines up to the cell's instance: models, supplies, input sources and output loads."""
     ports = subckt_ports(netlist, cell)
     inputs = [pin for true in logic.inputs for pin in (true, true + "_N")]
-    outputs = logic.outputs
     supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
-    missing = set(inputs + outputs + list(supplies)) - set(ports)
+    missing = set(inputs + logic.outputs + list(supplies)) - set(ports)
     if missing:
         raise CharError(f"{netlist}: {cell} lacks the ports {', '.join(sorted(missing))}")
-    axes = axes or grid()
-    half, low, high = corner.vdd / 2, 0.2 * corner.vdd, 0.8 * corner.vdd
 
     # The corner's section of the kit's library is written out line by line. ngspice takes
     # about ten seconds over a .lib line of that library and well under one over the section.
@@ -207,13 +243,79 @@ def deck(cell, logic, corner, netlist, models, axes=None):
              f".temp {corner.temp:g}", f".option {OPTIONS}"]
     lines += [f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies.items()]
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
-    lines += [f"c{node(pin)} {node(pin)} 0 1f" for pin in outputs]
-    lines += [f"xdut {' '.join(node(port) for port in ports)} {cell}", ".control"]
-    sources, names = sources_of(logic), measure_names(logic)
-    lines.append("save " + " ".join([*(node(pin) for pin in outputs), *(f"{name}#branch" for name in sources)]))
+    lines += [f"c{node(pin)} {node(pin)} 0 1f" for pin in logic.outputs]
+    lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell}")
+    return lines, inputs
 
-    # Leakage in every legal state. A leaking cell draws well under a nanoamp, below what
-    # the transient tolerances resolve, so the operating points run with tighter ones.
+
+def held_nodes(cell, logic, netlist):
+    """The nodes whose levels an event's history hands to its runs: the outputs and every inner net."""
+    return [*(node(pin) for pin in logic.outputs), *(f"xdut.{node(net)}" for net in inner_nets(netlist, cell))]
+
+
+def history_deck(cell, logic, corner, netlist, models):
+    """One transient an event, from the operating point of the state after it, whose input pair
+    then switches into the state before it and holds there for HOLD_NS."""
+    lines, inputs = circuit(cell, logic, corner, netlist, models)
+    nodes = held_nodes(cell, logic, netlist)
+    axes = grid()
+    ramp = axes["slews_ns"][0] / 0.6
+    lines += [".control", "save " + " ".join(nodes), f"option {TRANSIENT_OPTIONS}"]
+    lines += [f"alter c{node(pin)} = {axes['loads_pf'][0] * 1e-12:.6g}" for pin in logic.outputs]
+    for k, event in enumerate(events(logic)):
+        for pin in inputs:
+            if pin in (event.pin, event.pin + "_N"):
+                lines.append(f"alter @v{node(pin)}[pwl] = "
+                             + pwl(event.after[pin], corner.vdd, START_NS, ramp, HOLD_NS + 1))
+            else:
+                lines.append(f"alter @v{node(pin)}[pwl] = {pwl(event.before[pin], corner.vdd)}")
+        lines.append(f"tran 1e-12 {HOLD_NS * 1e-9:.9g} 0 {HOLD_MAX_STEP_PS * 1e-12:.6g}")
+        lines += [f"meas tran h_{n} find v({name}) at={(HOLD_NS - 0.001) * 1e-9:.9g}" for n, name in enumerate(nodes)]
+        lines += [f"echo R {k} " + " ".join(f"h_{n}=$&h_{n}" for n in range(len(nodes))), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", nodes
+
+
+def entry_levels(cell, logic, corner, nodes, measured):
+    """[{node: volts}] an event from the history runs; each output must stand at its level before the event."""
+    levels = []
+    for k, event in enumerate(events(logic)):
+        values = {name: measured["R"][k][f"h_{n}"] for n, name in enumerate(nodes)}
+        for pin in logic.outputs:
+            if abs(values[node(pin)] - event.before[pin] * corner.vdd) > SETTLED * corner.vdd:
+                raise CharError(f"{cell} at {corner.name}: {pin} stands at {values[node(pin)]:.3g} V "
+                                f"{HOLD_NS:g} ns after {event.pin} entered the state before its {event.edge}")
+        levels.append(values)
+    return levels
+
+
+def deck(cell, logic, corner, netlist, models, history, axes=None):
+    """The leakage points, then one transient a pair event and grid point, each from the levels
+    that the event's history left (history: [{node: volts}] in the order of events())."""
+    lines, inputs = circuit(cell, logic, corner, netlist, models)
+    outputs = logic.outputs
+    axes = axes or grid()
+    half, low, high = corner.vdd / 2, 0.2 * corner.vdd, 0.8 * corner.vdd
+    found = events(logic)
+    if not found or len(history) != len(found):
+        raise CharError(f"{cell}: {len(history)} histories for {len(found)} events")
+    nodes = list(history[0])
+    if any(list(levels) != nodes for levels in history):
+        raise CharError(f"{cell}: the histories hold different nodes")
+
+    # Each run's operating point holds these nodes at the levels of its event's history.
+    # A net that the state before the event leaves floating keeps the level that the
+    # entering edge gave it, where a free operating point would set it by leakage alone.
+    lines.append(".param " + " ".join(f"hold_{n}=0" for n in range(len(nodes))))
+    lines.append(".ic " + " ".join(f"v({name})={{hold_{n}}}" for n, name in enumerate(nodes)))
+    lines.append(".control")
+    sources, names = sources_of(logic), measure_names(logic)
+    save = "save " + " ".join([*(node(pin) for pin in outputs), *(f"{name}#branch" for name in sources)])
+    lines.append(save)
+
+    # Leakage in every legal state, which the .ic lines do not touch. A leaking cell draws well
+    # under a nanoamp, below what the transient tolerances resolve, so the operating points
+    # run with tighter ones.
     lines.append(f"option {LEAKAGE_OPTIONS}")
     for k, state in enumerate(logic.states()):
         for pin in inputs:
@@ -222,14 +324,15 @@ def deck(cell, logic, corner, netlist, models, axes=None):
         lines += [f"let v_{node(pin)} = v({node(pin)})" for pin in outputs]
         lines += [f"echo L {k} " + " ".join(f"{name}=$&{name}" for name in names["L"]), "destroy all"]
 
+    # One transient a pair event and grid point, both rails loaded alike. A reset takes in
+    # the event's levels and drops the options and the save list, which are given again.
     # The time step follows a tight truncation error, with a ceiling for the flat stretches.
     # Trapezoidal steps are used because the integral of a source current then matches the
     # charge moved. With Gear's, the energy at heavy loads drifts as the steps grow.
-    lines.append(f"option {TRANSIENT_OPTIONS}")
-
-    # One transient a pair event and grid point, both rails loaded alike
     runs = []
-    for event in events(logic):
+    for event, levels in zip(found, history):
+        lines += [f"alterparam hold_{n}={levels[name]:.9g}" for n, name in enumerate(nodes)]
+        lines += ["reset", f"option {TRANSIENT_OPTIONS}", save]
         for s, slew in enumerate(axes["slews_ns"]):
             for c, load in enumerate(axes["loads_pf"]):
                 ramp, end = window(corner, slew, load)
@@ -251,6 +354,18 @@ def deck(cell, logic, corner, netlist, models, axes=None):
                 lines += [f"echo R {k} " + " ".join(f"{name}=$&{name}" for name in names["R"]), "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", runs, sources
+
+
+def simulate(cell, logic, corner, netlist, models, folder, axes=None):
+    """The history runs, then the leakage points and the measured runs: (runs, sources, measured)."""
+    folder = Path(folder)
+    text, nodes = history_deck(cell, logic, corner, netlist, models)
+    names = {"L": [], "R": [f"h_{n}" for n in range(len(nodes))]}
+    found = parse_log(run_ngspice(text, folder / "history"), 0, len(events(logic)), names)
+    history = entry_levels(cell, logic, corner, nodes, found)
+    text, runs, sources = deck(cell, logic, corner, netlist, models, history, axes)
+    log = run_ngspice(text, folder)
+    return runs, sources, parse_log(log, 2 ** len(logic.inputs), len(runs), measure_names(logic))
 
 
 def run_ngspice(text, folder, minutes=30, seed=None):
@@ -419,9 +534,7 @@ def characterise(cell, corner_name, netlist, out, folder):
         raise CharError(f"{cell} is not in {HERE / 'library.toml'}")
     corner, logic = corners[corner_name], library[cell]
     started = time.monotonic()
-    text, runs, sources = deck(cell, logic, corner, Path(netlist).resolve(), kit_file("models"))
-    log = run_ngspice(text, Path(folder))
-    measured = parse_log(log, 2 ** len(logic.inputs), len(runs), measure_names(logic))
+    runs, sources, measured = simulate(cell, logic, corner, Path(netlist).resolve(), kit_file("models"), folder)
     result = reduce(cell, logic, corner, runs, sources, measured)
     result["seconds"] = round(time.monotonic() - started, 1)
     result["transients"] = len(runs)

@@ -7,7 +7,7 @@ and its 16-bit comparator. The plan, *Oprix DCVSL Library and 16-bit Comparator:
 Architecture*, was reviewed against the requirements before design work
 began, and that review is recorded in *Design review of the architecture*.
 Its findings R1 to R10 and M1 to M4 come first. The findings of the project
-itself follow, from drawing the cells and building the blocks (P1 to P7) and from a second
+itself follow, from drawing the cells and building the blocks (P1 to P8) and from a second
 review of the plan (S1 and S2). The review of the changed plan after the first
 cells (D1 to D7) and the third round on the output stage, the cross-coupling
 and the CI budget (F1 to F3) come last. Section numbers in the tables refer to
@@ -300,6 +300,12 @@ Drawing the cells and building the two blocks gave the findings below.
      - minor, open
      - No fix yet. The test stays as a listed miss in the pending list.
      - ``tests/test_study.py``.
+   * - P8
+     - xnor2_1 B-fall tables from the operating point were 6% fast 3 ns
+       after a change, as a floating tree foot keeps its last level.
+     - minor
+     - Each event enters its state through its pair's edge 50 ns before.
+     - Row ``liberty_after_change``.
 
 
 3  Second review of the plan

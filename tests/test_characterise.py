@@ -12,8 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "layout"))
-from characterise import (TRANSIENT_OPTIONS, CharError, Corner, corner_models, deck, events, geometric, grid, main,
-                          max_step_ps, measure_names, parse_log, reduce, run_ngspice, subckt_ports)
+from characterise import (HOLD_NS, SETTLED, TRANSIENT_OPTIONS, CharError, Corner, corner_models, deck, entry_levels,
+                          events, geometric, grid, held_nodes, history_deck, inner_nets, main, max_step_ps,
+                          measure_names, parse_log, reduce, run_ngspice, subckt_ports)
 from kit import kit_file
 from logic import CellLogic, complement_network, evaluate, parse
 
@@ -243,12 +244,35 @@ def test_pin_capacitance_is_the_greatest_over_side_states(charges):
 # Deck
 #------------------------------------------------------------------------------
 
+AND2_NETLIST = f"""\
+.subckt {AND2} A A_N B B_N VGND VNB VPB VPWR X X_N
+X0 fn A mid VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15
+X1 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 cn fn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X3 X fn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Cw0 A fn 3e-17
+Cw1 cn VGND 1e-16
+.ends
+"""
+
+
+def and2_history(logic):
+    """Levels an event as a history run would leave them, each a little apart so that they can be told."""
+    return [{"x": event.before["X"] * CORNER.vdd, "x_n": event.before["X_N"] * CORNER.vdd,
+             "xdut.fn": 0.1 * k, "xdut.mid": 0.5 + 0.01 * k} for k, event in enumerate(events(logic))]
+
+
 @pytest.fixture
-def and2_deck(tmp_path, models):
+def and2_netlist(tmp_path):
     netlist = tmp_path / "and2.spice"
-    netlist.write_text(f".subckt {AND2} A A_N B B_N VGND VNB VPB VPWR X X_N\n.ends\n")
+    netlist.write_text(AND2_NETLIST)
+    return netlist
+
+
+@pytest.fixture
+def and2_deck(and2_netlist, models):
     logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
-    text, runs, sources = deck(AND2, logic, CORNER, netlist, models)
+    text, runs, sources = deck(AND2, logic, CORNER, and2_netlist, models, and2_history(logic))
     return text.splitlines(), runs, sources, measure_names(logic)
 
 
@@ -282,7 +306,7 @@ def test_deck_has_one_transient_a_run_with_its_load_step(and2_deck):
 def test_deck_saves_every_measured_vector(and2_deck):
     lines, _, _, _ = and2_deck
     saves = [line for line in lines if line.startswith("save ")]
-    assert len(saves) == 1
+    assert len(saves) == 1 + 4 and len(set(saves)) == 1
     saved = set(saves[0].split()[1:])
     used = set()
     for line in lines:
@@ -339,3 +363,108 @@ def test_seed_repeats_the_gaussian_draws(tmp_path):
         current[name] = float(re.search(r"^current = (\S+)$", log, re.M).group(1))
     assert current["first"] == current["again"]
     assert current["first"] != current["other"]
+
+
+#------------------------------------------------------------------------------
+# History of each event
+#------------------------------------------------------------------------------
+
+def test_inner_nets_leave_out_the_ports(and2_netlist):
+    assert inner_nets(and2_netlist, AND2) == ["fn", "mid", "cn"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw1 cn VGND 1e-16", "L1 cn VGND 1n",                            r"cannot read the line 'L1 cn VGND 1n'"),
+    ("Cw1 cn VGND 1e-16", "Cw1 cn 1e-16",                             r"cannot read the line 'Cw1 cn 1e-16'"),
+    ("X2 cn fn VPWR VPB sky130_fd_pr__pfet_01v8", "X2 sky130_fd_pr__pfet_01v8", r"'X2 sky130_fd_pr__pfet_01v8 w=0.42"),
+    (".ends\n",                    "",                                  r"no complete .subckt"),
+])
+def test_unreadable_netlist_fails(and2_netlist, old, new, message):
+    and2_netlist.write_text(AND2_NETLIST.replace(old, new))
+    with pytest.raises(CharError, match=message):
+        inner_nets(and2_netlist, AND2)
+
+
+def test_inner_nets_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(CharError, match="cannot read the netlist"):
+        inner_nets(tmp_path / "absent.spice", AND2)
+
+
+def test_held_nodes_are_the_outputs_and_the_inner_nets(and2_netlist):
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    assert held_nodes(AND2, logic, and2_netlist) == ["x", "x_n", "xdut.fn", "xdut.mid", "xdut.cn"]
+
+
+def test_history_enters_the_state_before_each_event(and2_netlist, models):
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    text, nodes = history_deck(AND2, logic, CORNER, and2_netlist, models)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("tran ")] == [f"tran 1e-12 {HOLD_NS * 1e-9:.9g} 0 1e-10"] * 4
+    sources = [line for line in lines if line.startswith("alter @v")]
+    for k, event in enumerate(events(logic)):
+        pair = sources[4 * k:4 * k + 4]
+        for pin, line in zip(("A", "A_N", "B", "B_N"), pair):
+            levels = [float(word) for word in line.split("= [")[1].rstrip(" ]").split()[1::2]]
+            if pin in (event.pin, event.pin + "_N"):
+                assert levels[0] == event.after[pin] * CORNER.vdd and levels[-1] == event.before[pin] * CORNER.vdd
+            else:
+                assert set(levels) == {event.before[pin] * CORNER.vdd}
+    echoes = [line for line in lines if line.startswith("echo R ")]
+    assert len(echoes) == 4
+    assert all(len(line.split()) == 3 + len(nodes) for line in echoes)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_history_output_must_stand_at_its_level(share, settled):
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    nodes = ["x", "x_n", "xdut.fn"]
+    measured = {"R": {}}
+    inward = share * SETTLED * CORNER.vdd
+    for k, event in enumerate(events(logic)):
+        x = CORNER.vdd - inward if event.before["X"] else inward
+        measured["R"][k] = {"h_0": x, "h_1": event.before["X_N"] * CORNER.vdd, "h_2": 0.3}
+    if settled:
+        assert [levels["xdut.fn"] for levels in entry_levels(AND2, logic, CORNER, nodes, measured)] == [0.3] * 4
+    else:
+        with pytest.raises(CharError, match=f"X stands at .* V {HOLD_NS:g} ns after"):
+            entry_levels(AND2, logic, CORNER, nodes, measured)
+
+
+def test_each_event_runs_from_its_own_history(and2_deck):
+    lines, runs, _, _ = and2_deck
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    history = and2_history(logic)
+    ic = next(line for line in lines if line.startswith(".ic "))
+    assert ic.split()[1:] == [f"v({name})={{hold_{n}}}" for n, name in enumerate(history[0])]
+    resets = [k for k, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 4
+    assert max(k for k, line in enumerate(lines) if line == "op") < resets[0]
+    for event_number, at in enumerate(resets):
+        given = [line for line in lines[at - len(history[0]):at]]
+        assert given == [f"alterparam hold_{n}={value:.9g}" for n, value in enumerate(history[event_number].values())]
+        assert lines[at + 1] == f"option {TRANSIENT_OPTIONS}" and lines[at + 2].startswith("save ")
+        following = resets[event_number + 1] if event_number + 1 < len(resets) else len(lines)
+        assert sum(line.startswith("tran ") for line in lines[at:following]) == 49
+    assert [run["event"] for run in runs[::49]] == events(logic)
+
+
+@pytest.mark.parametrize("change", ["one short", "other nodes"])
+def test_histories_that_do_not_fit_fail(and2_netlist, models, change):
+    logic = CellLogic(AND2, ["A", "B"], "X", "A & B")
+    history = and2_history(logic)
+    if change == "one short":
+        history, message = history[:-1], "3 histories for 4 events"
+    else:
+        history[2] = {**history[2], "xdut.cn": 1.0}
+        message = "the histories hold different nodes"
+    with pytest.raises(CharError, match=message):
+        deck(AND2, logic, CORNER, and2_netlist, models, history)
+
+
+def test_reset_takes_the_held_level_and_the_operating_point_ignores_it(tmp_path):
+    deck = ("* floating node\n.param hold_0=0\nr1 f 0 1e15\nc1 f 0 1f\n.ic v(f)={hold_0}\n.control\nop\n"
+            "let free = v(f)\necho \"free = $&free\"\ndestroy all\nalterparam hold_0=0.7\nreset\n"
+            "option trtol=0.25\ntran 1p 10p\nlet held = v(f)[0]\necho \"held = $&held\"\nquit\n.endc\n.end\n")
+    log = run_ngspice(deck, tmp_path)
+    assert float(re.search(r"^free = (\S+)$", log, re.M).group(1)) == pytest.approx(0, abs=1e-9)
+    assert float(re.search(r"^held = (\S+)$", log, re.M).group(1)) == pytest.approx(0.7)

@@ -126,12 +126,15 @@ def test_first_point_of_every_table():
 
 @pytest.mark.parametrize("old, new, message", [
     ('cell ("oprix_dcvsl__xnor2_1")', 'cell ("other")', "0 cells named"),
-    ('pin ("Y_N")', 'pin ("Z")', "0 pins named Y_N"),
-    ('related_pin : "B_N";', 'related_pin : "B";', "B to Y cell_fall: 2 timing groups"),
-    ('related_pin : "B_N";', 'related_pin : "A";', "B_N to Y cell_fall: 0 timing groups"),
-    ('index_1 ("0.01, 0.5")', 'index_1 ("0.02, 0.5")', "the first point is 0.02 ns"),
-    ('index_2 ("0.0005, 0.1")', 'index_2 ("0.001, 0.1")', "and 0.001 pF"),
-    ('values ("0.3178, 0.9"', 'values ("x, 0.9"', "no readable values"),
+    ('pin ("Y_N")', 'pin ("Z")', "B to Y_N cell_fall: no such table"),
+    ('related_pin : "B_N";', 'related_pin : "A";', "B_N to Y cell_fall: no such table"),
+    ('related_pin : "B_N";', 'related_pin : "B";', "Y from B has 2 cell_rise tables"),
+    ('index_1 ("0.01, 0.5");\n                    index_2 ("0.0005, 0.1");\n                    values ("0.3178',
+     'index_1 ("0.02, 0.5");\n                    index_2 ("0.0005, 0.1");\n                    values ("0.3178',
+     "the first point is 0.02 ns"),
+    ('index_2 ("0.0005, 0.1");\n                    values ("0.3178',
+     'index_2 ("0.001, 0.1");\n                    values ("0.3178', "and 0.001 pF"),
+    ('values ("0.3178, 0.9"', 'values ("x, 0.9"', "unreadable delay table"),
     ('values ("0.3178, 0.9"', 'values ("-0.3178, 0.9"', "the first value is -0.3178"),
     ("library (", "library ((", "cannot parse the Liberty"),
 ])

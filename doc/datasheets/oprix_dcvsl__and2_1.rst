@@ -55,7 +55,7 @@ Pin  tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
 ===  =================  =================
 A    1.24               1.20
 A_N  0.942              0.917
-B    1.16               1.13
+B    1.15               1.12
 B_N  0.998              0.974
 ===  =================  =================
 
@@ -127,10 +127,10 @@ and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
 ======  ====  =================  =================
-X       rise  169                258
+X       rise  169                257
 X       fall  317                490
 X_N     rise  169                254
-X_N     fall  300                471
+X_N     fall  300                470
 ======  ====  =================  =================
 
 8  Energy
@@ -152,7 +152,7 @@ Input  Output edges      tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
 =====  ================  =================  =================
 A/A_N  X rise, X_N fall  44.2               37.6
 A/A_N  X fall, X_N rise  42.1               35.8
-B/B_N  X rise, X_N fall  42.8               36.8
+B/B_N  X rise, X_N fall  42.9               36.9
 B/B_N  X fall, X_N rise  47.3               40.1
 =====  ================  =================  =================
 
@@ -166,8 +166,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +9.90          +7.52
+X       rise  +9.90          +7.45
 X       fall  +4.45          +1.54
 X_N     rise  +3.94          +3.26
-X_N     fall  +9.35          +5.73
+X_N     fall  +9.35          +5.69
 ======  ====  =============  =============

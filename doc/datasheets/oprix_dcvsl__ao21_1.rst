@@ -57,10 +57,10 @@ Pin   tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
 ====  =================  =================
 A1    1.30               1.27
 A1_N  1.25               1.22
-A2    1.14               1.11
+A2    1.14               1.10
 A2_N  1.23               1.20
 B1    0.929              0.904
-B1_N  1.12               1.09
+B1_N  1.11               1.08
 ====  =================  =================
 
 The limits of each output are the max_transition and max_capacitance attributes of its Liberty pin.
@@ -135,10 +135,10 @@ and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
 ======  ====  =================  =================
-X       rise  179                271
-X       fall  338                531
-X_N     rise  175                267
-X_N     fall  348                546
+X       rise  178                269
+X       fall  338                530
+X_N     rise  175                266
+X_N     fall  348                544
 ======  ====  =================  =================
 
 8  Energy
@@ -164,10 +164,10 @@ Input    Output edges      tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
 =======  ================  =================  =================
 A1/A1_N  X rise, X_N fall  46.1               39.8
 A1/A1_N  X fall, X_N rise  45.0               39.0
-A2/A2_N  X rise, X_N fall  45.1               39.3
+A2/A2_N  X rise, X_N fall  45.1               39.4
 A2/A2_N  X fall, X_N rise  48.8               41.8
-B1/B1_N  X rise, X_N fall  52.7               44.7
-B1/B1_N  X fall, X_N rise  44.9               38.7
+B1/B1_N  X rise, X_N fall  52.6               44.6
+B1/B1_N  X fall, X_N rise  45.0               38.8
 =======  ================  =================  =================
 
 9  Temperature
@@ -180,8 +180,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-X       rise  +6.80          +3.56
-X       fall  +8.82          +4.69
-X_N     rise  +10.32         +8.05
-X_N     fall  +4.24          +1.86
+X       rise  +7.17          +3.45
+X       fall  +8.82          +4.50
+X_N     rise  +10.32         +7.91
+X_N     fall  +4.03          +1.50
 ======  ====  =============  =============

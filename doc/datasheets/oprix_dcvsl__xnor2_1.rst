@@ -53,8 +53,8 @@ fall values, in the Liberty views from characterisation at tt_027C_1v80 and at s
 ===  =================  =================
 Pin  tt_027C_1v80 (fF)  ss_125C_1v60 (fF)
 ===  =================  =================
-A    1.25               1.22
-A_N  1.29               1.26
+A    1.24               1.21
+A_N  1.28               1.25
 B    2.38               2.34
 B_N  1.96               1.92
 ===  =================  =================
@@ -127,10 +127,10 @@ and at ss_125C_1v60 (``make lib``).
 ======  ====  =================  =================
 Output  Edge  tt_027C_1v80 (ps)  ss_125C_1v60 (ps)
 ======  ====  =================  =================
-Y       rise  178                280
-Y       fall  376                601
-Y_N     rise  178                280
-Y_N     fall  375                599
+Y       rise  177                278
+Y       fall  374                598
+Y_N     rise  177                278
+Y_N     fall  373                596
 ======  ====  =================  =================
 
 8  Energy
@@ -154,10 +154,10 @@ two such events.
 =====  ================  =================  =================
 Input  Output edges      tt_027C_1v80 (fJ)  ss_125C_1v60 (fJ)
 =====  ================  =================  =================
-A/A_N  Y rise, Y_N fall  54.9               48.1
-A/A_N  Y fall, Y_N rise  55.5               48.5
-B/B_N  Y rise, Y_N fall  35.7               28.8
-B/B_N  Y fall, Y_N rise  36.1               29.2
+A/A_N  Y rise, Y_N fall  54.9               48.0
+A/A_N  Y fall, Y_N rise  55.4               48.3
+B/B_N  Y rise, Y_N fall  37.0               31.2
+B/B_N  Y fall, Y_N rise  37.4               30.3
 =====  ================  =================  =================
 
 9  Temperature
@@ -170,8 +170,8 @@ The temperature bench (``benches/temperature.py``) repeats the delays of section
 ======  ====  =============  =============
 Output  Edge  tt 1.80 V (%)  ss 1.60 V (%)
 ======  ====  =============  =============
-Y       rise  +11.15         +8.46
-Y       fall  +8.87          +4.35
-Y_N     rise  +11.20         +8.52
-Y_N     fall  +8.93          +4.45
+Y       rise  +11.12         +8.33
+Y       fall  +8.86          +4.32
+Y_N     rise  +11.17         +8.40
+Y_N     fall  +8.92          +4.45
 ======  ====  =============  =============

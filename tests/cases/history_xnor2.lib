@@ -1,4 +1,4 @@
-/* history_xnor2.lib : the B fall tables of xnor2_1, for tests/test_history.py */
+/* history_xnor2.lib : the B delay tables of xnor2_1, for tests/test_history.py */
 library ("history_xnor2") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +8,12 @@ library ("history_xnor2") {
             direction : "output";
             timing () {
                 related_pin : "B";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.0005, 0.1");
+                    values ("0.112, 0.4", \
+                            "0.3, 0.6");
+                }
                 cell_fall ("del_1_2_2") {
                     index_1 ("0.01, 0.5");
                     index_2 ("0.0005, 0.1");
@@ -17,6 +23,12 @@ library ("history_xnor2") {
             }
             timing () {
                 related_pin : "B_N";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.0005, 0.1");
+                    values ("0.112, 0.4", \
+                            "0.3, 0.6");
+                }
                 cell_fall ("del_1_2_2") {
                     index_1 ("0.01, 0.5");
                     index_2 ("0.0005, 0.1");
@@ -29,6 +41,12 @@ library ("history_xnor2") {
             direction : "output";
             timing () {
                 related_pin : "B";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.0005, 0.1");
+                    values ("0.112, 0.4", \
+                            "0.3, 0.6");
+                }
                 cell_fall ("del_1_2_2") {
                     index_1 ("0.01, 0.5");
                     index_2 ("0.0005, 0.1");
@@ -38,6 +56,12 @@ library ("history_xnor2") {
             }
             timing () {
                 related_pin : "B_N";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.0005, 0.1");
+                    values ("0.112, 0.4", \
+                            "0.3, 0.6");
+                }
                 cell_fall ("del_1_2_2") {
                     index_1 ("0.01, 0.5");
                     index_2 ("0.0005, 0.1");

@@ -55,7 +55,9 @@ Kit cells cover their pMOS row with hvtp up to the row edge. Oprix cells use sta
 
 ## 5 Characterisation
 
-`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner is one ngspice process with one thread and its own folder under `build/char/`. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. The single-rail d2s_1 has one output group, which carries the whole event. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
+`char/characterise.py` characterises one cell at one corner on the netlist that `signoff extract` writes to `build/extracted/`, with the kit's combined models. Each cell and corner has its own folder under `build/char/` and runs two ngspice processes one after the other, each with one thread. Every input pair switches both rails together with a straight ramp, and one transient of each pair event (input pair, side state, edge, slew and load) gives all four timing groups of that pair. Tables are 7 by 7, from 0.01 to 1.5 ns and from 0.5 to 100 fF. Transients use trapezoidal integration with a tight step-error tolerance (trtol 0.25) and a maximum step of 10 ps, which grows to 40 ps at the 100 fF load. Each deck holds the corner's section of the kit's combined library as its `.param` and `.include` lines, which ngspice reads in under a second against about ten for the `.lib` line. The internal energy of an event is the supply energy less leakage and less the CV^2 of the rising output rail, split equally between the two output groups that name the same related pin. The single-rail d2s_1 has one output group, which carries the whole event. `char/write_liberty.py` writes `build/lib/oprix_dcvsl__CORNER.lib` through a jinja2 template and reads it back with liberty-parser, and `char/verilog.py` writes the models with specify delays from the ss_125C_1v60 tables at the smallest slew and load.
+
+Each event starts from the state before it as its own input pair left that state 50 ns earlier. The first ngspice process switches the pair from the state after the event into the state before it and holds it for 50 ns, and every transient of the event starts from an operating point that holds the outputs and the inner nets at the levels where that run ended. A net that the state leaves floating keeps the level that the last edge gave it, and leakage brings it to the level of a DC operating point only over microseconds. Each foot of the xnor2 tree floats while its own A rail is low, so the B-fall delays of xnor2_1 depend on how long ago B changed. `python3 benches/history.py --corner ss_125C_1v60` gives 338.2 ps for B to Y falling 3 ns after B rose and 317.8 ps from the operating point (0.01 ns, 0.5 fF), and the table holds 328.6 ps. That bench is the spec row `liberty_after_change` of `signoff/oprix.toml`, which holds every B and B_N fall table of Y and Y_N to both events within 5% or 2 ps at the two Liberty corners.
 
 The flip-flop is described in `[register.NAME]` tables of `char/library.toml` and characterised by `char/register.py`, which drives the register code of `char/kit_cells.py` (section 8) on the library's own 7 by 7 grid, with setup and hold on a 3 by 3 grid of clock and data slews (0.01, 0.5 and 1.5 ns).
 
