@@ -34,8 +34,8 @@ The delay runs from the launching register's clock pin to the endpoint's D pin.
 =====  ============  ==============================  =====  ==========  ==========
 Block  Corner        Path                            Cells  Delay (ns)  Slack (ns)
 =====  ============  ==============================  =====  ==========  ==========
-dcvsl  tt_027C_1v80  in_tc to out_gt                 8      2.235       +1.653
-dcvsl  ss_125C_1v60  in_tc to out_gt                 8      3.678       +0.125
+dcvsl  tt_027C_1v80  in_tc to out_gt                 8      2.240       +1.648
+dcvsl  ss_125C_1v60  in_tc to out_gt                 8      3.679       +0.124
 synth  tt_027C_1v80  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      1.805       +2.124
 synth  ss_125C_1v60  a[3]$_DFF_P_ to OUT[0]$_DFF_P_  8      2.874       +0.988
 =====  ============  ==============================  =====  ==========  ==========
@@ -56,8 +56,8 @@ from that pin, ngspice compared with the second, and the count of path nets whos
 =====  ============  ==============  ==============  =========================  ============  ==============  ===================
 Block  Corner        From            STA worst (ns)  STA, simulated edges (ns)  ngspice (ns)  Difference (%)  Nets on STA's edges
 =====  ============  ==============  ==============  =========================  ============  ==============  ===================
-dcvsl  tt_027C_1v80  in_tc/Q_N       1.810           1.810                      1.245         -31.2           16 of 16
-dcvsl  ss_125C_1v60  in_tc/Q_N       2.989           2.989                      1.921         -35.8           16 of 16
+dcvsl  tt_027C_1v80  in_tc/Q_N       1.815           1.815                      1.245         -31.4           16 of 16
+dcvsl  ss_125C_1v60  in_tc/Q_N       2.991           2.991                      1.921         -35.8           16 of 16
 synth  tt_027C_1v80  a[3]$_DFF_P_/Q  1.459           1.459                      1.484         +1.7            16 of 16
 synth  ss_125C_1v60  a[3]$_DFF_P_/Q  2.303           2.303                      2.356         +2.3            16 of 16
 =====  ============  ==============  ==============  =========================  ============  ==============  ===================
@@ -74,7 +74,7 @@ kit register are ideal sources, and d2s_1 and kit cells drive a single rail, so 
 skew. The rails of a launching saff_1 are simulated and have a skew.
 
 The table gives the rails of every stage of the DCVSL (Oprix cells) path in the present run (commit
-8bba039), and the skew that the record of commit 78699dd gives for the same output at the
+0aa542b), and the skew that the record of commit 78699dd gives for the same output at the
 same corner.
 
 ============  =====  ===========  =================  ================  =================  =============  ================
@@ -83,18 +83,18 @@ Corner        Stage  Cell         Output pair        Rising rail (ns)  Falling r
 tt_027C_1v80  0      kit dfxbp_1  in_tc Q_N          0.000             none               ideal sources  not on the path
 tt_027C_1v80  1      xnor2_1      flip_b15 Y, Y_N    0.111             0.255              +144.0         +215.3
 tt_027C_1v80  2      and2_1       pre_g15 X, X_N     0.251             0.407              +155.5         +220.6
-tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.370             0.592              +222.8         +280.6
+tt_027C_1v80  3      ao21_1       dot_g15_14 X, X_N  0.369             0.592              +222.8         +280.6
 tt_027C_1v80  4      ao21_1       dot_g15_12 X, X_N  0.490             0.790              +299.6         +353.0
-tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.617             0.982              +365.3         +429.9
-tt_027C_1v80  6      ao21_1       top_le X, X_N      0.745             1.141              +396.1         +460.3
+tt_027C_1v80  5      ao21_1       dot_g15_8 X, X_N   0.617             0.982              +365.4         +429.9
+tt_027C_1v80  6      ao21_1       top_le X, X_N      0.744             1.141              +396.2         +460.3
 tt_027C_1v80  7      d2s_1        d2s_gt X           none              1.245              single rail    single rail
 ss_125C_1v60  0      kit dfxbp_1  in_tc Q_N          0.000             none               ideal sources  not on the path
-ss_125C_1v60  1      xnor2_1      flip_b15 Y, Y_N    0.175             0.403              +227.3         +356.5
-ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.408             0.655              +247.5         +340.1
-ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.614             0.953              +339.3         +403.0
-ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.824             1.255              +431.8         +484.3
-ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.043             1.539              +496.4         +570.5
-ss_125C_1v60  6      ao21_1       top_le X, X_N      1.266             1.774              +508.3         +610.3
+ss_125C_1v60  1      xnor2_1      flip_b15 Y, Y_N    0.175             0.403              +227.4         +356.5
+ss_125C_1v60  2      and2_1       pre_g15 X, X_N     0.407             0.655              +247.9         +340.1
+ss_125C_1v60  3      ao21_1       dot_g15_14 X, X_N  0.613             0.953              +339.4         +403.0
+ss_125C_1v60  4      ao21_1       dot_g15_12 X, X_N  0.823             1.256              +433.1         +484.3
+ss_125C_1v60  5      ao21_1       dot_g15_8 X, X_N   1.042             1.539              +496.9         +570.5
+ss_125C_1v60  6      ao21_1       top_le X, X_N      1.265             1.774              +509.3         +610.3
 ss_125C_1v60  7      d2s_1        d2s_gt X           none              1.921              single rail    single rail
 ============  =====  ===========  =================  ================  =================  =============  ================
 
@@ -131,4 +131,4 @@ The synthesised (kit cells) path has no dual-rail stage, so it has no rail skew 
 =========
 
 The energy per comparison comes from ``make study``, which is run outside CI and has not been run
-for this report (commit 8bba039).
+for this report (commit 0aa542b).
