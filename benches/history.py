@@ -89,8 +89,9 @@ def waveform(case, pin, vdd):
     edge_at, end = timing(case)
     if pin not in (case.event.pin, case.event.pin + "_N"):
         return [(0, level * vdd), (end + 1, level * vdd)]
-    points = [(0, (1 - level) * vdd), (EDGE_AT_NS, (1 - level) * vdd), (EDGE_AT_NS + ramp_ns(), level * vdd)]
-    if case.entry == "operating_point":
+    if case.entry == "recent_change":
+        points = [(0, (1 - level) * vdd), (EDGE_AT_NS, (1 - level) * vdd), (EDGE_AT_NS + ramp_ns(), level * vdd)]
+    else:
         points = [(0, level * vdd)]
     return points + [(edge_at, level * vdd), (edge_at + ramp_ns(), (1 - level) * vdd), (end + 1, (1 - level) * vdd)]
 

@@ -440,8 +440,7 @@ def test_each_event_runs_from_its_own_history(and2_deck):
     assert len(resets) == 4
     assert max(k for k, line in enumerate(lines) if line == "op") < resets[0]
     for event_number, at in enumerate(resets):
-        given = [line for line in lines[at - len(history[0]):at]]
-        assert given == [f"alterparam hold_{n}={value:.9g}" for n, value in enumerate(history[event_number].values())]
+        assert lines[at - len(history[0]):at] == [f"alterparam hold_{n}={value:.9g}" for n, value in enumerate(history[event_number].values())]
         assert lines[at + 1] == f"option {TRANSIENT_OPTIONS}" and lines[at + 2].startswith("save ")
         following = resets[event_number + 1] if event_number + 1 < len(resets) else len(lines)
         assert sum(line.startswith("tran ") for line in lines[at:following]) == 49
